@@ -1,0 +1,21 @@
+* cauquad between its lo source and two mixer quads
+.include ../ip/cauquad.spice
+.include mixer_load.spice
+
+* supplies and reference
+vcc vcc 0 dc {vdd + dvcc} ac {vcc_ac}
+vmix vmix 0 dc {vdd}
+iref vcc ref dc 100u
+
+* lo source, 2 x 50 ohm at 0 V common mode
+* the amplitude rises over t_ramp with a raised cosine to avoid a start-up step
+blo_p drive_p 0 v = lo_amp * (time < t_ramp ? 0.5 - 0.5 * cos(pi * time / t_ramp) : 1) * sin(2 * pi * f_lo * time)
+blo_n drive_n 0 v = -lo_amp * (time < t_ramp ? 0.5 - 0.5 * cos(pi * time / t_ramp) : 1) * sin(2 * pi * f_lo * time)
+vac_p drive_p source_p dc 0 ac {lo_ac}
+vac_n drive_n source_n dc 0 ac {-lo_ac}
+rsource_p source_p lo_p 50
+rsource_n source_n lo_n 50
+
+xdut vcc 0 ref lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n cauquad
+xmix_i lo_i_p lo_i_n vmix 0 mixer_load
+xmix_q lo_q_p lo_q_n vmix 0 mixer_load

@@ -1,0 +1,107 @@
+"""Figures of the quadrature benches, from the waveforms that each deck writes into its run folder.
+
+Usage: python3 -m cauquad.post BENCH, with SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from .irr import WaveformError, extremes, irr_db, mean, phasor, read_wrdata, worst
+
+SETTLE = 1.2e-9
+BAND = {"57": 57e9, "60p5": 60.5e9, "64": 64e9}
+FILE_TAG = {"57": "57e9", "60p5": "60.5e9", "64": "64e9"}
+
+
+def emit(name, value):
+    if value is None or math.isnan(value):
+        raise WaveformError(f"{name} has no value")
+    print(f"{name} = {value:.6g}")
+
+
+def quad60(folder, vdd):
+    frequency = BAND["60p5"]
+    time, wave = read_wrdata(folder / "quad60.txt", ["i", "q", "supply", "follower_p", "follower_n"])
+    i_value = phasor(time, wave["i"], frequency, SETTLE)
+    q_value = phasor(time, wave["q"], frequency, SETTLE)
+    emit("irr_db", irr_db(i_value, q_value))
+    emit("power_mw", 1e3 * vdd * mean(time, wave["supply"], frequency, SETTLE))
+    least = min(extremes(time, wave[name], frequency, SETTLE)[0] for name in ("follower_p", "follower_n"))
+    emit("follower_min_ma", 1e3 * least)
+    emit("amplitude_i_mv", 1e3 * abs(i_value))
+    emit("amplitude_q_mv", 1e3 * abs(q_value))
+
+
+def quad(folder, vdd):
+    irr, swing, vce = {}, {}, {}
+    for tag, frequency in BAND.items():
+        names = ["i", "q", "vce_i_p", "vce_i_n", "vce_q_p", "vce_q_n"]
+        time, wave = read_wrdata(folder / f"quad_{FILE_TAG[tag]}", names)
+        irr[tag] = irr_db(phasor(time, wave["i"], frequency, SETTLE), phasor(time, wave["q"], frequency, SETTLE))
+        emit(f"irr_{tag}_db", irr[tag])
+        for output in ("i", "q"):
+            least, greatest = extremes(time, wave[output], frequency, SETTLE)
+            swing[f"{output}_{tag}"] = 1e3 * (greatest - least)
+        for name in names[2:]:
+            vce[f"{name}_{tag}"] = extremes(time, wave[name], frequency, SETTLE)[1]
+    emit("irr_min_schematic_db", worst(irr)[1])
+    emit("swing_min_mvpp", worst(swing)[1])
+    emit("vce_peak_v", worst(vce, lowest=False)[1])
+
+
+def printed(folder, name):
+    """A figure that the deck itself printed into run.log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveformError(f"{log}: no such log")
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log.read_text(errors="replace"))
+    if not found:
+        raise WaveformError(f"{log}: the deck printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise WaveformError(f"{log}: {name} = {found[-1]} is not a number") from None
+
+
+def psr(folder, vdd):
+    frequency = BAND["60p5"]
+    names = ["i", "q", "vcc"]
+    time_low, low = read_wrdata(folder / "psr_lo_low.txt", names)
+    time_high, high = read_wrdata(folder / "psr_lo_high.txt", names)
+    step = mean(time_high, high["vcc"], frequency, SETTLE) - mean(time_low, low["vcc"], frequency, SETTLE)
+    if not step > 1e-4:
+        raise WaveformError(f"the supply moved by {step:.3g} V between the two lo-on runs")
+    rejection = {}
+    for output in ("i", "q"):
+        change = phasor(time_high, high[output], frequency, SETTLE) - phasor(time_low, low[output], frequency, SETTLE)
+        # each sideband at lo +- ripple carries half the phasor change per volt of ripple
+        rejection[f"lo_{output}"] = -20 * math.log10(max(abs(change) / step / 2, 1e-12))
+        emit(f"psr_lo_{output}_db", rejection[f"lo_{output}"])
+    emit("psr_lo_db", min(rejection["lo_i"], rejection["lo_q"]))
+    for output in ("i", "q"):
+        rejection[f"direct_{output}"] = printed(folder, f"psr_direct_{output}_db")
+    emit("psr_min_db", worst(rejection)[1])
+
+
+BENCHES = {"quad60": quad60, "quad": quad, "psr": psr}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m cauquad.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        BENCHES[argv[1]](folder, vdd)
+    except (KeyError, ValueError, WaveformError) as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

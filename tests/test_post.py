@@ -1,0 +1,52 @@
+import math
+
+import numpy as np
+import pytest
+
+from cauquad import post
+from cauquad.irr import WaveformError
+
+FREQUENCY = 60.5e9
+
+
+def write(path, columns, stop=2e-9, points=24000):
+    time = np.linspace(0, stop, points)
+    table = np.column_stack([value for column in columns for value in (time, column(time))])
+    np.savetxt(path, table)
+
+
+def sine(amplitude, degrees=0.0, offset=0.0):
+    return lambda time: offset + amplitude * np.cos(2 * np.pi * FREQUENCY * time + np.radians(degrees))
+
+
+def test_psr_sidebands_from_two_operating_points(tmp_path, capsys):
+    # 10 mV on vcc moves I by 1 mV: each sideband is 0.05 V/V, 26.02 dB below the ripple
+    write(tmp_path / "psr_lo_low.txt", [sine(0.100), sine(0.100, 90), sine(0, offset=1.50)])
+    write(tmp_path / "psr_lo_high.txt", [sine(0.101), sine(0.100, 90), sine(0, offset=1.51)])
+    (tmp_path / "run.log").write_text("psr_direct_i_db = 6.5e+01\npsr_direct_q_db = 7.0e+01\n")
+    post.psr(tmp_path, 1.5)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(figures["psr_lo_i_db"]) == pytest.approx(-20 * math.log10(0.05), abs=0.05)
+    assert float(figures["psr_min_db"]) == pytest.approx(26.02, abs=0.05)
+
+
+def test_psr_without_the_direct_figure_fails(tmp_path):
+    write(tmp_path / "psr_lo_low.txt", [sine(0.100), sine(0.100, 90), sine(0, offset=1.50)])
+    write(tmp_path / "psr_lo_high.txt", [sine(0.101), sine(0.100, 90), sine(0, offset=1.51)])
+    (tmp_path / "run.log").write_text("psr_direct_i_db = 6.5e+01\n")
+    with pytest.raises(WaveformError, match="psr_direct_q_db"):
+        post.psr(tmp_path, 1.5)
+
+
+def test_quad60_power_and_follower_current(tmp_path, capsys):
+    write(tmp_path / "quad60.txt", [sine(0.2), sine(0.2, 92), sine(0, offset=0.02), sine(4e-3, offset=5e-3), sine(3e-3, offset=5e-3)])
+    post.quad60(tmp_path, 1.5)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(figures["irr_db"]) == pytest.approx(35.16, abs=0.05)
+    assert float(figures["power_mw"]) == pytest.approx(30.0, rel=1e-3)
+    assert float(figures["follower_min_ma"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_quad_missing_frequency_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        post.quad(tmp_path, 1.5)

@@ -1,0 +1,40 @@
+# Mismatch on the schematic, 30 seeds
+
+quad60 was run at tt with the kit's mismatch models and seeds 1 to 30 (`signoff run signoff/cauquad.toml`, which draws them for the irr_mismatch row, and `make mismatch` repeats them). The core is the schematic with its estimated wire loads, so these are not the extracted figures that the row asks for.
+
+The IRR at 60.5 GHz spans 24.1 to 47.4 dB with a mean of 32.8 dB. The worst of 30 is 24.1 dB, short of 27 dB. The Q/I amplitude ratio has a sigma of 1.7 % (mean 1.0078), and the phase error a sigma of 2.28 degrees about a mean of +2.94 degrees. The NMOS tails have taken the amplitude spread from the 14 % that npn13G2 tails would give to 1.7 %, near the 1.5 % budget, so the phase spread now sets the worst case.
+
+A block run of lo_buffer alone at tt, driven from 100 ohm, over seeds 1 to 30 gave an input capacitance sigma of 0.83 fF a node, an output amplitude sigma of 0.7 % and a phase sigma of 1.9 degrees from source to output. That run's deck is not kept in the project. Two such buffers would differ with a sigma of about 2.7 degrees, more than the 2.3 degrees of the whole circuit, so the buffers alone account for the phase spread. About 1.1 degrees a buffer comes from the pairs' own draw and the rest from the input capacitance draw loading the 100 ohm source.
+
+| Seed | Q/I amplitude | Phase error (deg) | IRR (dB) |
+|---|---|---|---|
+| 1 | 0.9784 | -1.19 | 36.4 |
+| 2 | 1.0182 | +7.06 | 24.1 |
+| 3 | 0.9978 | +0.47 | 47.4 |
+| 4 | 1.0153 | +4.63 | 27.7 |
+| 5 | 0.9958 | +0.44 | 47.2 |
+| 6 | 1.0231 | +4.22 | 28.3 |
+| 7 | 0.9829 | -0.10 | 41.2 |
+| 8 | 1.0274 | +6.52 | 24.6 |
+| 9 | 1.0380 | +5.51 | 25.7 |
+| 10 | 1.0342 | +4.91 | 26.7 |
+| 11 | 1.0130 | +3.38 | 30.4 |
+| 12 | 0.9890 | +0.47 | 43.2 |
+| 13 | 1.0352 | +4.08 | 28.0 |
+| 14 | 0.9973 | +1.22 | 39.4 |
+| 15 | 1.0195 | +4.79 | 27.3 |
+| 16 | 1.0006 | +2.38 | 33.6 |
+| 17 | 1.0193 | +2.76 | 31.7 |
+| 18 | 1.0161 | +2.55 | 32.5 |
+| 19 | 1.0132 | +5.50 | 26.3 |
+| 20 | 1.0016 | +3.35 | 30.7 |
+| 21 | 0.9954 | +1.33 | 38.5 |
+| 22 | 1.0252 | +5.96 | 25.4 |
+| 23 | 1.0109 | +3.33 | 30.6 |
+| 24 | 1.0024 | +1.67 | 36.7 |
+| 25 | 0.9993 | +0.66 | 44.7 |
+| 26 | 0.9973 | +2.43 | 33.4 |
+| 27 | 1.0035 | +2.70 | 32.5 |
+| 28 | 1.0134 | +4.76 | 27.5 |
+| 29 | 0.9992 | +4.11 | 28.9 |
+| 30 | 0.9700 | -1.77 | 33.3 |
