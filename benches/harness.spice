@@ -3,7 +3,8 @@
 .include mixer_load.spice
 
 * supplies and reference
-vcc vcc 0 dc {vdd + dvcc} ac {vcc_ac}
+vcc supply 0 dc {vdd + dvcc} ac {vcc_ac}
+bripple vcc supply v = ripple * (sin(2 * pi * 100e6 * time) + sin(2 * pi * 200e6 * time))
 vmix vmix 0 dc {vdd}
 iref vcc ref dc 100u
 

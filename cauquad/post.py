@@ -14,6 +14,8 @@ from .irr import WaveformError, extremes, irr_db, mean, phasor, read_wrdata, wor
 SETTLE = 1.2e-9
 BAND = {"57": 57e9, "60p5": 60.5e9, "64": 64e9}
 FILE_TAG = {"57": "57e9", "60p5": "60.5e9", "64": "64e9"}
+RIPPLE_TONES = (100e6, 200e6)
+TONE_SETTLE = 2e-9
 
 
 def emit(name, value):
@@ -78,9 +80,19 @@ def psr(folder, vdd):
     for output in ("i", "q"):
         change = phasor(time_high, high[output], frequency, SETTLE) - phasor(time_low, low[output], frequency, SETTLE)
         # each sideband at lo +- ripple carries half the phasor change per volt of ripple
-        rejection[f"lo_{output}"] = -20 * math.log10(max(abs(change) / step / 2, 1e-12))
-        emit(f"psr_lo_{output}_db", rejection[f"lo_{output}"])
-    emit("psr_lo_db", min(rejection["lo_i"], rejection["lo_q"]))
+        rejection[f"slow_{output}"] = -20 * math.log10(max(abs(change) / step / 2, 1e-12))
+        emit(f"psr_slow_{output}_db", rejection[f"slow_{output}"])
+    time, tones = read_wrdata(folder / "psr_lo_tones.txt", names)
+    for ripple in RIPPLE_TONES:
+        level = abs(phasor(time, tones["vcc"], ripple, TONE_SETTLE, min_periods=1))
+        if not level > 1e-4:
+            raise WaveformError(f"the supply carries {level:.3g} V at {ripple:.3g} Hz in the tone run")
+        for output in ("i", "q"):
+            sidebands = [abs(phasor(time, tones[output], frequency + sign * ripple, TONE_SETTLE)) for sign in (-1, 1)]
+            name = f"tone_{ripple / 1e6:.0f}mhz_{output}"
+            rejection[name] = -20 * math.log10(max(max(sidebands) / level, 1e-12))
+            emit(f"psr_{name}_db", rejection[name])
+    emit("psr_lo_db", worst(rejection)[1])
     for output in ("i", "q"):
         rejection[f"direct_{output}"] = printed(folder, f"psr_direct_{output}_db")
     emit("psr_min_db", worst(rejection)[1])

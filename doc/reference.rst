@@ -71,8 +71,8 @@ Every bench is a plain ngspice deck in ``benches/``. ``benches/harness.spice`` p
      - transients to 2 ns at 57, 60.5 and 64 GHz
      - irr_min_schematic_db (irr_min_db once the core is extracted), swing_min_mvpp, vce_peak_v
    * - psr
-     - AC from VCC, 1 kHz to 200 MHz, lo off; two lo-on transients at vdd and vdd + 10 mV
-     - psr_direct_i_db, psr_direct_q_db, psr_lo_i_db, psr_lo_q_db, psr_lo_db, psr_min_db
+     - AC from VCC, 1 kHz to 200 MHz, lo off; lo-on transients at vdd and vdd + 10 mV, and to 12 ns with ripple tones
+     - psr_direct_i_db, psr_direct_q_db, psr_slow_i_db, psr_slow_q_db, psr_tone_100mhz_i_db and the other tones, psr_lo_db, psr_min_db
    * - s11
      - AC, 57 to 64 GHz
      - s11_max_db
@@ -91,6 +91,6 @@ Measurements
 
 so swapped outputs give a negative IRR. Swing is the peak-to-peak of each differential output over the same window, and power is VCC times the mean supply current there. The follower current is the sum of the emitter currents of each follower's instances.
 
-The supply rejection figure ``psr_min_db`` is the worst of two measures. The first is the small-signal transfer from VCC to each differential output with the LO off, which only mismatch makes finite. The second holds the LO on: the output phasors are taken at vdd and at vdd + 10 mV, each from its own operating point, and half their difference per volt is the sideband at LO +- ripple relative to the ripple, in the limit of slow ripple where the bias filters pass the most. With the LO on, the second measure is the one that binds (33 dB against 69 dB at tt sample 1).
+The supply rejection figure ``psr_min_db`` is the worst of three measures. The first is the small-signal transfer from VCC to each differential output with the LO off, which only mismatch makes finite. The other two hold the LO on. For slow ripple, the output phasors are taken at vdd and at vdd + 10 mV, each from its own operating point, and half their difference per volt is each sideband at LO +- ripple relative to the ripple. For fast ripple, 5 mV tones at 100 and 200 MHz ride on VCC together for 12 ns, and the sidebands at LO +- 100 MHz and LO +- 200 MHz are taken over the last 10 ns, which hold whole periods of the LO, of both tones and of every sideband. ``psr_lo_db`` is the worst lo-on figure. The tones bind. At tt with no mismatch they give 26.1 dB against 33.2 dB for slow ripple, and over 30 seeds 25.4 to 26.7 dB, where the lo-off transfer stays above 57 dB.
 
 The noise floor is an estimate, because ngspice has no periodic noise analysis. The output noise density at 60.5 GHz at the operating point with the LO off is set against the carrier power of a transient run.

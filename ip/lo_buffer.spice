@@ -26,8 +26,8 @@ xnp out_p base_p cap_cmim w=1.68u l=1.68u
 xnn out_n base_n cap_cmim w=1.68u l=1.68u
 
 * tail
-* The sink's 100 fF of drain is kept off the emitters by 15 ohm, so the pair sees a high
-* common-mode impedance at 2f, where the filter's common-mode ripple would otherwise move the I/Q phase.
+* 15 ohm keeps the sink's 115 fF of drain off the emitters, so the pair sees a high
+* common-mode impedance at 2f, where the common mode from the filter would otherwise move the I/Q phase.
 * 15 ohm: 7 ohm/sq over 1.93 squares plus heads at w = 6 um, 45 mV at 3 mA
 xtail_isolation tail sink gnd rsil w=6u l=11.6u
 * 3 mA at 12.5 uA/um: w = 240 um in 24 fingers of 10 um, w x l = 120 um2

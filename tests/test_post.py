@@ -19,21 +19,35 @@ def sine(amplitude, degrees=0.0, offset=0.0):
     return lambda time: offset + amplitude * np.cos(2 * np.pi * FREQUENCY * time + np.radians(degrees))
 
 
-def test_psr_sidebands_from_two_operating_points(tmp_path, capsys):
-    # 10 mV on vcc moves I by 1 mV: each sideband is 0.05 V/V, 26.02 dB below the ripple
-    write(tmp_path / "psr_lo_low.txt", [sine(0.100), sine(0.100, 90), sine(0, offset=1.50)])
-    write(tmp_path / "psr_lo_high.txt", [sine(0.101), sine(0.100, 90), sine(0, offset=1.51)])
-    (tmp_path / "run.log").write_text("psr_direct_i_db = 6.5e+01\npsr_direct_q_db = 7.0e+01\n")
+def psr_files(folder, direct="psr_direct_i_db = 6.5e+01\npsr_direct_q_db = 7.0e+01\n"):
+    # slow ripple: 10 mV on vcc moves I by 1 mV, so each sideband is 0.05 V/V, 26.02 dB below the ripple
+    write(folder / "psr_lo_low.txt", [sine(0.100), sine(0.100, 90), sine(0, offset=1.50)])
+    write(folder / "psr_lo_high.txt", [sine(0.101), sine(0.100, 90), sine(0, offset=1.51)])
+    # tones: 5 mV at 100 MHz puts 0.5 mV at lo + 100 MHz on Q, 20 dB below the ripple
+    omega = 2 * np.pi * FREQUENCY
+    supply = lambda time: 1.5 + 5e-3 * np.sin(2 * np.pi * 100e6 * time) + 5e-3 * np.sin(2 * np.pi * 200e6 * time)
+    q_wave = lambda time: 0.1 * np.sin(omega * time) + 0.5e-3 * np.cos(omega * time + 2 * np.pi * 100e6 * time)
+    write(folder / "psr_lo_tones.txt", [sine(0.100), q_wave, supply], stop=12e-9, points=240000)
+    (folder / "run.log").write_text(direct)
+
+
+def figures_of(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+
+
+def test_psr_sidebands(tmp_path, capsys):
+    psr_files(tmp_path)
     post.psr(tmp_path, 1.5)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
-    assert float(figures["psr_lo_i_db"]) == pytest.approx(-20 * math.log10(0.05), abs=0.05)
-    assert float(figures["psr_min_db"]) == pytest.approx(26.02, abs=0.05)
+    figures = figures_of(capsys)
+    assert figures["psr_slow_i_db"] == pytest.approx(26.02, abs=0.05)
+    assert figures["psr_tone_100mhz_q_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["psr_tone_200mhz_q_db"] > 60
+    assert figures["psr_lo_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["psr_min_db"] == pytest.approx(20.0, abs=0.1)
 
 
 def test_psr_without_the_direct_figure_fails(tmp_path):
-    write(tmp_path / "psr_lo_low.txt", [sine(0.100), sine(0.100, 90), sine(0, offset=1.50)])
-    write(tmp_path / "psr_lo_high.txt", [sine(0.101), sine(0.100, 90), sine(0, offset=1.51)])
-    (tmp_path / "run.log").write_text("psr_direct_i_db = 6.5e+01\n")
+    psr_files(tmp_path, direct="psr_direct_i_db = 6.5e+01\n")
     with pytest.raises(WaveformError, match="psr_direct_q_db"):
         post.psr(tmp_path, 1.5)
 
@@ -41,10 +55,10 @@ def test_psr_without_the_direct_figure_fails(tmp_path):
 def test_quad60_power_and_follower_current(tmp_path, capsys):
     write(tmp_path / "quad60.txt", [sine(0.2), sine(0.2, 92), sine(0, offset=0.02), sine(4e-3, offset=5e-3), sine(3e-3, offset=5e-3)])
     post.quad60(tmp_path, 1.5)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
-    assert float(figures["irr_db"]) == pytest.approx(35.16, abs=0.05)
-    assert float(figures["power_mw"]) == pytest.approx(30.0, rel=1e-3)
-    assert float(figures["follower_min_ma"]) == pytest.approx(1.0, abs=0.01)
+    figures = figures_of(capsys)
+    assert figures["irr_db"] == pytest.approx(35.16, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["follower_min_ma"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_quad_missing_frequency_fails(tmp_path):

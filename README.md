@@ -23,13 +23,13 @@ Figures from `signoff run signoff/cauquad.toml` on the schematic of every block,
 | IRR, worst of 30 seeds at 60.5 GHz | >= 27 dB | 24.1 | | | missed on the schematic, extracted core not built |
 | least I and Q swing, 57 to 64 GHz (`quad.swing_min_mvpp`) | >= 300 mVpp | 348 | 203 | 527 | missed at slow_cold |
 | buffer peak VCE (`quad.vce_peak_v`) | <= 1.6 V | 1.25 | 1.16 | 1.35 | met, schematic |
-| supply rejection to 200 MHz, worst of 30 seeds (`psr.psr_min_db`) | >= 30 dB | 32.2 | | | met, schematic |
+| supply rejection to 200 MHz, worst of 30 seeds (`psr.psr_min_db`) | >= 30 dB | 25.4 | | | missed, LO-on sidebands |
 | total power, LO running (`quad60.power_mw`) | <= 40 mW | 32.0 | | | met, schematic |
 | model against transistors | <= 0.01 | | | | model not built |
 | input return loss (stretch, `s11`) | <= -10 dB | -14.3 | -12.0 | -14.1 | met, schematic |
 | output noise floor (stretch, estimate from .noise) | <= -150 dBc/Hz | -145.9 | -143.2 | -147.4 | missed |
 
-`signoff/pending` lists every row that is not met or not built, with its figure and reason, and CI prints it. The supply rejection figure is the worse of the small-signal transfer from VCC with the LO off and the sidebands at LO +- ripple with the LO on (see the reference manual in `doc/`).
+`signoff/pending` lists every row that is not met or not built, with its figure and reason, and CI prints it. The supply rejection figure is the worst of the small-signal transfer from VCC with the LO off and the sidebands at LO +- ripple with the LO on, for slow ripple and for tones at 100 and 200 MHz (see the reference manual in `doc/`). The tones bind.
 
 ## Blocks
 
