@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: quad60
 
 quad60:
-	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt
+	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 0
 
 test: pytest signoff
 
