@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Supply rejection at the ripple frequency passes whatever ripple does to the LO. A 3 mA tail moved by ripple on vtail puts sidebands at LO +- ripple that the small-signal transfer never sees.
      - high
      - ``psr`` measures the lo-on sidebands, for slow ripple from two operating points and for 100 and 200 MHz tones directly, and reports the worst with the lo-off transfer. The circuit is not fixed yet: the follower sinks of lo_input pass the ripple (``doc/notes/supply-sidebands.md``).
-     - ``supply_rejection`` and the project's own row ``supply_sideband``: 26.1 dB at tt with no mismatch, missed and listed
+     - ``supply_rejection`` and the project's own row ``supply_sideband``: 25.4 dB worst of 30 seeds (26.1 dB at tt with no mismatch), missed and listed
    * - 12
      - First integration gave 29.0 dB at tt where the AC response of the same circuit gave 31.8 dB. The 2f common mode of the followers mixes with the fundamental in the compressed buffers.
      - high
