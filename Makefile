@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cauquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all quad60 test pytest signoff mismatch clean
+.PHONY: all quad60 test pytest signoff mismatch levels crossings ramp clean
 
 all: quad60
 
@@ -24,6 +24,21 @@ signoff:
 # 30 fixed-seed mismatch samples of quad60 on the schematic, outside CI
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 30
+
+# quad and quad60 at lo levels of -7 and -3 dBm (lo_amp 0.2515 V is -5 dBm), outside CI
+levels:
+	$(SIGNOFF) sim $(CONFIG) quad quad60 --corner tt,slow_cold,fast_hot --samples 0 \
+	  --at lo_amp=0.1998,0.3166 --out build/levels
+
+# the short benches at the corner crossings of crossings/crossings.toml, outside CI
+CROSSINGS := slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high
+crossings:
+	$(SIGNOFF) sim crossings/crossings.toml quad quad60 s11 --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings
+
+# power-up with the lo running, 1.5 us of simulated time on one thread, outside CI
+ramp:
+	$(SIGNOFF) sim crossings/crossings.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,8 @@
 
 * supplies and reference
 vcc supply 0 dc {vdd + dvcc} ac {vcc_ac}
-bripple vcc supply v = ripple * (sin(2 * pi * 100e6 * time) + sin(2 * pi * 200e6 * time))
+* t_power > 0 starts vcc at 0 V and ramps it up linearly over t_power
+bripple vcc supply v = ripple * (sin(2 * pi * 100e6 * time) + sin(2 * pi * 200e6 * time)) - (time < t_power ? (vdd + dvcc) * (1 - time / t_power) : 0)
 vmix vmix 0 dc {vdd}
 iref vcc ref dc 100u
 

@@ -2,7 +2,7 @@ cauquad buffer output noise floor, an estimate from .noise
 * ngspice has no periodic noise analysis, so the floor is estimated: the output noise at 60.5 GHz
 * is taken at the operating point with the lo off, and set against the carrier of a transient run
 .options sparse
-.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0.5 dvcc=0 vcc_ac=0 ripple=0
+.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0.5 dvcc=0 vcc_ac=0 ripple=0 t_power=0
 .include harness.spice
 
 .control

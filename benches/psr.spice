@@ -4,7 +4,7 @@ cauquad supply rejection with the lo off and on
 * point. Half the phasor change per volt is each sideband at lo +- ripple relative to the ripple.
 * lo on, ripple tones: 5 mV at 100 MHz and at 200 MHz on vcc together, with 10 ns after 2 ns of
 * settling, so that the lo, the tones and every sideband fill whole periods of the window.
-.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=1 ripple=0
+.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=1 ripple=0 t_power=0
 .include harness.spice
 
 .control

@@ -1,6 +1,6 @@
 cauquad quadrature, swing and breakdown across the band
 * one run at each of 57, 60.5 and 64 GHz; the settling is bounded as in quad60
-.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0
+.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=0
 .include harness.spice
 
 .control

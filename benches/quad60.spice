@@ -1,7 +1,7 @@
 cauquad quadrature at 60.5 GHz
 * the settling after the lo onset is bounded by the base bias networks behind the dc blocks.
 * At tt the phasors from 0.6 ns on and from 1.2 ns on agree to 0.01 dB, so 2 ns is ample.
-.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0
+.param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=0
 .include harness.spice
 
 .control

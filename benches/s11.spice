@@ -1,6 +1,6 @@
 cauquad differential input return loss
 * the source is the harness's 2 x 50 ohm, so s11 = 2 vin / vsource - 1
-.param f_lo=60.5e9 lo_amp=0 t_ramp=100p lo_ac=0.5 dvcc=0 vcc_ac=0 ripple=0
+.param f_lo=60.5e9 lo_amp=0 t_ramp=100p lo_ac=0.5 dvcc=0 vcc_ac=0 ripple=0 t_power=0
 .include harness.spice
 
 .control

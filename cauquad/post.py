@@ -98,7 +98,22 @@ def psr(folder, vdd):
     emit("psr_min_db", worst(rejection)[1])
 
 
-BENCHES = {"quad60": quad60, "quad": quad, "psr": psr}
+def ramp(folder, vdd):
+    frequency = BAND["60p5"]
+    names = ["i", "q", "supply", "vtail", "vb_in", "vb_buf"]
+    time, wave = read_wrdata(folder / "ramp.txt", names)
+    settle = time[0]
+    i_value = phasor(time, wave["i"], frequency, settle)
+    q_value = phasor(time, wave["q"], frequency, settle)
+    emit("irr_db", irr_db(i_value, q_value))
+    emit("amplitude_i_mv", 1e3 * abs(i_value))
+    emit("amplitude_q_mv", 1e3 * abs(q_value))
+    emit("power_mw", 1e3 * vdd * mean(time, wave["supply"], frequency, settle))
+    for name in names[3:]:
+        emit(f"{name}_v", mean(time, wave[name], frequency, settle))
+
+
+BENCHES = {"quad60": quad60, "quad": quad, "psr": psr, "ramp": ramp}
 
 
 def main(argv):

@@ -62,3 +62,23 @@ def test_quad60_power_and_follower_current(tmp_path, capsys):
 def test_quad_missing_frequency_fails(tmp_path):
     with pytest.raises(WaveformError, match="no such"):
         post.quad(tmp_path, 1.5)
+
+
+def test_ramp_end_figures(tmp_path, capsys):
+    start = 1.518e-6
+    time = np.linspace(start, start + 2e-9, 24000)
+    columns = [sine(0.2), sine(0.21, 90), sine(0, offset=0.02), sine(0, offset=0.45), sine(0, offset=1.2), sine(0, offset=1.1)]
+    table = np.column_stack([value for column in columns for value in (time, column(time))])
+    np.savetxt(tmp_path / "ramp.txt", table)
+    post.ramp(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    # alpha = 1.05 alone: 20 log10(2.05/0.05) = 32.26 dB
+    assert figures["irr_db"] == pytest.approx(32.26, abs=0.05)
+    assert figures["amplitude_q_mv"] == pytest.approx(210, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["vtail_v"] == pytest.approx(0.45, rel=1e-4)
+
+
+def test_ramp_missing_run_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        post.ramp(tmp_path, 1.5)
