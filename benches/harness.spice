@@ -4,10 +4,10 @@
 
 * supplies and reference
 vcc supply 0 dc {vdd + dvcc} ac {vcc_ac}
-* t_power > 0 starts vcc at 0 V and ramps it up linearly over t_power
+* t_power > 0 starts vcc and the reference at zero and ramps both up linearly over t_power
 bripple vcc supply v = ripple * (sin(2 * pi * 100e6 * time) + sin(2 * pi * 200e6 * time)) - (time < t_power ? (vdd + dvcc) * (1 - time / t_power) : 0)
 vmix vmix 0 dc {vdd}
-iref vcc ref dc 100u
+biref vcc ref i = 100u * (time < t_power ? time / t_power : 1)
 
 * lo source, 2 x 50 ohm at 0 V common mode
 * the amplitude rises over t_ramp with a raised cosine to avoid a start-up step

@@ -1,5 +1,5 @@
 cauquad power-up with the lo already running
-* vcc rises from 0 V to vdd over t_power while the lo source runs from the start.
+* vcc and the reference rise from zero over t_power while the lo source runs from the start.
 * The run ends 7.5 time constants of the slowest bias filter (vtail, 20 kohm and 10 pF)
 * after the ramp, and only its last 2 ns are written.
 .param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=20n
