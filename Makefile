@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cauquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all quad60 test pytest signoff mismatch levels crossings ramp clean
+.PHONY: all quad60 test pytest signoff mismatch levels crossings ramp resistor-noise clean
 
 all: quad60
 
@@ -39,6 +39,10 @@ crossings:
 # power-up with the lo running, 1.5 us of simulated time on one thread, outside CI
 ramp:
 	$(SIGNOFF) sim crossings/crossings.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
+
+# thermal noise of a lone rsil and rppd in .noise against 4 k T R, outside CI
+resistor-noise:
+	$(SIGNOFF) sim runs/extra.toml resistor_noise --corner tt,slow_cold,fast_hot --out build/resistor_noise
 
 clean:
 	rm -rf build spec
