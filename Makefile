@@ -30,15 +30,15 @@ levels:
 	$(SIGNOFF) sim $(CONFIG) quad quad60 --corner tt,slow_cold,fast_hot --samples 0 \
 	  --at lo_amp=0.1998,0.3166 --out build/levels
 
-# the short benches at the corner crossings of crossings/crossings.toml, outside CI
+# the short benches at the corner crossings of runs/crossings.toml, outside CI
 CROSSINGS := slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high
 crossings:
-	$(SIGNOFF) sim crossings/crossings.toml quad quad60 s11 --corner $(CROSSINGS) \
+	$(SIGNOFF) sim runs/crossings.toml quad quad60 s11 --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings
 
 # power-up with the lo running, 1.5 us of simulated time on one thread, outside CI
 ramp:
-	$(SIGNOFF) sim crossings/crossings.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
+	$(SIGNOFF) sim runs/crossings.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
 
 # thermal noise of a lone rsil and rppd in .noise against 4 k T R, outside CI
 resistor-noise:
