@@ -93,4 +93,4 @@ so swapped outputs give a negative IRR. Swing is the peak-to-peak of each differ
 
 The supply rejection figure ``psr_min_db`` is the worst of three measures. The first is the small-signal transfer from VCC to each differential output with the LO off, which only mismatch makes finite. The other two hold the LO on. For slow ripple, the output phasors are taken at vdd and at vdd + 10 mV, each from its own operating point, and half their difference per volt is each sideband at LO +- ripple relative to the ripple. For fast ripple, 5 mV tones at 100 and 200 MHz ride on VCC together for 12 ns, and the sidebands at LO +- 100 MHz and LO +- 200 MHz are taken over the last 10 ns, which hold whole periods of the LO, of both tones and of every sideband. ``psr_lo_db`` is the worst lo-on figure. The tones bind. At tt with no mismatch they give 26.1 dB against 33.2 dB for slow ripple, and over 30 seeds 25.4 to 26.7 dB, where the lo-off transfer stays above 57 dB.
 
-The noise floor is an estimate, because ngspice has no periodic noise analysis. The output noise density at 60.5 GHz at the operating point with the LO off is set against the carrier power of a transient run. A .noise run of a lone rsil and rppd, made by hand outside the benches, gave the thermal noise of their resistance (1.28 nV per root hertz for 98 ohm), so the kit's r3_cmc resistors are not silent in .noise.
+The noise floor is an estimate, because ngspice has no periodic noise analysis. The output noise density at 60.5 GHz at the operating point with the LO off is set against the carrier power of a transient run. The kit's r3_cmc resistors are not silent in .noise. ``make resistor-noise`` runs ``benches/resistor_noise.spice``, a lone rsil (100 ohm at tt) and rppd (327 ohm), and their output noise density equals the thermal noise of their resistance, 4kTR, to within 0.1 % at tt, slow_cold and fast_hot (1.29 nV per root hertz for the rsil at tt).
