@@ -8,43 +8,30 @@ xr1b m1 in_p gnd rsil w=1u l=13.26u
 xr1c m2 in_n gnd rsil w=1u l=13.26u
 xr1d m3 in_n gnd rsil w=1u l=13.26u
 * C1 = 36.2 fF, 1/(2 pi 44 GHz 100 ohm), at 1.5 fF/um2 plus 40 aF/um of edge
-xc1b m1 in_p cap_cmim w=4.86u l=4.86u
-xc1d m3 in_n cap_cmim w=4.86u l=4.86u
-* outer branches: Cn1 = C1/(1 + wk^2 L C1) = 34.8 fF, wk = 2 pi 75 GHz, L = 5 pH
-xc1a w1a m0 cap_cmim w=4.76u l=4.76u
-xc1c w1c m2 cap_cmim w=4.76u l=4.76u
+* the input takes the top plate, which feeds the crossing segment of the other side
+xc1b in_p m1 cap_cmim w=4.86u l=4.86u
+xc1d in_n m3 cap_cmim w=4.86u l=4.86u
+* outer branches: Cn1 = C1/(1 + wk^2 L C1) = 34.5 fF, wk = 2 pi 75 GHz
+* for 6.1 pH, the drawn 14.0 um of 3 um TopMetal2 that crosses from the other input
+* w and l differ by one 5 nm step, the nearest the grid comes to that value
+xc1a in_n m0 cap_cmim w=4.74u l=4.745u
+xc1c in_p m2 cap_cmim w=4.74u l=4.745u
 
 * stage 2, pole 80 GHz
 xr2a i_p m0 gnd rsil w=1u l=13.26u
 xr2b q_p m1 gnd rsil w=1u l=13.26u
 xr2c i_n m2 gnd rsil w=1u l=13.26u
 xr2d q_n m3 gnd rsil w=1u l=13.26u
-* C2 = 19.9 fF
-xc2b q_p m0 cap_cmim w=3.59u l=3.59u
-xc2d q_n m2 cap_cmim w=3.59u l=3.59u
-* outer branches: Cn2 = 19.6 fF, wk = 2 pi 60 GHz, L = 5 pH
-xc2a w2a i_p cap_cmim w=3.565u l=3.565u
-xc2c w2c i_n cap_cmim w=3.565u l=3.565u
+* C2 = 19.9 fF; the output takes the bottom plate, as in the outer branches, to load I and Q alike
+xc2b m0 q_p cap_cmim w=3.59u l=3.59u
+xc2d m2 q_n cap_cmim w=3.59u l=3.59u
+* outer branches: Cn2 = 19.4 fF, wk = 2 pi 60 GHz, for 9.5 pH (19.3 um of 3 um TopMetal2)
+xc2a m3 i_p cap_cmim w=3.54u l=3.545u
+xc2c m1 i_n cap_cmim w=3.54u l=3.545u
 
 * dummies at the row ends
 xrd1 gnd gnd gnd rsil w=1u l=13.26u
 xrd2 gnd gnd gnd rsil w=1u l=13.26u
 xcd1 gnd gnd cap_cmim w=4.86u l=4.86u
 xcd2 gnd gnd cap_cmim w=4.86u l=4.86u
-
-* estimated wire loads, taken out once the core is drawn
-* the form-II split leaves 12 um of 2 um TopMetal2 on each outer branch, 5 pH by Grover's formula
-lw1a in_n w1a 5p
-lw1c in_p w1c 5p
-lw2a m3 w2a 5p
-lw2c m1 w2c 5p
-* about 1 fF of routing on each filter node
-xwm0 m0 gnd cparasitic c=1f
-xwm1 m1 gnd cparasitic c=1f
-xwm2 m2 gnd cparasitic c=1f
-xwm3 m3 gnd cparasitic c=1f
-xwip i_p gnd cparasitic c=1f
-xwin i_n gnd cparasitic c=1f
-xwqp q_p gnd cparasitic c=1f
-xwqn q_n gnd cparasitic c=1f
 .ends ppf_core
