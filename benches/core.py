@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,7 +46,7 @@ def main():
     run = subprocess.run(["ngspice", "-b", str(deck(folder, header, core))], cwd=folder,
                          capture_output=True, text=True, env=environment)
     (folder / "core.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
+    if run.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted", run.stdout + run.stderr):
         raise WaveformError(f"ngspice failed (exit {run.returncode}), see {folder / 'core.log'}")
 
     time, wave = read_wrdata(folder / "core.txt", ["i", "q"])
