@@ -9,6 +9,7 @@ import re
 import sys
 from pathlib import Path
 
+from .interconnect import COMPENSATION, SEGMENT_PREFIX
 from .irr import WaveformError, extremes, irr_db, mean, phasor, read_wrdata, worst
 
 SETTLE = 1.2e-9
@@ -24,12 +25,36 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def core_is_extracted(folder):
+    """Whether the run's ppf_core is the extracted core with an inductor at every outer branch.
+
+    The cells of a run stand in cells.spice, which may include the core's netlist by path.
+    """
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise WaveformError(f"{cells}: no such netlist")
+    texts = [cells.read_text(errors="replace")]
+    for included in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', texts[0]):
+        path = Path(included) if Path(included).is_absolute() else folder / included
+        if not path.is_file():
+            raise WaveformError(f"{cells}: includes {path}, which does not exist")
+        texts.append(path.read_text(errors="replace"))
+    for text in texts:
+        core = re.search(r"(?ims)^\.subckt\s+ppf_core\b(.*?)^\.ends", text)
+        if core:
+            inductors = re.findall(rf"(?im)^{SEGMENT_PREFIX}(\w+)\s", core.group(1))
+            return sorted(name.lower() for name in inductors) == sorted(COMPENSATION)
+    raise WaveformError(f"{cells}: no subcircuit ppf_core")
+
+
 def quad60(folder, vdd):
     frequency = BAND["60p5"]
     time, wave = read_wrdata(folder / "quad60.txt", ["i", "q", "supply", "follower_p", "follower_n"])
     i_value = phasor(time, wave["i"], frequency, SETTLE)
     q_value = phasor(time, wave["q"], frequency, SETTLE)
     emit("irr_db", irr_db(i_value, q_value))
+    if core_is_extracted(folder):
+        emit("irr_extracted_db", irr_db(i_value, q_value))
     emit("power_mw", 1e3 * vdd * mean(time, wave["supply"], frequency, SETTLE))
     least = min(extremes(time, wave[name], frequency, SETTLE)[0] for name in ("follower_p", "follower_n"))
     emit("follower_min_ma", 1e3 * least)
@@ -49,7 +74,7 @@ def quad(folder, vdd):
             swing[f"{output}_{tag}"] = 1e3 * (greatest - least)
         for name in names[2:]:
             vce[f"{name}_{tag}"] = extremes(time, wave[name], frequency, SETTLE)[1]
-    emit("irr_min_schematic_db", worst(irr)[1])
+    emit("irr_min_db" if core_is_extracted(folder) else "irr_min_schematic_db", worst(irr)[1])
     emit("swing_min_mvpp", worst(swing)[1])
     emit("vce_peak_v", worst(vce, lowest=False)[1])
 

@@ -29,6 +29,17 @@ def psr_files(folder, direct="psr_direct_i_db = 6.5e+01\npsr_direct_q_db = 7.0e+
     (folder / "run.log").write_text(direct)
 
 
+SCHEMATIC_CORE = """.subckt ppf_core in_p in_n i_p i_n q_p q_n gnd
+xc1a in_n m0 cap_cmim w=4.74u l=4.745u
+.ends ppf_core
+"""
+
+
+def extracted_core(segments=("xc1a", "xc1c", "xc2a", "xc2c")):
+    lines = [f"lsegment_{name} node_{name} segment_{name} 6e-12" for name in segments]
+    return ".subckt ppf_core in_p in_n i_p i_n q_p q_n gnd\nCw0 gnd m0 1e-14\n" + "\n".join(lines) + "\n.ends ppf_core\n"
+
+
 def figures_of(capsys):
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
 
@@ -51,12 +62,44 @@ def test_psr_without_the_direct_figure_fails(tmp_path):
 
 
 def test_quad60_power_and_follower_current(tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
     write(tmp_path / "quad60.txt", [sine(0.2), sine(0.2, 92), sine(0, offset=0.02), sine(4e-3, offset=5e-3), sine(3e-3, offset=5e-3)])
     post.quad60(tmp_path, 1.5)
     figures = figures_of(capsys)
     assert figures["irr_db"] == pytest.approx(35.16, abs=0.05)
     assert figures["power_mw"] == pytest.approx(30.0, rel=1e-3)
     assert figures["follower_min_ma"] == pytest.approx(1.0, abs=0.01)
+    assert "irr_extracted_db" not in figures
+
+
+def test_quad60_on_the_extracted_core(tmp_path, capsys):
+    (tmp_path / "core.spice").write_text(extracted_core())
+    (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "core.spice"}"\n* lo_bias\n')
+    write(tmp_path / "quad60.txt", [sine(0.2), sine(0.2, 92), sine(0, offset=0.02), sine(4e-3, offset=5e-3), sine(3e-3, offset=5e-3)])
+    post.quad60(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    assert figures["irr_extracted_db"] == pytest.approx(35.16, abs=0.05)
+
+
+def test_core_is_extracted(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
+    assert not post.core_is_extracted(tmp_path)
+    (tmp_path / "cells.spice").write_text(extracted_core())
+    assert post.core_is_extracted(tmp_path)
+    # a core with a segment missing is not the drawn core with its inductance
+    (tmp_path / "cells.spice").write_text(extracted_core(("xc1a", "xc1c", "xc2a")))
+    assert not post.core_is_extracted(tmp_path)
+
+
+def test_core_netlist_missing_or_absent(tmp_path):
+    with pytest.raises(WaveformError, match="no such netlist"):
+        post.core_is_extracted(tmp_path)
+    (tmp_path / "cells.spice").write_text('.include "core_lc.spice"\n')
+    with pytest.raises(WaveformError, match="does not exist"):
+        post.core_is_extracted(tmp_path)
+    (tmp_path / "cells.spice").write_text("* lo_bias\n")
+    with pytest.raises(WaveformError, match="no subcircuit ppf_core"):
+        post.core_is_extracted(tmp_path)
 
 
 def test_quad_missing_frequency_fails(tmp_path):

@@ -56,7 +56,7 @@ Node capacitance to ground in the extraction, in fF:
 
 m1 and m3 carry the stage-2 bars and their source stacks, which accounts for their extra capacitance.
 
-The whole circuit was run with the extracted core and its inductors (`signoff sim layout/cauquad_extracted.toml quad60 --corner CORNER --samples 0 -j 2`, after `make netlists`) and with the schematic core, which now has no inductors or wire loads (`signoff sim signoff/cauquad.toml quad60 --corner CORNER --samples 0 -j 2`). The amplitude is that of the fundamental at the I output.
+The whole circuit was run with the extracted core and its inductors (`signoff sim signoff/cauquad.toml quad60 --corner CORNER --samples 0`, after `make netlists`) and with the schematic core, which now has no inductors or wire loads (the same with `--schematic`). The amplitude is that of the fundamental at the I output.
 
 | Corner | IRR, extracted | IRR, schematic | I amplitude, extracted | I amplitude, schematic |
 |---|---|---|---|---|
