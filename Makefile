@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings ramp resistor-noise clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings ramp resistor-noise sweep-filter clean
 
 all: quad60
 
@@ -64,6 +64,11 @@ ramp:
 # thermal noise of a lone rsil and rppd in .noise against 4 k T R, outside CI
 resistor-noise:
 	$(SIGNOFF) sim runs/extra.toml resistor_noise --corner tt,slow_cold,fast_hot --out build/resistor_noise
+
+# stage poles and compensation frequencies on the drawn core's parasitics, outside CI
+FILTER_POINTS ?= 44,80,75,60 42,84,75,60 40,84,75,60 42,88,75,60 41,86,75,60 42,84,65,60 41,84,65,60
+sweep-filter: netlists
+	$(PYTHON) runs/filter_sweep.py $(FILTER_POINTS)
 
 clean:
 	rm -rf build spec
