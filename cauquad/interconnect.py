@@ -48,6 +48,8 @@ COMPENSATION = {
     "xc1a": ("xc1b", 75e9), "xc1c": ("xc1d", 75e9),
     "xc2a": ("xc2b", 60e9), "xc2c": ("xc2d", 60e9),
 }
+# the net that each outer capacitor's segment brings across the axis, at whichever plate takes it
+SEGMENT_NETS = {"xc1a": "in_n", "xc1c": "in_p", "xc2a": "m3", "xc2c": "m1"}
 # the architecture's bound on an outer branch
 MAX_INDUCTANCE = 10e-12
 # outer Cn against the value its drawn L asks for: the implied L may differ by this much,
@@ -219,7 +221,7 @@ def compensation_errors(segments, schematic):
 
 
 def insert_segments(netlist, segments, schematic, generator):
-    """The extracted ppf_core with each segment's L in series at the top plate of its Cn."""
+    """The extracted ppf_core with each segment's L in series at the plate of its Cn that the segment feeds."""
     text = _read(netlist, "netlist")
     devices = read_subcircuit(schematic, "ppf_core")
     extracted = read_subcircuit(netlist, "ppf_core")
@@ -229,6 +231,9 @@ def insert_segments(netlist, segments, schematic, generator):
         if capacitor not in devices:
             raise LayoutError(f"{schematic}: ppf_core has no {capacitor}, which the layout names")
         nodes = [node.lower() for node in devices[capacitor][0]]
+        net = SEGMENT_NETS.get(capacitor)
+        if net not in nodes:
+            raise LayoutError(f"{schematic}: {capacitor} has no plate on {net}, the net that its segment carries")
         matches = [name for name, (found, model, _) in extracted.items()
                    if model == "cap_cmim" and [node.lower() for node in found] == nodes]
         if len(matches) != 1:
@@ -238,10 +243,10 @@ def insert_segments(netlist, segments, schematic, generator):
         for index, line in enumerate(lines):
             words = line.split()
             if words and words[0].lower() == matches[0]:
-                words[1] = end
+                words[1 + nodes.index(net)] = end
                 lines[index] = " ".join(words)
                 break
-        inserted.append(f"{SEGMENT_PREFIX}{capacitor} {nodes[0]} {end} {segment.inductance:.4e}")
+        inserted.append(f"{SEGMENT_PREFIX}{capacitor} {net} {end} {segment.inductance:.4e}")
     ends = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
     if not ends:
         raise LayoutError(f"{netlist}: ppf_core has no .ends")

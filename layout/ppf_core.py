@@ -26,19 +26,26 @@ RESISTORS = (["xr1b", "xr1a", "xr2a", "xr2b", "xrd1"], ["xr1d", "xr1c", "xr2c", 
 PORTS = ["in_p", "in_n", "i_p", "i_n", "q_p", "q_n", "gnd"]
 # channel tracks from the bottom; each half holds its own nets, gnd runs across
 # gnd tracks between the long ones keep the filter nodes from coupling to each other
-TRACKS = [("gnd", "gnd"), ("in_p", "in_n"), ("gnd", "gnd"), ("m0", "m2"), ("gnd", "gnd"), ("m1", "m3"),
+TRACKS = [("in_p", "in_n"), ("gnd", "gnd"), ("m0", "m2"), ("gnd", "gnd"), ("m1", "m3"),
           ("gnd", "gnd"), ("i_p", "i_n"), ("q_p", "q_n")]
 
-# crossing segments: (outer capacitor fed, source capacitor, source plate, side of the row)
-SEGMENTS = [("xc1a", "xc1d", "top", "near_below"), ("xc1c", "xc1b", "top", "near_above"),
-            ("xc2a", "xc1d", "bottom", "far_above"), ("xc2c", "xc1b", "bottom", "far_below")]
+# crossing segments: (outer capacitor fed, source capacitor, net carried, side of the row)
+SEGMENTS = [("xc1a", "xc1d", "in_n", "near_below"), ("xc1c", "xc1b", "in_p", "near_above"),
+            ("xc2a", "xc1d", "m3", "far_above"), ("xc2c", "xc1b", "m1", "far_below")]
+
+# gaps between capacitor columns, counted from the axis, that hold a grounded strip: in_n against m3 and
+# m3 against m0 on the p side, and their mirror images
+SHIELDED_GAPS = (2, 3)
+# which node a resistor puts on the head next to the channel, by prefix
+NEAR_HEAD_ORDER = ("i_", "q_", "m", "in_", "gnd")
 
 MIM_ENCLOSURE = 0.6
 TOP_PLATE_INSET = 0.54
 PLATE_GAP = 0.9
-SHIELD_WIDTH = 0.4
+SHIELD_WIDTH = 0.21
+STACK_OFFSET = 1.1
 TRACK_WIDTH = 0.4
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.2
 VIA = 0.19
 GRID = 0.005
 
@@ -109,9 +116,9 @@ class Core:
             raise RuntimeError(f"the kit has no PCell {model}")
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def connect(self, net, x, layer):
-        """Record a strap end at x on layer (Metal2 from above, Metal4 from below) for net's track."""
-        self.track_points.setdefault(net, []).append((x, layer))
+    def connect(self, net, x, layer, start):
+        """Record a strap at x on layer (Metal2 from above, Metal4 from below) from start to net's track."""
+        self.track_points.setdefault(net, []).append((x, layer, start))
 
 
 def pitch_widths(devices):
@@ -130,10 +137,10 @@ def build(devices):
 
     # levels above and below the capacitor row
     stack_y = plate_top + 0.57
-    near_y = stack_y + 1.9
+    near_y = stack_y + 2.4
     far_y = near_y + SEGMENT_WIDTH + 2.0
-    source_via_y = far_y - 1.45
-    channel_y = far_y + 2.0
+    # the channel runs under the segment levels, which keeps every strap short
+    channel_y = stack_y + 0.9
     track_y = {index: channel_y + index * TRACK_PITCH for index in range(len(TRACKS))}
     resistor_y = track_y[len(TRACKS) - 1] + TRACK_WIDTH / 2 + 1.5
     level_y = {"near_above": near_y, "far_above": far_y, "near_below": -near_y, "far_below": -far_y}
@@ -156,6 +163,12 @@ def build(devices):
         sources.setdefault(segment[1], []).append(segment)
     segment_ends = {}
 
+    def plate_of(name, net):
+        top_net, bottom_net = devices[name][0]
+        if net not in (top_net, bottom_net):
+            raise SchematicError(f"{name} has no plate on {net}, which its segment carries")
+        return "top" if net == top_net else "bottom"
+
     # capacitors
     for name in sum(CAPACITORS, []):
         (top_net, bottom_net), _, params = devices[name][0], devices[name][1], devices[name][2]
@@ -164,34 +177,32 @@ def build(devices):
         core.place("cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, centre - width / 2, -length / 2)
         plate_half = width / 2 + MIM_ENCLOSURE
         top_half = width / 2 - TOP_PLATE_INSET
-        inward = centre - sign * (top_half - tab_half)
-
-        # bottom plate to its track
-        strap_x = centre + sign * (plate_half - 0.35)
-        core.square("Via4", strap_x, length / 2 + 0.3, VIA / 2)
-        core.box("Metal4", strap_x - 0.2, length / 2 + 0.1, strap_x + 0.2, channel_y)
-        core.connect(bottom_net, strap_x, "Metal4")
-
-        if name in receivers:
-            level = level_y[receivers[name][3]]
-            edge = length / 2 - TOP_PLATE_INSET
-            core.box("TopMetal1", inward - tab_half, (edge - 0.1 if level > 0 else 0.1 - edge), inward + tab_half,
-                     level + (0.95 if level > 0 else -0.95))
-            core.square("TopVia2", inward, level, 0.45)
-            segment_ends.setdefault(name, []).append(inward)
-            continue
-
-        # top plate up to a stack beside the row, then to its track
         edge = length / 2 - TOP_PLATE_INSET
-        core.box("TopMetal1", centre - tab_half, edge - 0.1, centre + tab_half, stack_y + 0.63)
-        core.square("TopVia1", centre, stack_y, 0.21)
-        core.box("Metal5", centre - 0.31, stack_y - 0.31, centre + sign * 0.8, stack_y + 0.31)
-        via4_x = centre + sign * 0.55
-        core.square("Via4", via4_x, stack_y, VIA / 2)
-        core.box("Metal4", via4_x - 0.2, stack_y - 0.2, via4_x + 0.2, channel_y)
-        core.connect(top_net, via4_x, "Metal4")
+        inward = centre - sign * (top_half - tab_half)
+        bottom_tab_x = centre - sign * (plate_half - 0.55)
+        # an input's bottom-plate tab rises beside the stack, so the stack moves outwards to keep TopMetal1 apart
+        stack_x = centre + sign * (STACK_OFFSET if bottom_net.startswith("in_") else 0.0)
 
-        for receiver, _, plate, level_name in sources.get(name, []):
+        # each plate meets either the segment that feeds this capacitor or its own track
+        fed = plate_of(name, receivers[name][2]) if name in receivers else None
+        taps = [(receiver, plate_of(name, net), level_name) for receiver, _, net, level_name in sources.get(name, [])]
+        if name in receivers:
+            taps.append((name, fed, receivers[name][3]))
+
+        if fed != "bottom":
+            strap_x = centre + sign * (plate_half - 0.35)
+            core.square("Via4", strap_x, length / 2 + 0.3, VIA / 2)
+            core.connect(bottom_net, strap_x, "Metal4", length / 2 + 0.1)
+
+        if fed != "top":
+            core.box("TopMetal1", stack_x - tab_half, edge - 0.1, stack_x + tab_half, stack_y + 0.63)
+            core.square("TopVia1", stack_x, stack_y, 0.21)
+            core.box("Metal5", stack_x - 0.31, stack_y - 0.31, stack_x + sign * 0.8, stack_y + 0.31)
+            via4_x = stack_x + sign * 0.55
+            core.square("Via4", via4_x, stack_y, VIA / 2)
+            core.connect(top_net, via4_x, "Metal4", stack_y - 0.2)
+
+        for receiver, plate, level_name in taps:
             level = level_y[level_name]
             direction = 1 if level > 0 else -1
             if plate == "top":
@@ -199,24 +210,27 @@ def build(devices):
                          level + direction * 0.95)
                 core.square("TopVia2", inward, level, 0.45)
                 segment_ends.setdefault(receiver, []).append(inward)
+                if direction > 0 and fed != "top":
+                    # join the tab and the stack beside it, which would leave a notch
+                    core.box("TopMetal1", min(inward, stack_x) - tab_half, edge - 0.1, max(inward, stack_x) + tab_half,
+                             stack_y + 0.63)
             else:
-                tab_x = centre - sign * (plate_half - 0.5)
-                via_y = direction * source_via_y
-                core.box("Metal5", tab_x - 0.31, direction * (length / 2), tab_x + 0.31, via_y + direction * 0.31)
-                core.square("TopVia1", tab_x, via_y, 0.21)
-                core.box("TopMetal1", tab_x - tab_half, via_y - direction * 0.63, tab_x + tab_half,
-                         level + direction * 0.95)
-                core.square("TopVia2", tab_x, level, 0.45)
-                segment_ends.setdefault(receiver, []).append(tab_x)
+                # Metal5 runs out to the segment, so TopMetal1 is only a pad under it, clear of the top plate
+                core.box("Metal5", bottom_tab_x - 0.31, direction * (length / 2), bottom_tab_x + 0.31,
+                         level + direction * 0.31)
+                core.square("TopVia1", bottom_tab_x, level, 0.21)
+                core.square("TopMetal1", bottom_tab_x, level, tab_half)
+                core.square("TopVia2", bottom_tab_x, level, 0.45)
+                segment_ends.setdefault(receiver, []).append(bottom_tab_x)
 
-    # grounded Metal5 between neighbouring bottom plates, which would otherwise couple filter nodes
-    columns = sorted(set(centres[name] for name in sum(CAPACITORS, [])))
-    for (left_centre, _), (right_centre, _) in zip(columns, columns[1:]):
-        shield_x = (left_centre + pitch_halves[left_centre] + right_centre - pitch_halves[right_centre]) / 2
-        core.box("Metal5", shield_x - SHIELD_WIDTH / 2, -plate_top, shield_x + SHIELD_WIDTH / 2, plate_top + 0.3)
-        core.square("Via4", shield_x, plate_top + 0.1, VIA / 2)
-        core.box("Metal4", shield_x - 0.2, plate_top - 0.1, shield_x + 0.2, channel_y)
-        core.connect("gnd", shield_x, "Metal4")
+    # grounded Metal5 between bottom plates of filter nodes that must not couple
+    for side in (0, 1):
+        for index in SHIELDED_GAPS:
+            (inner, sign), (outer, _) = (centres[CAPACITORS[side][column]] for column in (index - 1, index))
+            shield_x = (inner + sign * pitch_halves[inner] + outer - sign * pitch_halves[outer]) / 2
+            core.box("Metal5", shield_x - SHIELD_WIDTH / 2, -plate_top, shield_x + SHIELD_WIDTH / 2, plate_top + 0.3)
+            core.square("Via4", shield_x, plate_top + 0.1, VIA / 2)
+            core.connect("gnd", shield_x, "Metal4", plate_top - 0.1)
 
     # crossing segments, one straight bar each
     for receiver, _, _, level_name in SEGMENTS:
@@ -231,36 +245,39 @@ def build(devices):
         width, length = params["w"], params["l"]
         centre, sign = centres[name]
         core.place("rsil", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, centre - width / 2, resistor_y)
-        # the filter node takes the head next to the channel
-        lower, upper = (nodes[0], nodes[1]) if nodes[0].startswith("m") else (nodes[1], nodes[0])
-        if nodes[0].startswith("m") and nodes[1].startswith("m"):
-            raise SchematicError(f"{name} joins two filter nodes")
+        # the head next to the channel goes to the output, else to the filter node, since the other
+        # head's strap runs the length of the body
+        ranks = [next(rank for rank, prefix in enumerate(NEAR_HEAD_ORDER) if node.startswith(prefix)) for node in nodes]
+        if ranks[0] == ranks[1] and nodes[0] != nodes[1]:
+            raise SchematicError(f"{name} joins {nodes[0]} and {nodes[1]}, which rank alike for the near head")
+        lower, upper = (nodes[0], nodes[1]) if ranks[0] <= ranks[1] else (nodes[1], nodes[0])
         head_y = resistor_y - 0.2
         lower_x = centre - sign * 0.2
         core.square("Via1", lower_x, head_y, VIA / 2)
-        core.box("Metal2", lower_x - 0.2, channel_y - 0.2, lower_x + 0.2, head_y + 0.15)
-        core.connect(lower, lower_x, "Metal2")
+        core.connect(lower, lower_x, "Metal2", head_y + 0.15)
 
         head_y = resistor_y + length + 0.2
         via_x = centre + sign * 0.2
         upper_x = centre + sign * 1.3
         core.square("Via1", via_x, head_y, VIA / 2)
         core.box("Metal2", via_x - sign * 0.2, head_y - 0.2, upper_x + sign * 0.2, head_y + 0.2)
-        core.box("Metal2", upper_x - 0.2, channel_y - 0.2, upper_x + 0.2, head_y + 0.2)
-        core.connect(upper, upper_x, "Metal2")
+        core.connect(upper, upper_x, "Metal2", head_y + 0.2)
 
     # substrate ties beside the dummies
     for name in (CAPACITORS[0][-1], CAPACITORS[1][-1]):
         centre, sign = centres[name]
         tie_x = centre - sign * 1.5
-        tie_y = channel_y - 1.6
+        tie_y = resistor_y - 0.85
         core.place("ptap1", {}, tie_x - 0.39, tie_y - 0.39)
         core.square("Via1", tie_x, tie_y, VIA / 2)
-        core.box("Metal2", tie_x - 0.2, tie_y - 0.2, tie_x + 0.2, channel_y)
-        core.connect("gnd", tie_x, "Metal2")
+        core.connect("gnd", tie_x, "Metal2", tie_y + 0.2)
 
     # channel tracks
     points_of = dict(core.track_points)
+    levels_of = {}
+    for index, nets in enumerate(TRACKS):
+        for net in nets:
+            levels_of.setdefault(net, []).append(track_y[index])
     labelled = set()
     for index, nets in enumerate(TRACKS):
         y = track_y[index]
@@ -268,12 +285,13 @@ def build(devices):
             points = points_of.get(net, [])
             if not points:
                 raise SchematicError(f"net {net} has no device in the core")
-            xs = [x for x, _ in points]
+            xs = [x for x, _, _ in points]
             core.box("Metal3", min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
-            for x, layer in points:
+            for x, layer, start in points:
                 core.square("Via2" if layer == "Metal2" else "Via3", x, y, VIA / 2)
-                # straps were drawn to the channel floor; carry each on to its own track
-                core.box(layer, x - 0.2, channel_y - 0.2, x + 0.2, y + 0.2)
+                # each strap ends at the farthest track of its net
+                end = min(levels_of[net]) - 0.2 if layer == "Metal2" else max(levels_of[net]) + 0.2
+                core.box(layer, x - 0.2, start, x + 0.2, end)
             if net in PORTS and net not in labelled:
                 core.text("Metal3.text", net, (min(xs) + max(xs)) / 2, y)
                 labelled.add(net)
