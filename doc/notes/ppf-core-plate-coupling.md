@@ -10,4 +10,4 @@ The first drawing of the core placed the Metal5 bottom plates 0.3 um apart, ran 
 
 With those Cn sizes matched to their segments, the core bench gave 32.8 dB at tt, 26.6 dB at slow_cold and 28.4 dB at fast_hot (`signoff sim signoff/ppf_core.toml core --corner CORNER -j 2`). The bench's deck, run in ngspice at slow_cold on that extraction with the couplings between filter nodes deleted, gave 35.4 dB, and with every wiring capacitance deleted 37.1 dB. The couplings, not the load to ground, set the loss.
 
-Fix: a grounded Metal5 strip in each 0.9 um gap between bottom plates, a gnd track between each pair of long tracks, and the outputs of xc2b and xc2d moved to the bottom plate. The drawn core now gives 34.9, 32.7 and 34.1 dB at tt, slow_cold and fast_hot.
+Fix: a grounded Metal5 strip in each 0.9 um gap between bottom plates, a gnd track between each pair of long tracks, and the outputs of xc2b and xc2d moved to the bottom plate. That drawing gave 34.9, 32.7 and 34.1 dB at tt, slow_cold and fast_hot. The later drawing described in Filter core layout keeps the strips only in the gaps where the plates on either side would couple filter nodes, and turns the plates so that no output takes a bottom plate.

@@ -4,4 +4,4 @@ Before the shields, the gaps between bottom plates were widened from 0.3 to 1.0 
 
 Fix: a 0.9 um gap with a grounded Metal5 strip in it, which removes the plate coupling at a smaller width, gnd tracks between the long tracks, and 3 um wide segments, which bring stage 2 back to 9.5 pH.
 
-A shielded version with 2 um segments then showed, in its extraction, 5.1 fF from i_p to ground against 2.5 fF from q_p, because the output of xc2a was its bottom plate and that of xc2b its top plate. xc2b and xc2d were turned over so that every stage-2 output takes a bottom plate, and both outputs now carry 6.4 fF.
+A shielded version with 2 um segments then showed, in its extraction, 5.1 fF from i_p to ground against 2.5 fF from q_p, because the output of xc2a was its bottom plate and that of xc2b its top plate. xc2b and xc2d were turned over so that every stage-2 output took a bottom plate, and both outputs then carried 6.4 fF. In the later drawing described in Filter core layout, every stage-2 output takes a top plate and carries 1.4 to 1.5 fF.
