@@ -4,7 +4,7 @@ The core is drawn by `layout/ppf_core.py`, a klayout.db script that places the k
 
 ## Floorplan
 
-The capacitors stand in one row and the resistors in one row above it, with a channel of Metal3 tracks between the two. The p-side devices lie left of the axis and their n-side twins are mirrored to the right, so each I device faces an I device and each Q device a Q device across the axis. A dummy ends each row on both sides. The core is 63.4 x 42.1 um.
+The capacitors stand in one row and the resistors in one row above it, with a channel of Metal3 tracks between the two. The p-side devices lie left of the axis and their n-side twins are mirrored to the right, so each I device faces an I device and each Q device a Q device across the axis. A dummy ends each row on both sides. The core is 63.4 x 41.4 um.
 
 | Column from the axis | Capacitor (p side, n side) | Resistor (p side, n side) |
 |---|---|---|
@@ -28,7 +28,7 @@ Only the outer branches cross the axis. Each crossing is one straight bar of Top
 
 | Segment | From | Length | L | Cn (w x l) | C of the stage |
 |---|---|---|---|---|---|
-| xc1a, xc1c | in_n, in_p (bottom plate of xc1d, xc1b) | 10.96 um | 4.34 pH | 35.00 fF (4.775 x 4.78 um) | 36.21 fF |
+| xc1a, xc1c | in_n, in_p (bottom plate of xc1d, xc1b) | 10.96 um | 4.34 pH | 43.37 fF (4.775 x 5.935 um) | 45.27 fF |
 | xc2a, xc2c | m3, m1 (top plate of xc1d, xc1b) | 19.38 um | 9.57 pH | 19.39 fF (3.54 x 3.545 um) | 19.91 fF |
 
 The stage-2 segments reach 9.6 pH against the aim of 5 pH, within the bound of 10 pH. They span three columns, which the column order sets, and a wider bar gains little because L falls only with the logarithm of the width. The TopMetal1 tabs between each bar and its plates are not part of the bar and add no L in the model.
@@ -44,32 +44,32 @@ The stage-2 segments reach 9.6 pH against the aim of 5 pH, within the bound of 1
 
 ## Results
 
-`signoff run signoff/ppf_core.toml -j 2` passes with no DRC error and an LVS match. The extraction holds 94.0 fF of wiring capacitance (`ppf_core.wiring_fF`), against 129.2 fF in the drawing before the plates were turned. The `core` bench drives the extracted core with its inserted inductors from the transistor lo_input and loads it with the two lo_buffers and mixer quads.
+`signoff run signoff/ppf_core.toml -j 2` passes with no DRC error and an LVS match. The extraction holds 92.6 fF of wiring capacitance (`ppf_core.wiring_fF`), against 129.2 fF in the drawing before the plates were turned. The `core` bench drives the extracted core with its inserted inductors from the transistor lo_input and loads it with the two lo_buffers and mixer quads.
 
 | Corner | core_irr (extracted core with segment L) |
 |---|---|
-| tt | 32.5 dB |
-| slow_cold | 37.4 dB |
-| fast_hot | 37.6 dB |
+| tt | 32.4 dB |
+| slow_cold | 37.6 dB |
+| fast_hot | 37.7 dB |
 
 Node capacitance to ground in the extraction, in fF:
 
 | Drawing | in_p, in_n | m0, m2 | m1, m3 | i_p, i_n | q_p, q_n |
 |---|---|---|---|---|---|
-| this one | 7.9 to 8.0 | 6.2 | 9.8 to 9.9 | 1.4 | 1.5 |
+| this one | 7.8 to 7.9 | 6.3 | 9.9 to 10.0 | 1.4 to 1.5 | 1.6 |
 | before the plates were turned | 7.6 to 7.7 | 10.4 to 10.5 | 14.0 to 14.2 | 6.4 | 6.4 |
 
-m1 and m3 carry the stage-2 bars, their TopMetal1 tabs and the bottom plates behind them, which accounts for their extra capacitance. The largest couplings between nodes are those of each input to the filter nodes of its own side (in_p to m1 1.30 fF, in_n to m3 1.23 fF, in_p to m3 1.15 fF, in_n to m1 0.97 fF), the plate fringe of xc2b and xc2d (m0 to q_p, m2 to q_n, 0.60 fF) and m0 to m1 and m2 to m3 (0.53 fF).
+m1 and m3 carry the stage-2 bars, their TopMetal1 tabs and the bottom plates behind them, which accounts for their extra capacitance. The largest couplings between filter nodes are those of the inputs to m1 and m3 (in_p to m1 1.34 fF, in_n to m3 1.27 fF, in_p to m3 1.17 fF, in_n to m1 0.98 fF), m0 to m1 and m2 to m3 (0.59 fF), the plate fringe of xc2b and xc2d (m0 to q_p, m2 to q_n, 0.59 fF) and m0 to i_p and m2 to i_n (0.52 fF).
 
 The whole circuit was run with the extracted core and its inductors (`signoff sim signoff/cauquad.toml quad60 --corner CORNER --samples 0 -j 2` and the same for `quad`, after `make netlists`). The amplitude is that of the fundamental at the I output, and the IRR of quad is the lowest of 57, 60.5 and 64 GHz.
 
 | Corner | I amplitude | IRR at 60.5 GHz | lowest IRR (quad) | least swing (quad) |
 |---|---|---|---|---|
-| tt | 165 mV | 32.5 dB | 32.5 dB | 303 mVpp |
-| slow_cold | 95 mV | 37.4 dB | 31.8 dB | 177 mVpp |
-| fast_hot | 255 mV | 37.6 dB | 32.0 dB | 460 mVpp |
+| tt | 170 mV | 32.4 dB | 32.4 dB | 311 mVpp |
+| slow_cold | 99 mV | 37.6 dB | 32.0 dB | 183 mVpp |
+| fast_hot | 261 mV | 37.7 dB | 31.9 dB | 469 mVpp |
 
-Against the drawing before the plates were turned (148, 86 and 227 mV), the amplitude is 0.9 to 1.0 dB higher at every corner. The smaller load moved the poles up, so R1 went from 100 to 108.6 ohm and R2 from 100 to 94.7 ohm (see the note on the untuned poles of the lighter core).
+Against the drawing before the plates were turned (148, 86 and 227 mV), the amplitude is 1.2 dB higher at every corner. The smaller load moved the poles up, so R2 went from 100 to 94.7 ohm and stage 1 from 100 ohm and 36.2 fF to 86.8 ohm and 45.3 fF, which puts the poles at 40.5 and 84 GHz (see Untuned poles in the lighter core).
 
 ## Fault
 

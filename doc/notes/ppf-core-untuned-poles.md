@@ -38,6 +38,8 @@ The lowest IRR fell from 29.0 to 28.3 dB at slow_cold and from 30.2 to 29.8 dB a
 
 A longer R1 lifts slow_cold at 57 GHz and costs tt, and a shorter R2 lifts fast_hot at 64 GHz. The IRR at tt stays near 33 dB once the corners are balanced, close to the 33.4 dB that the schematic core of the earlier values gave at 60.5 GHz (quad60 with `--schematic`).
 
-Fix: R1 of 14.5 um (108.6 ohm) and R2 of 12.5 um (94.7 ohm), which put the poles at 40.5 and 84 GHz and give a lowest IRR of 31.8 dB over the band and the three corners. The compensation frequencies stay at 75 and 60 GHz.
+R1 of 14.5 um (108.6 ohm) and R2 of 12.5 um (94.7 ohm) put the poles at 40.5 and 84 GHz and, drawn, gave a lowest IRR of 31.8 dB over the band and the three corners, with 165 mV at the I output at tt. Stage 1 was then taken to 0.8 of that impedance at the same pole, with R1 of 11.36 um (86.8 ohm) and C1 of 45.3 fF, whose extra area goes into the length of the plate so that the segments keep their length. Drawn and run in the same way, that gave 170 mV at tt and a lowest IRR of 31.9 dB. Stage 1 at 0.67 of the impedance, tried in the inserted netlist only, gave 172 mV and 31.9 dB, too little more to pay for the taller row.
+
+Fix: R1 of 86.8 ohm with C1 of 45.3 fF, and R2 of 94.7 ohm with C2 of 19.9 fF. The compensation frequencies stay at 75 and 60 GHz.
 
 An earlier form of the same drawing put the TopVia1 of each input's bottom-plate tab 1.45 um inside the segment level, as the stage-2 tabs had been. Its TopMetal1 came within 0.6 um of the stack of the same capacitor and within 1.5 um of the top plate, against the 1.64 um of TM1.b. The tabs now carry Metal5 out to the segment and stand TopMetal1 only as a pad under the TopVia2, and the stacks of stage 1 sit 1.1 um outwards.
