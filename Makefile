@@ -65,8 +65,8 @@ ramp:
 resistor-noise:
 	$(SIGNOFF) sim runs/extra.toml resistor_noise --corner tt,slow_cold,fast_hot --out build/resistor_noise
 
-# stage poles and compensation frequencies on the drawn core's parasitics, outside CI
-FILTER_POINTS ?= 44,80,75,60 42,84,75,60 40,84,75,60 42,88,75,60 41,86,75,60 42,84,65,60 41,84,65,60
+# stage capacitors and compensation frequencies on the drawn core's parasitics, outside CI
+FILTER_POINTS ?= 45.3,19.91,75,60 43,19.91,75,60 47.5,19.91,75,60 45.3,19,75,60 45.3,21,75,60 45.3,19.91,65,60 45.3,19.91,75,50
 sweep-filter: netlists
 	$(PYTHON) runs/filter_sweep.py $(FILTER_POINTS)
 
