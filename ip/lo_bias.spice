@@ -17,12 +17,13 @@ xtail_cap vtail gnd cap_cmim w=81.6u l=81.6u
 * The feed is cascoded because its drain follows vcc and both base bias sources copy its current.
 xfeed feed ref gnd gnd sg13_lv_nmos w=8.2u l=0.5u ng=1 ad=2.788p as=2.788p pd=17.08u ps=17.08u
 xfeed_cascode pgate iref feed gnd sg13_lv_nmos w=8.2u l=0.5u ng=1 ad=2.788p as=2.788p pd=17.08u ps=17.08u
-* wide for weak inversion: the sources keep only 0.23 V at slow_cold
-xpdiode pgate pgate vcc vcc sg13_lv_pmos w=80u l=1u ng=8 ad=13.6p as=17.0p pd=82.72u ps=103.4u
+* wide for weak inversion: the sources keep only 0.15 V at ss, -20 C and rppd at its
+* highest. Against 0.3 V they lose 6 % of their current there at 1.2 uA/um, 4 % at 0.3 uA/um.
+xpdiode pgate pgate vcc vcc sg13_lv_pmos w=320u l=1u ng=32 ad=54.4p as=57.8p pd=330.88u ps=351.56u
 
 * input pair base bias
 * 3x the feed, 280 uA: 90 uA offset, 185 uA shunt, base current
-xin_source in_top pgate vcc vcc sg13_lv_pmos w=240u l=1u ng=24 ad=40.8p as=44.2p pd=248.16u ps=268.84u
+xin_source in_top pgate vcc vcc sg13_lv_pmos w=960u l=1u ng=96 ad=163.2p as=166.6p pd=992.64u ps=1013.32u
 * 0.41 V offset at 90 uA: 4.5 kohm, so the pairs' emitters sit near 0.32 V at slow_cold,
 * where the pairs run 0.75 mA per Nx = 1 unit, four times the shunt's density
 xin_offset in_top in_base gnd rppd w=1u l=17.15u
@@ -39,7 +40,7 @@ xin_resistor in_top vb_in gnd rppd w=2u l=7.4u
 xin_cap vb_in gnd cap_cmim w=81.6u l=81.6u
 
 * buffer base bias
-xbuf_source buf_top pgate vcc vcc sg13_lv_pmos w=240u l=1u ng=24 ad=40.8p as=44.2p pd=248.16u ps=268.84u
+xbuf_source buf_top pgate vcc vcc sg13_lv_pmos w=960u l=1u ng=96 ad=163.2p as=166.6p pd=992.64u ps=1013.32u
 xbuf_offset buf_top buf_base gnd rppd w=1u l=17.15u
 xbuf_sink buf_sink ref gnd gnd sg13_lv_nmos w=4.1u l=0.5u ng=1 ad=1.394p as=1.394p pd=8.88u ps=8.88u
 xbuf_sink_cascode buf_base iref buf_sink gnd sg13_lv_nmos w=4.1u l=0.5u ng=1 ad=1.394p as=1.394p pd=8.88u ps=8.88u

@@ -1,9 +1,10 @@
 .subckt lo_input vcc gnd in_p in_n vb_in vtail out_p out_n
 
 * termination
-* 50 ohm: 7 ohm/sq over 6.5 squares plus two 2.25 ohm heads
-xterm_p in_p tap gnd rsil w=2u l=13.13u
-xterm_n tap in_n gnd rsil w=2u l=13.13u
+* 50 ohm of rppd, which holds within 10 % over the corners where rsil falls to 0.73
+* 260 ohm/sq over 0.16 squares plus two 4.4 ohm heads at w = 8 um
+xterm_p in_p tap gnd rppd w=8u l=1.269u
+xterm_n tap in_n gnd rppd w=8u l=1.269u
 * the tap has no dc path, so the pins take any source common mode
 * 1 pF: 2.6 ohm common-mode ground at 60 GHz
 xtap tap gnd cap_cmim w=25.8u l=25.8u
@@ -19,29 +20,26 @@ xbias_p vb_in base_p gnd rppd w=0.5u l=5.63u
 xbias_n vb_in base_n gnd rppd w=0.5u l=5.63u
 
 * limiting pair
-* 1.75 mA idle, 4.5 mA peak per side: two Nx=1 units, near peak fT
+* 2 mA idle, 4 mA peak per side: two Nx=1 units, near peak fT
 xpair_p1 collector_n base_p tail gnd npn13G2 Nx=1
 xpair_p2 collector_n base_p tail gnd npn13G2 Nx=1
 xpair_n1 collector_p base_n tail gnd npn13G2 Nx=1
 xpair_n2 collector_p base_n tail gnd npn13G2 Nx=1
 
 * collector loads
-* 86 ohm: 7 ohm/sq over 11.7 squares plus heads; more would cost sink headroom at slow_cold
-xload_p vcc collector_p gnd rsil w=2u l=23.52u
-xload_n vcc collector_n gnd rsil w=2u l=23.52u
+* 86 ohm of rppd, so the collector swing no longer follows the rsil corner
+* 260 ohm/sq over 0.29 squares plus two 5.8 ohm heads at w = 6 um
+xload_p vcc collector_p gnd rppd w=6u l=1.715u
+xload_n vcc collector_n gnd rppd w=6u l=1.715u
 
 * tail sink
-* The tail takes 3.5 mA rather than 3 mA. The follower sinks settle at 5.7 mA behind
-* their series resistors, so the block stays within 15 mA, and the extra collector swing
-* is what lifts the outputs to 300 mVpp at 60.5 GHz.
-* 15 ohm keeps the sink's drain capacitance off the emitters, which holds down the 2f
-* common mode of the collectors: 7 ohm/sq over 1.93 squares plus heads, 52 mV at 3.5 mA
-xtail_isolation tail sink gnd rsil w=6u l=11.6u
-* 3.5 mA at 12.5 uA/um: w = 280 um
-xtail sink vtail gnd gnd sg13_lv_nmos w=280u l=0.5u ng=28 ad=53.2p as=57p pd=290.6u ps=311.4u
+* 10 ohm keeps the sink's drain capacitance off the emitters at 2f, 40 mV at 4 mA
+xtail_isolation tail sink gnd rppd w=20u l=0.5u
+* 4 mA at 12.5 uA/um: w = 320 um
+xtail sink vtail gnd gnd sg13_lv_nmos w=320u l=0.5u ng=32 ad=60.8p as=64.6p pd=332.16u ps=352.92u
 
 * followers
-* 5.7 mA idle, 10 mA peak: six Nx=1 units a side
+* 5.7 mA idle: six Nx=1 units a side
 xfollow_p1 vcc collector_p out_p gnd npn13G2 Nx=1
 xfollow_p2 vcc collector_p out_p gnd npn13G2 Nx=1
 xfollow_p3 vcc collector_p out_p gnd npn13G2 Nx=1
@@ -55,16 +53,28 @@ xfollow_n4 vcc collector_n out_n gnd npn13G2 Nx=1
 xfollow_n5 vcc collector_n out_n gnd npn13G2 Nx=1
 xfollow_n6 vcc collector_n out_n gnd npn13G2 Nx=1
 
+* follower sink isolation
+* A 6 mA sink has 250 to 280 fF on its drain, which would load the filter drive. Each
+* sink hangs behind a coil shunted by 79 fF, a tank that resonates at 41 GHz, so it is
+* -63 ohm at 60.5 GHz and has no dc drop to take from the sink's headroom.
+* The shunt capacitor also gives the 2f common mode of the outputs a low path (-19 ohm
+* at 121 GHz). A bare coil leaves 16 mV of it at tt and moves the I/Q ratio by 2 to 3 %.
+xisolation_p out_p sink_p coil
+xisolation_n out_n sink_n coil
+xshunt_p out_p sink_p cap_cmim w=7.2u l=7.2u
+xshunt_n out_n sink_n cap_cmim w=7.2u l=7.2u
+
 * follower sinks
-* A 6 mA sink has about 230 fF on its drain, 11 ohm at 60.5 GHz, which would take
-* most of the follower current. The series resistor isolates it; its drop sets the
-* sink headroom at slow_cold, so it stays at 33 ohm.
-* 33 ohm: 7 ohm/sq over 4.5 squares plus heads, 1 mA/um
-xseries_p out_p sink_p gnd rsil w=6u l=27.04u
-xseries_n out_n sink_n gnd rsil w=6u l=27.04u
-* 6 mA at 12.5 uA/um: w = 480 um
-xsink_p sink_p vtail gnd gnd sg13_lv_nmos w=480u l=0.5u ng=48 ad=91.2p as=95p pd=498.2u ps=519u
-xsink_n sink_n vtail gnd gnd sg13_lv_nmos w=480u l=0.5u ng=48 ad=91.2p as=95p pd=498.2u ps=519u
+* 5.7 mA at 12.5 uA/um: w = 480 um
+xsink_p sink_p sink_gate gnd gnd sg13_lv_nmos w=480u l=0.5u ng=48 ad=91.2p as=95p pd=498.24u ps=519u
+xsink_n sink_n sink_gate gnd gnd sg13_lv_nmos w=480u l=0.5u ng=48 ad=91.2p as=95p pd=498.24u ps=519u
+
+* sink gate filter
+* The sink drains carry the supply ripple, and their gate-drain capacitance would put it
+* on vtail, which sets every tail. 20 kohm and 10 pF hold it off vtail and cut it at the
+* sink gates to the share that 10 pF allows.
+xgate_resistor vtail sink_gate gnd rppd w=0.5u l=38u
+xgate_cap sink_gate gnd cap_cmim w=81.6u l=81.6u
 
 * estimated wire loads, taken out once the block is drawn
 xwire_base_p base_p gnd cparasitic c=2f
