@@ -20,7 +20,7 @@ The drain junction of the sinks is not the cause: without it the sidebands are n
 
 ## Fix so far
 
-The follower sinks now take their gate bias from vtail through 20 kohm with 10 pF at the gates, and their drains sit behind the isolation tank (see the note on follower sink isolation). The psr bench gives 27.4 dB at tt (slow ripple 32.6 dB, tones 27.4 to 28.6 dB) against 26.1 dB before.
+The follower sinks now take their gate bias from vtail through 20 kohm with 10 pF at the gates, and their drains sit behind the isolation tank (see the note on follower sink isolation). The psr bench gives 27.4 dB at tt (slow ripple 32.6 dB, tones 27.4 to 28.6 dB) against 26.1 dB before, and 26.9 dB worst of 30 seeds against 25.4 dB.
 
 The runs below come from an intermediate step with 4.3 mA sinks and a 3.5 mA tail.
 
