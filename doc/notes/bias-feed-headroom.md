@@ -1,6 +1,6 @@
 # PMOS feed headroom in lo_bias (open)
 
-The PMOS sources that feed vb_in and vb_buf sit between VCC and the top of each VBE multiplier. The multiplier's level is a shunt VBE plus a 0.41 V offset across rppd, so it is highest where the transistors are cold and rppd is at its highest. At the slow_hotpassives_cold crossing (ss, HBT wcs, res and cap wcs, 1.43 V, -20 C) the sources keep only 0.145 V (headroom bench, least over the LO period), where 0.25 V or more would be wanted.
+The PMOS sources that feed vb_in and vb_buf sit between VCC and the top of each VBE multiplier. The multiplier's level is a shunt VBE plus a 0.41 V offset across rppd, so it is highest where the transistors are cold and rppd is at its highest. At the slow_hotpassives_cold crossing (ss, HBT wcs, res and cap wcs, 1.43 V, -20 C) the sources keep only 0.145 V, the least over the LO period in a copy of the quad60 bench that records each sink, tail and feed voltage. 0.25 V or more would be wanted.
 
 At 240 um (1.2 uA/um) the sources were in their knee there. A sweep of one source at ss and -20 C gives 6 % less current at 0.15 V than at 0.3 V. The sources and the diode are now four times wider (960 and 320 um, 0.3 uA/um), which brings that loss to 4 % and halves the output conductance at 0.15 V. The voltage across them does not change, because it is set by the multiplier level.
 
