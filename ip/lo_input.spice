@@ -1,10 +1,9 @@
 .subckt lo_input vcc gnd in_p in_n vb_in vtail out_p out_n
 
 * termination
-* 50 ohm of rppd, which holds within 10 % over the corners where rsil falls to 0.73
-* 260 ohm/sq over 0.16 squares plus two 4.4 ohm heads at w = 8 um
-xterm_p in_p tap gnd rppd w=8u l=1.269u
-xterm_n tap in_n gnd rppd w=8u l=1.269u
+* 50 ohm: 7 ohm/sq over 6.5 squares plus two 2.25 ohm heads
+xterm_p in_p tap gnd rsil w=2u l=13.13u
+xterm_n tap in_n gnd rsil w=2u l=13.13u
 * the tap has no dc path, so the pins take any source common mode
 * 1 pF: 2.6 ohm common-mode ground at 60 GHz
 xtap tap gnd cap_cmim w=25.8u l=25.8u
