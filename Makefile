@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cauquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all quad60 test pytest signoff mismatch clean
+.PHONY: all quad60 test pytest signoff mismatch split buffer_mismatch clean
 
 all: quad60
 
@@ -24,6 +24,15 @@ signoff:
 # 30 fixed-seed mismatch samples of quad60 on the schematic, outside CI
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 30
+
+# quad60's 30-seed spread split by device family, outside CI
+FAMILIES ?=
+split:
+	$(PYTHON) mismatch/split.py -j 2 $(FAMILIES)
+
+# lo_buffer alone over the 30 fixed seeds, outside CI
+buffer_mismatch:
+	$(SIGNOFF) sim mismatch/buffer.toml buffer --corner tt --samples 30 -j 2 --out build/buffer_mismatch
 
 clean:
 	rm -rf build spec

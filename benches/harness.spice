@@ -20,3 +20,9 @@ rsource_n source_n lo_n 50
 xdut vcc 0 ref lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n cauquad
 xmix_i lo_i_p lo_i_n vmix 0 mixer_load
 xmix_q lo_q_p lo_q_n vmix 0 mixer_load
+
+* kick into the filter outputs, zero unless a bench alters kick
+* a behavioural source adds no breakpoints, so the other benches keep their time steps
+.param kick=0
+bkick_i xdut.ppf_i_n xdut.ppf_i_p i = kick * (time > 50p && time < 54p ? 0.5 - 0.5 * cos(2 * pi * (time - 50p) / 4p) : 0)
+bkick_q xdut.ppf_q_n xdut.ppf_q_p i = kick * (time > 50p && time < 54p ? 0.5 - 0.5 * cos(2 * pi * (time - 50p) / 4p) : 0)

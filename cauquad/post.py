@@ -3,6 +3,7 @@
 Usage: python3 -m cauquad.post BENCH, with SIGNOFF_DIR (the run folder) and SIGNOFF_VDD set.
 """
 
+import cmath
 import math
 import os
 import re
@@ -16,6 +17,10 @@ BAND = {"57": 57e9, "60p5": 60.5e9, "64": 64e9}
 FILE_TAG = {"57": "57e9", "60p5": "60.5e9", "64": "64e9"}
 RIPPLE_TONES = (100e6, 200e6)
 TONE_SETTLE = 2e-9
+KICK_END = 54e-12
+KICK_WINDOW = 100e-12
+# a differential output below 1 nV is taken as the simulator's floor
+KICK_FLOOR = 1e-9
 
 
 def emit(name, value):
@@ -30,11 +35,20 @@ def quad60(folder, vdd):
     i_value = phasor(time, wave["i"], frequency, SETTLE)
     q_value = phasor(time, wave["q"], frequency, SETTLE)
     emit("irr_db", irr_db(i_value, q_value))
+    emit("phase_error_deg", phase_error_deg(i_value, q_value))
+    emit("amplitude_ratio", abs(q_value / i_value))
     emit("power_mw", 1e3 * vdd * mean(time, wave["supply"], frequency, SETTLE))
     least = min(extremes(time, wave[name], frequency, SETTLE)[0] for name in ("follower_p", "follower_n"))
     emit("follower_min_ma", 1e3 * least)
     emit("amplitude_i_mv", 1e3 * abs(i_value))
     emit("amplitude_q_mv", 1e3 * abs(q_value))
+
+
+def phase_error_deg(i_phasor, q_phasor):
+    """arg(Q/I) - 90 degrees, the same phase error that irr_db takes."""
+    if i_phasor == 0 or q_phasor == 0:
+        raise WaveformError("an output has no fundamental")
+    return math.degrees(cmath.phase(q_phasor / i_phasor * -1j))
 
 
 def quad(folder, vdd):
@@ -52,6 +66,41 @@ def quad(folder, vdd):
     emit("irr_min_schematic_db", worst(irr)[1])
     emit("swing_min_mvpp", worst(swing)[1])
     emit("vce_peak_v", worst(vce, lowest=False)[1])
+
+
+def buffer(folder, vdd):
+    """Gain and phase from the source to the output of the lo_buffer block run."""
+    frequency = BAND["60p5"]
+    time, wave = read_wrdata(folder / "buffer.txt", ["source", "output"])
+    source = phasor(time, wave["source"], frequency, SETTLE)
+    output = phasor(time, wave["output"], frequency, SETTLE)
+    if source == 0 or output == 0:
+        raise WaveformError("the source or the output has no fundamental")
+    emit("output_mvpp", 2e3 * abs(output))
+    emit("gain", abs(output / source))
+    emit("phase_deg", math.degrees(cmath.phase(output / source)))
+
+
+def peak_to_peak(time, value, start, stop):
+    inside = value[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise WaveformError(f"the run holds no samples from {start:.4g} to {stop:.4g} s")
+    return float(inside.max() - inside.min())
+
+
+def kick(folder, vdd):
+    time, wave = read_wrdata(folder / "kick.txt", ["i", "q"])
+    if time[-1] < KICK_END + 2 * KICK_WINDOW:
+        raise WaveformError(f"the run ends at {time[-1]:.4g} s, too soon after the kick")
+    decay = {}
+    for output in ("i", "q"):
+        early = peak_to_peak(time, wave[output], KICK_END, KICK_END + KICK_WINDOW)
+        late = peak_to_peak(time, wave[output], time[-1] - KICK_WINDOW, time[-1])
+        if early < 1e-3:
+            raise WaveformError(f"the kick moved the {output} output by only {1e3 * early:.3g} mVpp")
+        emit(f"kick_{output}_mvpp", 1e3 * early)
+        decay[output] = 20 * math.log10(early / max(late, KICK_FLOOR))
+    emit("ring_decay_db", worst(decay)[1])
 
 
 def printed(folder, name):
@@ -98,7 +147,7 @@ def psr(folder, vdd):
     emit("psr_min_db", worst(rejection)[1])
 
 
-BENCHES = {"quad60": quad60, "quad": quad, "psr": psr}
+BENCHES = {"quad60": quad60, "quad": quad, "psr": psr, "kick": kick, "buffer": buffer}
 
 
 def main(argv):

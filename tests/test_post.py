@@ -62,3 +62,68 @@ def test_quad60_power_and_follower_current(tmp_path, capsys):
 def test_quad_missing_frequency_fails(tmp_path):
     with pytest.raises(WaveformError, match="no such"):
         post.quad(tmp_path, 1.5)
+
+
+def test_quad60_phase_error_and_amplitude_ratio(tmp_path, capsys):
+    # Q 3 degrees late and 2 % high; sine() takes cosine phase, so Q leading by 90 degrees is +90
+    write(tmp_path / "quad60.txt", [sine(0.2), sine(0.204, 87), sine(0, offset=0.02), sine(4e-3, offset=5e-3), sine(3e-3, offset=5e-3)])
+    post.quad60(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    assert figures["phase_error_deg"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["amplitude_ratio"] == pytest.approx(1.02, abs=1e-4)
+    assert figures["amplitude_q_mv"] / figures["amplitude_i_mv"] == pytest.approx(1.02, abs=1e-4)
+
+
+def test_phase_error_sign_and_swapped_outputs():
+    i_value = 1.0 + 0j
+    assert post.phase_error_deg(i_value, 1j * np.exp(1j * np.radians(2.5))) == pytest.approx(2.5, abs=1e-9)
+    assert post.phase_error_deg(1j * np.exp(1j * np.radians(2.5)), i_value) == pytest.approx(177.5, abs=1e-9)
+    with pytest.raises(WaveformError):
+        post.phase_error_deg(0j, i_value)
+
+
+def ringing(amplitude, tau, offset=0.3):
+    # a tone at 60.5 GHz that starts at the end of the kick and decays with time constant tau
+    return lambda time: offset + np.where(time > 54e-12, amplitude * np.exp(-(time - 54e-12) / tau) * np.sin(2 * np.pi * FREQUENCY * time), 0)
+
+
+def test_kick_decay(tmp_path, capsys):
+    # I decays by 1 Np in 100 ps, so from the first 100 ps to the last, 1.846 ns later, it falls
+    # by about 18.46 Np = 160.3 dB and lands on the floor: 0.4 V against 1 nV is 172 dB at most.
+    # Q decays by 1 Np in 400 ps, 40.1 dB, and sets the figure.
+    write(tmp_path / "kick.txt", [ringing(0.2, 100e-12), ringing(0.2, 400e-12)], points=40000)
+    post.kick(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    assert figures["ring_decay_db"] == pytest.approx(20 * np.log10(np.e) * 1.846e-9 / 400e-12, abs=0.3)
+    assert 370 < figures["kick_i_mvpp"] < 400
+
+
+def test_kick_on_the_floor_gives_a_finite_figure(tmp_path, capsys):
+    write(tmp_path / "kick.txt", [ringing(0.2, 5e-12), ringing(0.2, 5e-12)], points=40000)
+    post.kick(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    assert np.isfinite(figures["ring_decay_db"])
+    assert figures["ring_decay_db"] == pytest.approx(20 * np.log10(figures["kick_i_mvpp"] / 1e3 / 1e-9), abs=0.01)
+
+
+def test_kick_growing_ringing_gives_a_negative_decay(tmp_path, capsys):
+    write(tmp_path / "kick.txt", [ringing(0.2, -2e-9), ringing(0.2, 100e-12)], points=40000)
+    post.kick(tmp_path, 1.5)
+    assert figures_of(capsys)["ring_decay_db"] < 0
+
+
+def test_kick_that_missed_fails(tmp_path):
+    write(tmp_path / "kick.txt", [ringing(0, 100e-12), ringing(0.2, 100e-12)], points=40000)
+    with pytest.raises(WaveformError, match="kick moved"):
+        post.kick(tmp_path, 1.5)
+    with pytest.raises(WaveformError, match="no such"):
+        post.kick(tmp_path / "absent", 1.5)
+
+
+def test_buffer_gain_and_phase(tmp_path, capsys):
+    write(tmp_path / "buffer.txt", [sine(0.125), sine(0.25, -100)])
+    post.buffer(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    assert figures["gain"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["phase_deg"] == pytest.approx(-100.0, abs=0.01)
+    assert figures["output_mvpp"] == pytest.approx(500.0, rel=1e-3)

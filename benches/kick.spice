@@ -1,0 +1,14 @@
+cauquad ringing after a kick with the lo off
+* 8 fC into each filter output pair at 50 ps, then free decay to 2 ns
+.param f_lo=60.5e9 lo_amp=0 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0
+.include harness.spice
+
+.control
+save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
+alterparam kick = 4m
+reset
+tran 0.2p 2n
+let i_out = v(lo_i_p) - v(lo_i_n)
+let q_out = v(lo_q_p) - v(lo_q_n)
+wrdata kick.txt i_out q_out
+.endc
