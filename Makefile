@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cauquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all quad60 test pytest signoff mismatch split buffer_mismatch clean
+.PHONY: all quad60 test pytest signoff mismatch clean
 
 all: quad60
 
@@ -25,10 +25,16 @@ signoff:
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 30
 
+.PHONY: split sensitivity buffer_mismatch
+
 # quad60's 30-seed spread split by device family, outside CI
 FAMILIES ?=
 split:
 	$(PYTHON) mismatch/split.py -j 2 $(FAMILIES)
+
+# quad60's I/Q phase against 1 fF at the filter and buffer outputs, outside CI
+sensitivity:
+	$(PYTHON) mismatch/sensitivity.py
 
 # lo_buffer alone over the 30 fixed seeds, outside CI
 buffer_mismatch:

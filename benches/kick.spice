@@ -1,9 +1,15 @@
 cauquad ringing after a kick with the lo off
 * 8 fC into each filter output pair at 50 ps, then free decay to 2 ns
+* the operating point gives the buffer tail sinks' headroom with the lo off
 .param f_lo=60.5e9 lo_amp=0 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0
 .include harness.spice
 
 .control
+op
+let buffer_sink_i_v = v(xdut.xbuf_i.sink)
+let buffer_sink_q_v = v(xdut.xbuf_q.sink)
+print buffer_sink_i_v buffer_sink_q_v
+
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 alterparam kick = 4m
 reset

@@ -70,7 +70,7 @@ def quad(folder, vdd):
 
 def buffer(folder, vdd):
     """Gain and phase from the source to the output of the lo_buffer block run."""
-    frequency = BAND["60p5"]
+    frequency = float(os.environ.get("SIGNOFF_F_LO", BAND["60p5"]))
     time, wave = read_wrdata(folder / "buffer.txt", ["source", "output"])
     source = phasor(time, wave["source"], frequency, SETTLE)
     output = phasor(time, wave["output"], frequency, SETTLE)

@@ -1,5 +1,4 @@
 lo_buffer alone between a 100 ohm source and a mixer quad
-* ac at the operating point for the input capacitance, then a transient at the quad60 drive level
 .param f_lo=60.5e9 lo_amp=0.125 t_ramp=100p
 .include ../benches/mixer_load.spice
 

@@ -7,7 +7,6 @@ Usage: python3 mismatch/split.py [FAMILY ...]
 """
 
 import argparse
-import math
 import re
 import statistics
 import subprocess
@@ -25,8 +24,6 @@ FAMILIES = {
     "npn_buffers": lambda kind, block, name: kind == "npn" and block == "lo_buffer",
     "npn_input": lambda kind, block, name: kind == "npn" and block == "lo_input",
     "npn_bias": lambda kind, block, name: kind == "npn" and block == "lo_bias",
-    "npn_bias_buffers": lambda kind, block, name: kind == "npn" and block == "lo_bias" and name == "xbuf_shunt",
-    "npn_bias_input": lambda kind, block, name: kind == "npn" and block == "lo_bias" and name == "xin_shunt",
     "mos_all": lambda kind, block, name: kind == "mos",
     "mos_ip": lambda kind, block, name: kind == "mos" and block != "mixer_load",
     "mos_mixer": lambda kind, block, name: kind == "mos" and block == "mixer_load",

@@ -120,6 +120,16 @@ def test_kick_that_missed_fails(tmp_path):
         post.kick(tmp_path / "absent", 1.5)
 
 
+def test_buffer_at_another_frequency(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_F_LO", "64e9")
+    at_64 = lambda amplitude, degrees: lambda time: amplitude * np.cos(2 * np.pi * 64e9 * time + np.radians(degrees))
+    write(tmp_path / "buffer.txt", [at_64(0.125, 0), at_64(0.2, 30)])
+    post.buffer(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    assert figures["gain"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["phase_deg"] == pytest.approx(30.0, abs=0.01)
+
+
 def test_buffer_gain_and_phase(tmp_path, capsys):
     write(tmp_path / "buffer.txt", [sine(0.125), sine(0.25, -100)])
     post.buffer(tmp_path, 1.5)

@@ -1,0 +1,18 @@
+# Buffer tail headroom at 5 mA (open at one crossing)
+
+When the buffer tails went from 3 to 5 mA (see the note on the buffer tank and current), the sink's drain kept only 0.240 V at slow_cold with the LO off, against the 0.25 V that every sink must keep there. The pair's VBE rose by about 13 mV with the current density, and the larger base current dropped 36 mV across the 5 kohm base resistors. That figure came from an operating point of the kick bench's run deck, which the project does not keep. Fix: 2 kohm base resistors and an 8 ohm tail isolation resistor (40 mV at 5 mA at typical). The kick bench now prints the sink's V_DS from its operating point with the LO off (`buffer_sink_i_v`, `buffer_sink_q_v`):
+
+| Corner | Sink V_DS, first cut | Sink V_DS, 5 mA |
+|---|---|---|
+| tt | | 0.268 V |
+| slow_cold | | 0.254 V |
+| fast_hot | | 0.279 V |
+| slow_hotpassives | 0.252 V | 0.214 V |
+| slow_hotpassives_cold | | 0.280 V |
+| fast_coldpassives | | 0.298 V |
+| fast_hot_low | | 0.276 V |
+| slow_cold_high | | 0.258 V |
+
+The figures are from `signoff sim signoff/cauquad.toml kick --corner tt,slow_cold,fast_hot -j 2` and `signoff sim crossings/crossings.toml kick --corner slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high -j 2`, on the schematic. The first-cut figure at slow_hotpassives is from the same crossing run with the first-cut buffer.
+
+The margin at slow_cold is 4 mV. At slow_hotpassives (slow transistors with rsil at its highest, 85 C, 1.43 V) the sink keeps only 0.214 V, where the first cut kept 0.252 V, so that crossing is still open. There the hot rsil raises the isolation drop and the hot, slow pair needs more VBE headroom at 1.25 mA a device. quad at that crossing gives 198.6 mVpp and 31.9 dB (`signoff sim crossings/crossings.toml quad --corner slow_hotpassives -j 2`). The lower base resistance also lets the bias network behind the coupling capacitors recover faster, which raised the kick decay by about 40 dB (see the note on buffer stability).
