@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings ramp resistor-noise sweep-filter clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings ramp resistor-noise sweep-filter split sensitivity buffer-mismatch clean
 
 all: quad60
 
@@ -69,6 +69,19 @@ resistor-noise:
 FILTER_POINTS ?= 45.3,19.91,75,60 43,19.91,75,60 47.5,19.91,75,60 45.3,19,75,60 45.3,21,75,60 45.3,19.91,65,60 45.3,19.91,75,50
 sweep-filter: netlists
 	$(PYTHON) runs/filter_sweep.py $(FILTER_POINTS)
+
+# quad60's 30-seed spread split by device family, outside CI
+FAMILIES ?=
+split:
+	$(PYTHON) mismatch/split.py -j 2 $(FAMILIES)
+
+# quad60's I/Q phase against 1 fF at the filter and buffer outputs, outside CI
+sensitivity:
+	$(PYTHON) mismatch/sensitivity.py
+
+# lo_buffer alone over the 30 fixed seeds, outside CI
+buffer-mismatch:
+	$(SIGNOFF) sim mismatch/buffer.toml buffer --corner tt --samples 30 -j 2 --out build/buffer_mismatch
 
 clean:
 	rm -rf build spec
