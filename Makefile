@@ -72,7 +72,7 @@ sweep-filter: netlists
 
 # quad60's 30-seed spread split by device family, outside CI
 FAMILIES ?=
-split:
+split: netlists
 	$(PYTHON) mismatch/split.py -j 2 $(FAMILIES)
 
 # quad60's I/Q phase against 1 fF at the filter and buffer outputs, outside CI

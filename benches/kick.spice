@@ -1,7 +1,7 @@
 cauquad ringing after a kick with the lo off
 * 8 fC into each filter output pair at 50 ps, then free decay to 2 ns
 * the operating point gives the buffer tail sinks' headroom with the lo off
-.param f_lo=60.5e9 lo_amp=0 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0
+.param f_lo=60.5e9 lo_amp=0 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=0
 .include harness.spice
 
 .control

@@ -1,7 +1,8 @@
 """Split the 30-seed quad60 spread of the whole circuit by device family.
 
 Each family gets copies of the netlists in build/split/FAMILY/, where every kit device outside
-the family carries mm_ok=0, and one signoff sim run of quad60 over the same 30 seeds.
+the family carries mm_ok=0, and one signoff sim run of quad60 over the same 30 seeds. The filter
+core is the drawn one, extracted with its segment inductors (make netlists).
 
 Usage: python3 mismatch/split.py [FAMILY ...]
 """
@@ -54,7 +55,10 @@ def masked(text, keep):
 def write_copies(family):
     keep = FAMILIES[family]
     folder = ROOT / "build" / "split" / family
-    for source in sorted((ROOT / "ip").glob("*.spice")) + sorted((ROOT / "benches").glob("*.spice")):
+    core = ROOT / "build" / "netlists" / "ppf_core_lc.spice"
+    if not core.is_file():
+        raise RuntimeError(f"{core}: no such netlist; run make netlists first")
+    for source in sorted((ROOT / "ip").glob("*.spice")) + sorted((ROOT / "benches").glob("*.spice")) + [core]:
         target = folder / source.parent.name / source.name
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(masked(source.read_text(), keep))
