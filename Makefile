@@ -47,18 +47,19 @@ mismatch:
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 30
 
 # quad and quad60 at lo levels of -7 and -3 dBm (lo_amp 0.2515 V is -5 dBm), outside CI
-levels:
+levels: netlists
 	$(SIGNOFF) sim $(CONFIG) quad quad60 --corner tt,slow_cold,fast_hot --samples 0 \
 	  --at lo_amp=0.1998,0.3166 --out build/levels
 
-# the short benches at the corner crossings of runs/crossings.toml, outside CI
+# the short benches at the corner crossings of runs/crossing_corners.toml, outside CI
 CROSSINGS := slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high
-crossings:
-	$(SIGNOFF) sim runs/crossings.toml quad quad60 s11 --corner $(CROSSINGS) \
+crossings: netlists
+	$(SIGNOFF) sim runs/crossings.toml quad quad60 psr kick s11 --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings
+	$(SIGNOFF) sim runs/ppf_core_crossings.toml core --corner $(CROSSINGS) --out build/crossings_core
 
 # power-up with the lo running, 1.5 us of simulated time on one thread, outside CI
-ramp:
+ramp: netlists
 	$(SIGNOFF) sim runs/crossings.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
 
 # thermal noise of a lone rsil and rppd in .noise against 4 k T R, outside CI

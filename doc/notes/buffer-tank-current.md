@@ -23,7 +23,7 @@ Each attempt changed ip/lo_buffer.spice alone. The 30-seed figures are from `sig
 | 2: 5 mA, 9 ohm isolation, 101 ohm shunt, 40 fF | 1.48 deg | 0.79 % | +2.71 deg | 26.6 dB | 268 / 154 mVpp | 324 mVpp | 37.4 mW |
 | 3: as 2 with 2 kohm base resistors and 8 ohm isolation (kept) | 1.53 deg | 0.79 % | +2.71 deg | 26.4 dB | 269 / 154 mVpp | 324 mVpp | 37.5 mW |
 
-Two more changes to attempt 2 were tried in the block mismatch run (`make buffer_mismatch`, lo_buffer alone over seeds 1 to 30). Neutralization of 4.0 fF and 5.0 fF in place of 4.5 fF gave a phase sigma of 0.92 and 0.95 degrees against 0.94, and 322 and 327 mVpp at slow_cold against 324, so the neutralization is not a lever on the spread. A 170 pH coil in place of 182 pH left the tilt of the swing over the band unchanged (the I output's amplitude in the quad waveforms was 168, 162 and 154 mVpp at 57, 60.5 and 64 GHz at slow_cold, against 171, 164 and 154), because at a loaded Q near 1.2 the tilt comes from the filter and the drive, so the coil stays at 182 pH.
+Two more changes to attempt 2 were tried in the block mismatch run (`make buffer-mismatch`, lo_buffer alone over seeds 1 to 30). Neutralization of 4.0 fF and 5.0 fF in place of 4.5 fF gave a phase sigma of 0.92 and 0.95 degrees against 0.94, and 322 and 327 mVpp at slow_cold against 324, so the neutralization is not a lever on the spread. A 170 pH coil in place of 182 pH left the tilt of the swing over the band unchanged (the I output's amplitude in the quad waveforms was 168, 162 and 154 mVpp at 57, 60.5 and 64 GHz at slow_cold, against 171, 164 and 154), because at a loaded Q near 1.2 the tilt comes from the filter and the drive, so the coil stays at 182 pH.
 
 Attempt 3 is kept. Going from 3 to 5 mA took the phase sigma from 2.28 to 1.53 degrees and the amplitude sigma from 1.65 to 0.79 %, and the systematic error from +2.94 to +2.71 degrees. The buffer keeps 324 mVpp at slow_cold from the 250 mVpp drive (418 before). The whole-circuit swing fell from 348 to 269 mVpp at tt and from 203 to 154 mVpp at slow_cold, because lo_input's drive has not changed, so the swing row now misses at tt as well. At the slow_hotpassives crossing it gives 198.6 mVpp, and the tail sink keeps only 0.214 V there (see the note on buffer tail headroom).
 

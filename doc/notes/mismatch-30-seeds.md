@@ -4,7 +4,7 @@ quad60 was run at tt with the kit's mismatch models and seeds 1 to 30 (`signoff 
 
 The IRR at 60.5 GHz spans 24.1 to 47.4 dB with a mean of 32.8 dB. The worst of 30 is 24.1 dB, short of 27 dB. The Q/I amplitude ratio has a sigma of 1.7 % (mean 1.0078), and the phase error a sigma of 2.28 degrees about a mean of +2.94 degrees. The NMOS tails have taken the amplitude spread from the 14 % that npn13G2 tails would give to 1.7 %, near the 1.5 % budget, so the phase spread now sets the worst case.
 
-`make buffer_mismatch` runs lo_buffer alone at tt over seeds 1 to 30 (`signoff sim mismatch/buffer.toml buffer --corner tt --samples 30 -j 2`). The deck drives the buffer from 2 x 50 ohm with 500 mVpp open circuit, loads it with a mixer quad, takes the input capacitance of each node from an AC analysis at 60.5 GHz, and the gain and phase from source to output from a transient. On the first-cut buffer it gives an input capacitance sigma of 0.65 fF (in_p) and 0.83 fF (in_n), a gain sigma of 1.5 % and a phase sigma of 1.37 degrees. An earlier deck of the same kind, not kept, gave 1.9 degrees. Two buffers that differ with a sigma of 1.37 degrees each give about 1.9 degrees between I and Q, most of the 2.28 degrees of the whole circuit, so the buffers and their loads account for most of the phase spread. The split by device family in the note on the mismatch split, and the buffer change in the note on the buffer tank and current, follow from this. On the buffer at 5 mA the same run gives 0.73 fF and 0.94 fF, 1.6 % and 0.95 degrees.
+`make buffer-mismatch` runs lo_buffer alone at tt over seeds 1 to 30 (`signoff sim mismatch/buffer.toml buffer --corner tt --samples 30 -j 2`). The deck drives the buffer from 2 x 50 ohm with 500 mVpp open circuit, loads it with a mixer quad, takes the input capacitance of each node from an AC analysis at 60.5 GHz, and the gain and phase from source to output from a transient. On the first-cut buffer it gives an input capacitance sigma of 0.65 fF (in_p) and 0.83 fF (in_n), a gain sigma of 1.5 % and a phase sigma of 1.37 degrees. An earlier deck of the same kind, not kept, gave 1.9 degrees. Two buffers that differ with a sigma of 1.37 degrees each give about 1.9 degrees between I and Q, most of the 2.28 degrees of the whole circuit, so the buffers and their loads account for most of the phase spread. The split by device family in the note on the mismatch split, and the buffer change in the note on the buffer tank and current, follow from this. On the buffer at 5 mA the same run gives 0.73 fF and 0.94 fF, 1.6 % and 0.95 degrees.
 
 | Seed | Q/I amplitude | Phase error (deg) | IRR (dB) |
 |---|---|---|---|
