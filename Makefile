@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings ramp resistor-noise sweep-filter split sensitivity buffer-mismatch clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings headroom ramp resistor-noise sweep-filter split sensitivity buffer-mismatch clean
 
 all: quad60
 
@@ -54,13 +54,17 @@ levels: netlists
 # the short benches at the corner crossings of runs/crossing_corners.toml, outside CI
 CROSSINGS := slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high
 crossings: netlists
-	$(SIGNOFF) sim runs/crossings.toml quad quad60 psr kick s11 --corner $(CROSSINGS) \
+	$(SIGNOFF) sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings
 	$(SIGNOFF) sim runs/ppf_core_crossings.toml core --corner $(CROSSINGS) --out build/crossings_core
 
 # power-up with the lo running, 1.5 us of simulated time on one thread, outside CI
 ramp: netlists
-	$(SIGNOFF) sim runs/crossings.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
+	$(SIGNOFF) sim runs/extra.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
+
+# least drain-source voltage of every sink and tail with the lo on, outside CI
+headroom: netlists
+	$(SIGNOFF) sim runs/extra.toml headroom --corner tt,slow_cold,fast_hot --out build/headroom
 
 # thermal noise of a lone rsil and rppd in .noise against 4 k T R, outside CI
 resistor-noise:
