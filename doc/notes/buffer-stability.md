@@ -4,7 +4,7 @@ The buffers are over-neutralized (4.5 fF cross-coupled against about 3.5 fF of c
 
 `cauquad.post kick` takes the peak-to-peak of each differential output over the 100 ps after the kick and over the last 100 ps of the 2 ns run, and prints the lower of the two decays in dB as `ring_decay_db`. A late peak-to-peak below 1 nV is taken as the simulator's floor, so a decay that reaches it prints a finite figure. A kick that moves an output by less than 1 mVpp, or a missing or garbled waveform, fails the run.
 
-Figures on the schematic with the buffer at 5 mA of the note on the buffer tank and current (`signoff sim signoff/cauquad.toml kick --corner tt,slow_cold,fast_hot -j 2` and `signoff sim crossings/crossings.toml kick --corner slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high -j 2`):
+Figures on the schematic with the buffer at 5 mA of the note on the buffer tank and current (`signoff sim signoff/cauquad.toml kick --corner tt,slow_cold,fast_hot -j 2` and `signoff sim runs/crossings.toml kick --corner slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high -j 2`):
 
 | Corner | I output after the kick (mVpp) | ring_decay_db |
 |---|---|---|

@@ -13,6 +13,6 @@ When the buffer tails went from 3 to 5 mA (see the note on the buffer tank and c
 | fast_hot_low | | 0.276 V |
 | slow_cold_high | | 0.258 V |
 
-The figures are from `signoff sim signoff/cauquad.toml kick --corner tt,slow_cold,fast_hot -j 2` and `signoff sim crossings/crossings.toml kick --corner slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high -j 2`, on the schematic. The first-cut figure at slow_hotpassives is from the same crossing run with the first-cut buffer.
+The figures are from `signoff sim signoff/cauquad.toml kick --corner tt,slow_cold,fast_hot -j 2` and `signoff sim runs/crossings.toml kick --corner slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high -j 2`, on the schematic. The first-cut figure at slow_hotpassives is from the same crossing run with the first-cut buffer.
 
-The margin at slow_cold is 4 mV. At slow_hotpassives (slow transistors with rsil at its highest, 85 C, 1.43 V) the sink keeps only 0.214 V, where the first cut kept 0.252 V, so that crossing is still open. There the hot rsil raises the isolation drop and the hot, slow pair needs more VBE headroom at 1.25 mA a device. quad at that crossing gives 198.6 mVpp and 31.9 dB (`signoff sim crossings/crossings.toml quad --corner slow_hotpassives -j 2`). The lower base resistance also lets the bias network behind the coupling capacitors recover faster, which raised the kick decay by about 40 dB (see the note on buffer stability).
+The margin at slow_cold is 4 mV. At slow_hotpassives (slow transistors with rsil at its highest, 85 C, 1.43 V) the sink keeps only 0.214 V, where the first cut kept 0.252 V, so that crossing is still open. There the hot rsil raises the isolation drop and the hot, slow pair needs more VBE headroom at 1.25 mA a device. quad at that crossing gives 198.6 mVpp and 31.9 dB (`signoff sim runs/crossings.toml quad --corner slow_hotpassives -j 2`). The lower base resistance also lets the bias network behind the coupling capacitors recover faster, which raised the kick decay by about 40 dB (see the note on buffer stability).
