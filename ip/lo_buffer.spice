@@ -1,10 +1,10 @@
 .subckt lo_buffer vcc gnd in_p in_n vb_buf vtail out_p out_n
 
 * input coupling
-* 40 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.11 um square
-* in series with about 25 fF of base, it passes 0.4 of the base spread to the filter
-xcp in_p base_p cap_cmim w=5.11u l=5.11u
-xcn in_n base_n cap_cmim w=5.11u l=5.11u
+* 50 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.72 um square
+* in series with about 25 fF of base, it passes 0.44 of the base spread to the filter
+xcp in_p base_p cap_cmim w=5.72u l=5.72u
+xcn in_n base_n cap_cmim w=5.72u l=5.72u
 
 * base bias
 * 2 kohm, so that 11 uA of base current at slow_cold takes only 21 mV from the sink's headroom
@@ -38,11 +38,11 @@ xtail sink vtail gnd gnd sg13_lv_nmos w=400u l=0.5u ng=40 ad=68p as=71.4p pd=413
 * resonant at 60.5 GHz with the mixer gates, the pair and the wiring, about 38 fF a side
 xlp vcc out_p coil
 xln vcc out_n coil
-* About 85 ohm a side with the coil and the pair, for a loaded Q near 1.2. The I/Q phase moves by
+* About 93 ohm a side with the coil and the pair, for a loaded Q near 1.3. The I/Q phase moves by
 * w R dC with the draw of the mixer gates and of the pair's collectors, so R is kept low and the current high.
-* 101 ohm: 260 ohm/sq over 0.34 squares plus two 5.8 ohm heads at w = 6 um
-xrp vcc out_p gnd rppd w=6u l=2.06u
-xrn vcc out_n gnd rppd w=6u l=2.06u
+* 113 ohm, the least that keeps 300 mVpp at slow_hotpassives: 260 ohm/sq over 0.39 squares plus two 5.8 ohm heads at w = 6 um
+xrp vcc out_p gnd rppd w=6u l=2.34u
+xrn vcc out_n gnd rppd w=6u l=2.34u
 
 * estimated wire loads
 xwbp base_p gnd cparasitic c=1f

@@ -19,7 +19,7 @@ xbias_p vb_in base_p gnd rppd w=0.5u l=5.63u
 xbias_n vb_in base_n gnd rppd w=0.5u l=5.63u
 
 * limiting pair
-* 2 mA idle, 4 mA peak per side: two Nx=1 units, near peak fT
+* 2.2 mA idle, 4.3 mA peak per side: two Nx=1 units, near peak fT
 xpair_p1 collector_n base_p tail gnd npn13G2 Nx=1
 xpair_p2 collector_n base_p tail gnd npn13G2 Nx=1
 xpair_n1 collector_p base_n tail gnd npn13G2 Nx=1
@@ -32,10 +32,11 @@ xload_p vcc collector_p gnd rppd w=6u l=1.715u
 xload_n vcc collector_n gnd rppd w=6u l=1.715u
 
 * tail sink
-* 10 ohm keeps the sink's drain capacitance off the emitters at 2f, 40 mV at 4 mA
-xtail_isolation tail sink gnd rppd w=20u l=0.5u
-* 4 mA at 12.5 uA/um: w = 320 um
-xtail sink vtail gnd gnd sg13_lv_nmos w=320u l=0.5u ng=32 ad=60.8p as=64.6p pd=332.16u ps=352.92u
+* 7.4 ohm keeps the sink's drain capacitance off the emitters at 2f, 38 mV at 5.1 mA (slow_cold)
+xtail_isolation tail sink gnd rppd w=20u l=0.3u
+* 4.3 mA at tt. At L = 2 um against the 0.5 um reference the sink carries 16 % more at
+* slow_cold and 13 % less at fast_hot, which narrows the corner spread of the drive.
+xtail sink vtail gnd gnd sg13_lv_nmos w=832u l=2u ng=84 ad=158.08p as=161.844p pd=863.92u ps=884.49u
 
 * followers
 * 5.7 mA idle: six Nx=1 units a side
@@ -53,27 +54,28 @@ xfollow_n5 vcc collector_n out_n gnd npn13G2 Nx=1
 xfollow_n6 vcc collector_n out_n gnd npn13G2 Nx=1
 
 * follower sink isolation
-* A 6 mA sink has 250 to 280 fF on its drain, which would load the filter drive. Each
-* sink hangs behind a coil shunted by 79 fF, a tank that resonates at 41 GHz, so it is
-* -63 ohm at 60.5 GHz and has no dc drop to take from the sink's headroom.
-* The shunt capacitor also gives the 2f common mode of the outputs a low path (-19 ohm
+* A 6 mA sink has 250 fF or more on its drain, which would load the filter drive. Each
+* sink hangs behind a coil shunted by 37.5 fF, a tank that resonates at 61 GHz, so the
+* branch hardly loads the drive in the band and has no dc drop to take from the sink's headroom.
+* The shunt capacitor also gives the 2f common mode of the outputs a path (-47 ohm
 * at 121 GHz). A bare coil leaves 16 mV of it at tt and moves the I/Q ratio by 2 to 3 %.
 xisolation_p out_p sink_p coil
 xisolation_n out_n sink_n coil
-xshunt_p out_p sink_p cap_cmim w=7.2u l=7.2u
-xshunt_n out_n sink_n cap_cmim w=7.2u l=7.2u
+xshunt_p out_p sink_p cap_cmim w=4.95u l=4.95u
+xshunt_n out_n sink_n cap_cmim w=4.95u l=4.95u
 
 * follower sinks
-* 5.7 mA at 12.5 uA/um: w = 480 um
-xsink_p sink_p sink_gate gnd gnd sg13_lv_nmos w=480u l=0.5u ng=48 ad=91.2p as=95p pd=498.24u ps=519u
-xsink_n sink_n sink_gate gnd gnd sg13_lv_nmos w=480u l=0.5u ng=48 ad=91.2p as=95p pd=498.24u ps=519u
+* 5.8 mA at tt. L = 1.5 um for output resistance against the supply ripple on the drains;
+* the sinks then carry 13 % more at slow_cold and 10 % less at fast_hot than at tt.
+xsink_p sink_p sink_gate gnd gnd sg13_lv_nmos w=888u l=1.5u ng=88 ad=168.72p as=172.554p pd=921.44u ps=942.382u
+xsink_n sink_n sink_gate gnd gnd sg13_lv_nmos w=888u l=1.5u ng=88 ad=168.72p as=172.554p pd=921.44u ps=942.382u
 
 * sink gate filter
 * The sink drains carry the supply ripple, and their gate-drain capacitance would put it
-* on vtail, which sets every tail. 20 kohm and 10 pF hold it off vtail and cut it at the
-* sink gates to the share that 10 pF allows.
+* on vtail, which sets every tail. 20 kohm and 20 pF hold it off vtail and cut it at the
+* sink gates to the share that 20 pF allows.
 xgate_resistor vtail sink_gate gnd rppd w=0.5u l=38u
-xgate_cap sink_gate gnd cap_cmim w=81.6u l=81.6u
+xgate_cap sink_gate gnd cap_cmim w=115.4u l=115.4u
 
 * estimated wire loads, taken out once the block is drawn
 xwire_base_p base_p gnd cparasitic c=2f
