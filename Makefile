@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings headroom ramp resistor-noise sweep-filter split sensitivity buffer-mismatch clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings headroom ramp resistor-noise sweep-filter split sensitivity buffer-mismatch review-input clean
 
 all: quad60
 
@@ -87,6 +87,10 @@ sensitivity:
 # lo_buffer alone over the 30 fixed seeds, outside CI
 buffer-mismatch:
 	$(SIGNOFF) sim mismatch/buffer.toml buffer --corner tt --samples 30 -j 2 --out build/buffer_mismatch
+
+# the failing cases of the design review of the changed input stage, outside CI
+review-input:
+	$(PYTHON) tests/cases/review_lo_input/run.py
 
 clean:
 	rm -rf build spec
