@@ -174,7 +174,7 @@ def psr(folder, vdd):
 
 def ramp(folder, vdd):
     frequency = BAND["60p5"]
-    names = ["i", "q", "supply", "vtail", "vb_in", "vb_buf"]
+    names = ["i", "q", "supply", "vtail", "vb_in", "vb_buf", "sink_gate"]
     time, wave = read_wrdata(folder / "ramp.txt", names)
     settle = time[0]
     i_value = phasor(time, wave["i"], frequency, settle)

@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. The table keeps each finding with its failing case, severity, the fix, and the test or run that covers it. Findings 11 onwards were found by a second reading of the plan and by the first integration of the circuit.
+Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan.
+
+Unless a row says otherwise, figures are from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, and every other block on its schematic; the run that makes each is named. The corner crossings are those of ``runs/crossing_corners.toml`` (see the note on the crossings in ``doc/notes/crossings.md``).
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,64 +21,192 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Cn = C/(1 - w0^2 L C) enlarges the outer capacitor. With 15 pH the ideal filter falls from 29 dB to 23 dB over band and RC span.
      - high
      - Cn = C/(1 + wk^2 L C) in ``ip/ppf_core.spice`` and ``cauquad/interconnect.py``
-     - pytest of the Cn formula (``tests/test_interconnect.py``). The planted fault with the specification's sign is not built yet and stands in ``signoff/pending``.
+     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) is not caught by ``function``: quad60 gives 30.3 dB at tt against 33.9 dB, because the drawn segments are short (4.3 and 9.6 pH). The miss is listed in ``signoff/pending``. The same fault is caught by ``irr_mismatch`` (entry ``fault_cn_sign_mismatch``).
    * - 2
-     - Compensating at the stage pole leaves inner and outer branches unequal in the band. At nominal RC the filter peaks in phase error at band centre.
+     - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
      - wk chosen by a sweep of the whole circuit over band and corners: 75 GHz for stage 1, 60 GHz for stage 2
-     - ``quad`` at all three corners (schematic): lowest IRR 31.6 dB at tt and slow_cold, 34.8 dB at fast_hot. The model's sweep table comes with the model, not built.
+     - ``irr`` at every corner (``quad``): lowest 33.9, 31.6 and 30.3 dB at tt, slow_cold and fast_hot. ``make sweep-filter`` repeats the sweep on the drawn core. The model's sweep table comes with the model, not built.
    * - 3
      - An L allowance of 15 pH takes the whole corner margin.
      - high
-     - L at most 10 pH an outer branch, aim 5 pH. The schematic carries 5 pH.
-     - ``quad`` on the schematic with 5 pH. The extracted L per segment and ``irr`` on the extracted core come with the layout, not built.
+     - L at most 10 pH an outer branch, aim 5 pH
+     - ``make check-segments`` prints each drawn segment's L (4.3 pH in stage 1, 9.6 pH in stage 2) and holds it to 10 pH and to its Cn; the ``core`` bench prints them per corner; ``irr`` on the extracted core. Stage 2 misses the 5 pH aim. The TopMetal1 tabs between bars and plates are not in the L (finding 21).
    * - 4
      - A Q = 10 tank gives VCE near 2.0 V and band edges at 0.65 of the centre.
      - high
-     - coil shunted by 201 ohm rppd, loaded Q near 2
-     - ``breakdown`` met at every corner (1.35 V worst). ``swing`` met at tt and fast_hot, missed at slow_cold (203 mVpp), listed.
+     - coil shunted by rppd: now 113 ohm, loaded Q near 1.3
+     - ``breakdown`` at every corner (1.39 V worst, fast_hot) and at the crossings (1.40 V, fast_coldpassives); ``swing`` at every corner.
    * - 5
      - Two npn13G2 tails on one vtail give an I/Q amplitude sigma of 14 % and a worst of 30 near 16 dB.
      - high
-     - NMOS tails with W x L = 120 um2, buffer pairs of repeated instances
-     - 30-seed ``quad60`` on the schematic (``doc/notes/mismatch-30-seeds.md``): I/Q amplitude ratio sigma 1.7 %, worst IRR 24.1 dB, now set by the phase spread. ``irr_mismatch`` is listed.
+     - NMOS tails with W x L = 200 um2, buffer pairs of repeated instances
+     - ``irr_mismatch``: amplitude sigma 0.74 %, worst of 30 seeds 27.4 dB.
    * - 6
      - Buffer base capacitance spread alone gives a worst of 30 near 29 dB.
      - medium
-     - 30 fF coupling in series with the base, repeated instances, neutralization in place of a cascode (no headroom for one)
-     - block run of lo_buffer at tt over seeds 1 to 30: input capacitance sigma 0.83 fF a node (the deck is not kept in the project). ``irr_mismatch`` is listed.
+     - coupling capacitor in series with the base, repeated instances, neutralization in place of a cascode (no headroom for one)
+     - ``make buffer-mismatch``: input capacitance sigma 0.73 and 0.94 fF a node on the 5 mA buffer (the note on mismatch, 30 seeds); ``irr_mismatch``.
    * - 7
      - With R = 75 ohm the filter input is 20 to 25 ohm a side and a 4 mA follower cuts off.
      - medium
-     - R = 100 ohm, followers at 5.7 mA with six Nx = 1 instances a side, sinks isolated by 33 ohm
-     - ``quad60.follower_min_ma``: 1.26 mA at tt, 0.96 mA at fast_hot, 1.80 mA at slow_cold
+     - R1 = 86.8 ohm with C1 at 1.25 times, followers at 5.8 mA with six Nx = 1 instances a side, sinks behind tanks
+     - ``quad60.follower_min_ma``: 0.69 mA at tt; at the crossings down to 0.19 mA (fast_coldpassives). See finding 25.
    * - 8
      - Bases biased through the termination turn the pair off with a 0 V common-mode source.
      - medium
      - 0.6 pF DC blocks, termination centre tap to 1 pF only
-     - every bench drives from 0 V common mode; ``function_tt`` met
+     - every bench drives from 0 V common mode; ``function_tt``
    * - 9
      - Cn simulated without its L makes the outer branches 5 to 9 % small.
      - medium
-     - 5 pH in series with each Cn in the schematic until the core is drawn
-     - ``function`` at every corner on the schematic (31.6, 37.3, 43.9 dB). The analog configuration and its row come with the layout, not built.
+     - the core is drawn; its extraction gets the L of each drawn segment inserted (``make netlists``)
+     - ``core_irr`` in ``signoff/ppf_core.toml``, and every whole-circuit bench on the inserted netlist; ``post.core_is_extracted`` refuses to print ``irr_min_db`` or ``irr_extracted_db`` on a netlist without the segments.
    * - 10
      - A doubled outer segment may move the worst IRR by less than the row can catch.
      - medium
      - the layout fault is a command fault that runs the L-against-Cn test on the built GDS
-     - not built, listed
+     - ``fault_long_segment`` in ``signoff/ppf_core.toml``: caught, naming segment xc2c
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 11
-     - Supply rejection at the ripple frequency passes whatever ripple does to the LO. A 3 mA tail moved by ripple on vtail puts sidebands at LO +- ripple that the small-signal transfer never sees.
+     - Swing misses at slow_cold (203 mVpp) and at slow transistors with the fast_hot passives (254 mVpp).
      - high
-     - ``psr`` measures the lo-on sidebands, for slow ripple from two operating points and for 100 and 200 MHz tones directly, and reports the worst with the lo-off transfer. The circuit is not fixed yet: the follower sinks of lo_input pass the ripple (``doc/notes/supply-sidebands.md``).
-     - ``supply_rejection`` and the project's own row ``supply_sideband``: 25.4 dB worst of 30 seeds (26.1 dB at tt with no mismatch), missed and listed
+     - rppd collector loads, follower sinks behind tanks, tail and sinks with longer channels that carry more current where the transistors are slow (the notes on slow_cold swing and on drive corner tracking)
+     - ``swing`` at every corner (465, 342 and 564 mVpp) and at the crossing slow_hotpassives (305 mVpp), which ``signoff/cauquad.toml`` keeps as a corner of its own. The aim of 330 mVpp is not reached at that crossing.
    * - 12
+     - Supply ripple with the LO on puts sidebands 25.4 dB below the ripple, through the follower sinks.
+     - high
+     - sink gates filtered from vtail, longer sinks, tank tuned into the band (the note on supply sidebands)
+     - ``supply_rejection`` and ``supply_sideband``: 30.2 dB worst of 30 seeds at tt, 32.9 dB at slow_cold, 28.3 dB at fast_hot (missed and listed).
+   * - 13
+     - Systematic phase error +2.94 degrees, phase sigma 2.28 degrees, amplitude sigma 1.7 %: worst of 30 seeds 24.1 dB.
+     - high
+     - 5 mA buffer tails with a lower tank resistance, the filter redrawn and retuned on its extraction
+     - ``irr_mismatch`` on the extracted core: worst 27.4 dB, phase sigma 1.37 degrees (budget 1.2, listed), amplitude sigma 0.74 %, systematic +2.24 degrees. ``make split`` repeats the family split (the note on the mismatch split).
+   * - 14
+     - The over-neutralized buffers had no stability row.
+     - medium
+     - ``benches/kick.spice`` and the locked row ``stability``
+     - ``stability``: at least 144 dB of decay at every corner and crossing
+   * - 15
+     - Follower sinks at 0.176 V and the PMOS feed at 0.147 V at crossings; the manual claimed more.
+     - medium
+     - follower sinks behind tanks with no dc drop; PMOS feed four times wider; the headroom table corrected
+     - ``make headroom`` and ``make crossings``: follower sinks keep 0.235 V at least (slow_hotpassives_cold); the PMOS feed keeps only 0.146 V there and the buffer tails 0.215 V at slow_hotpassives, both listed.
+   * - 16
+     - Only -5 dBm was simulated.
+     - medium
+     - margins at -7 and -3 dBm recorded
+     - ``make levels`` (quad and quad60 at both levels and the three corners), figures in the reference manual
+   * - 17
+     - Figures in the notes came from runs the project did not keep.
+     - low
+     - every cited run kept as a bench or a make target outside CI
+     - ``make buffer-mismatch``, ``make sweep-filter``, ``make split``, ``make sensitivity``, ``make headroom``, ``make review-input``; each note names its run
+
+Integration and layout
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
      - First integration gave 29.0 dB at tt where the AC response of the same circuit gave 31.8 dB. The 2f common mode of the followers mixes with the fundamental in the compressed buffers.
      - high
-     - 15 ohm between emitters and tail sink in the input pair and in the buffers, filter retuned
-     - ``quad60`` and ``quad`` at all corners (``doc/notes/large-signal-phase-error.md``)
-   * - 13
-     - The input stage loses swing at slow_cold because rsil and the loads fall to 0.73 of nominal.
+     - a resistor between the emitters and the tail sink in the input pair (7.4 ohm) and in the buffers (8 ohm); a tank shunt capacitor that gives the 2f common mode a path
+     - ``quad60`` and ``quad`` at every corner (the note on the large-signal phase error)
+   * - 19
+     - The first drawn core coupled filter nodes through adjacent plates and tracks: 26.6 dB at slow_cold on the core bench.
+     - high
+     - grounded strips between plates that would couple filter nodes, gnd tracks between long tracks, plates turned
+     - ``core_irr`` at every corner (the note on plate coupling)
+   * - 20
+     - The lighter drawn core raised every pole, and the band edges at the RC extremes lost IRR (28.3 dB at slow_cold).
+     - high
+     - filter retuned on the extraction: R1 86.8 ohm, C1 45.3 fF, R2 94.7 ohm, C2 19.9 fF
+     - ``irr`` at every corner; ``make sweep-filter``
+   * - 21
+     - The TopMetal1 tabs between each segment bar and its plates are not part of the segment and add no L in the inserted netlist. By Grover's formula they may add a few pH a branch.
      - medium
      - none yet
-     - ``swing`` missed at slow_cold (203 mVpp), listed
+     - not measured; listed in ``signoff/pending``
+   * - 22
+     - The first-cut split put about 1 degree of phase sigma on the input stage's npn13G2, by difference. Run alone, the input stage gives 0.03 degrees.
+     - low
+     - the figure corrected in the notes
+     - the note on the input stage's mismatch
+   * - 23
+     - The planted fault with the specification's Cn sign moves quad60 at tt only from 33.9 to 30.3 dB and the lowest ``irr`` at tt to 30.2 dB, so neither ``function`` nor ``irr`` catches it.
+     - medium
+     - a second entry of the same fault on ``irr_mismatch``; the design is not made weaker to catch it
+     - ``fault_cn_sign`` (listed miss) and ``fault_cn_sign_mismatch`` in ``signoff/cauquad.toml``
+
+Review of the changed input stage
+---------------------------------
+
+The reviewer built the stage from the changed plan in a stand-alone model (vb_in from an ideal source at VCC - 0.15 V, 20 fF pads, a stand-in filter of 60 ohm rsil with 30 fF loads) and ran it at tt, the locked corners and two crossings. Its decks are in ``tests/cases/review_lo_input`` and ``make review-input`` runs the cases cited here. The figures in the failing-case column are from that model; those in the last column are from the project's circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A 10 mV, 200 MHz ripple on VCC modulates the LO with no mismatch: sidebands 26.6 dB below the ripple at tt, 24.7 dB at fast transistors with the cold passives (``ripple_k0_v1``). The L = 1.5 um sinks are only 650 ohm (``sink_ro``); ideal sinks give 36.2 dB, and the gate filter gains 1.8 dB.
+     - high
+     - see finding 12
+     - ``supply_rejection`` at every corner; ``make crossings`` gives 27.4 to 35.1 dB at the crossings (listed)
+   * - 25
+     - The followers come near cut-off: the least follower current is 61 to 76 uA at fast transistors with the cold passives and 0.21 mA at fast_hot (``tran``).
+     - medium
+     - none yet; the least current is watched
+     - ``quad60.follower_min_ma``: 0.69 mA at tt, 0.19 mA at fast_coldpassives, 0.27 mA at fast_hot_low (``make crossings``). IRR and swing hold there.
+   * - 26
+     - At slow_cold the L = 2 um tail keeps its current only for vb_in of 1.25 V or more, and the feed caps vb_in near 1.28 V (``vbwindow``).
+     - medium
+     - none yet
+     - ``make headroom``: the input tail keeps 0.258 V at least (slow_cold_high); ``swing`` at slow_cold
+   * - 27
+     - The PMOS feed leaves saturation hot at 1.43 V and passes ripple to vb_in (``pfeed2``: 0.10 V, 0.67 V/V).
+     - medium
+     - the feed four times wider; the level of the VBE multipliers is not changed
+     - ``make headroom``: 0.146 V at slow_hotpassives_cold, listed
+   * - 28
+     - The sink gate filter settles slowly at power-up: 99 % of the sink current at 10.9 us (``powerup``).
+     - low
+     - none; power-up time stated
+     - ``make ramp`` prints the bias levels 1.5 us after a 20 ns supply ramp against those at the operating point
+   * - 29
+     - The tank's resonance moves from 57.8 to 63.8 GHz with the cap_cmim corner, and the branch is 285 ohm at the band edge at its worst (``tank``).
+     - low
+     - none needed
+     - ``swing`` and ``irr`` at every corner and crossing
+   * - 30
+     - With 20 fF of pad capacitance the input return loss is -8.7 to -9.8 dB (``match``).
+     - low (stretch row)
+     - none yet
+     - ``return_loss`` (stretch): -14.1, -11.8 and -14.0 dB at tt, slow_cold and fast_hot without a pad model. The benches carry no pad capacitance.
+
+The reviewer found the followers' negative input conductance (down to -6.4 mS at fast_hot near 131 GHz) held off by the 86 ohm collector loads, and a kick decaying by over 80 dB in 1 ns at every corner (``stab``, ``kick``). It did not check mismatch, the real filter and buffers, lo_bias, the layout, noise, breakdown or the coil's tolerance.

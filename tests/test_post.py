@@ -110,7 +110,7 @@ def test_quad_missing_frequency_fails(tmp_path):
 def test_ramp_end_figures(tmp_path, capsys):
     start = 1.518e-6
     time = np.linspace(start, start + 2e-9, 24000)
-    columns = [sine(0.2), sine(0.21, 90), sine(0, offset=0.02), sine(0, offset=0.45), sine(0, offset=1.2), sine(0, offset=1.1)]
+    columns = [sine(0.2), sine(0.21, 90), sine(0, offset=0.02), sine(0, offset=0.45), sine(0, offset=1.2), sine(0, offset=1.1), sine(0, offset=0.39)]
     table = np.column_stack([value for column in columns for value in (time, column(time))])
     np.savetxt(tmp_path / "ramp.txt", table)
     post.ramp(tmp_path, 1.5)
@@ -120,6 +120,7 @@ def test_ramp_end_figures(tmp_path, capsys):
     assert figures["amplitude_q_mv"] == pytest.approx(210, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(30.0, rel=1e-3)
     assert figures["vtail_v"] == pytest.approx(0.45, rel=1e-4)
+    assert figures["sink_gate_v"] == pytest.approx(0.39, rel=1e-4)
 
 
 def test_ramp_missing_run_fails(tmp_path):
