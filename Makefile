@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments mismatch levels crossings headroom ramp resistor-noise sweep-filter split sensitivity buffer-mismatch review-input clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch levels crossings headroom ramp resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input clean
 
 all: quad60
 
@@ -37,6 +37,10 @@ $(INSERTED): $(GDS) $(EXTRACTED) cauquad/interconnect.py
 	$(PYTHON) -m cauquad.interconnect insert $(GDS) $(EXTRACTED) $@
 
 netlists: $(INSERTED)
+
+# the picture of the drawn core in the reference manual, a generated file that is committed
+layout-png: $(GDS)
+	$(PYTHON) layout/plot.py
 
 # drawn segment inductance against the Cn sizes of the schematic
 check-segments: $(GDS)
@@ -74,6 +78,11 @@ resistor-noise:
 FILTER_POINTS ?= 45.3,19.91,75,60 43,19.91,75,60 47.5,19.91,75,60 45.3,19,75,60 45.3,21,75,60 45.3,19.91,65,60 45.3,19.91,75,50
 sweep-filter: netlists
 	$(PYTHON) runs/filter_sweep.py $(FILTER_POINTS)
+
+# the lowest IRR with more L in the crossing segments than the bars alone give, outside CI
+SEGMENT_POINTS ?= 3,6 6,12
+segment-margin: netlists
+	$(PYTHON) runs/segment_margin.py $(SEGMENT_POINTS)
 
 # quad60's 30-seed spread split by device family, outside CI
 FAMILIES ?=

@@ -1,0 +1,56 @@
+"""Writes doc/ppf_core_layout.png, a picture of the drawn filter core, from build/gds/ppf_core.gds.
+
+The PNG is a generated file, committed for the reference manual; make layout-png remakes it.
+Layers are drawn in the kit's layer order with plain colours, without the kit's layer properties.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "ppf_core.gds"
+PNG = ROOT / "doc" / "ppf_core_layout.png"
+# (layer, datatype): (name, fill colour, frame colour, dither pattern)
+LAYERS = {
+    (24, 0): ("RES/rsil marker", 0x808080, 0x808080, 1),
+    (5, 0): ("GatPoly", 0xc08040, 0xc08040, 3),
+    (8, 0): ("Metal1", 0x4060ff, 0x4060ff, 5),
+    (10, 0): ("Metal2", 0x40c0c0, 0x40c0c0, 5),
+    (30, 0): ("Metal3", 0x40c040, 0x40c040, 5),
+    (50, 0): ("Metal4", 0xc0c040, 0xc0c040, 5),
+    (67, 0): ("Metal5", 0xc06040, 0xc06040, 5),
+    (36, 0): ("MIM", 0xff4040, 0xff4040, 2),
+    (126, 0): ("TopMetal1", 0xa040ff, 0xa040ff, 9),
+    (134, 0): ("TopMetal2", 0xff40c0, 0xff40c0, 10),
+}
+
+
+def main():
+    if not GDS.exists():
+        raise SystemExit(f"{GDS}: not built; run make gds")
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), True)
+    view.clear_layers()
+    for (layer, datatype), (name, fill, frame, dither) in LAYERS.items():
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.name = name
+        props.fill_color = fill
+        props.frame_color = frame
+        props.dither_pattern = dither
+        view.insert_layer(view.end_layers(), props)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(PNG), 900, 600)
+    print(f"wrote {PNG}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,4 +11,4 @@ A sweep of transients at 57, 60.5 and 64 GHz at the three corners, with the tail
 | 45, 78 | 55, 60 | 31.4 dB (slow_cold 57 GHz) |
 | 44, 80 | 55, 60 | 31.3 dB (tt) |
 
-The filter uses 44 and 80 GHz with compensation at 75 and 60 GHz. The sweep was run by hand outside the project, so the table is a record of it and no bench repeats it. The model's sweep comes with the model.
+The filter took 44 and 80 GHz with compensation at 75 and 60 GHz. This sweep ran on the schematic core of the first cut with copies of ip/ppf_core.spice that the project does not keep, so the table is a record of it and no target repeats it as it was. `make sweep-filter` (`runs/filter_sweep.py`) runs the same kind of sweep on the drawn core's extraction, and the present values come from it (see the note on the untuned poles). The model's sweep comes with the model.

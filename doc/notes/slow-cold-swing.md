@@ -2,7 +2,7 @@
 
 quad gave 203 mVpp at slow_cold against the 300 mVpp of the swing row, with 348 mVpp at tt and 527 mVpp at fast_hot, and 254 mVpp at the slow_hotpassives crossing. The input stage delivered only 198 mVpp to the filter at slow_cold from 360 mVpp across its collectors. Two causes stacked up there. The rsil loads and termination fall to 0.73 of nominal at slow_cold, which lowers the collector swing and the level at the pins. The larger loss was in the followers: each follower sink has 250 to 280 fF on its drain, and the 33 ohm rsil that isolated it (24 ohm at slow_cold) still drew so much of the follower current that the followers ran near cut-off.
 
-Fix: the termination and the collector loads are rppd, the tail carries 4 mA, and each follower sink hangs behind a tank of a coil and a 79 fF shunt in place of the series resistor (see the note on follower sink isolation). quad now gives 378 mVpp at slow_cold and 339 mVpp at slow_hotpassives, the least of every corner and crossing.
+Fix: the collector loads are rppd, the tail carries 4 mA, and each follower sink hangs behind a tank of a coil and a 79 fF shunt in place of the series resistor (see the note on follower sink isolation). The runs below also had an rppd termination; the termination went back to rsil, which the specification names, since the loads and the tank carry the gain. quad then gave 378 mVpp at slow_cold and 339 mVpp at slow_hotpassives. The 5 mA buffers later took that margin back, and the note on drive corner tracking gives the present stage and its figures.
 
 Attempts, each a transient run of the whole circuit at slow_cold and 60.5 GHz with a copy of the quad60 bench (I output, before the change 218 mVpp). From the fourth row on, every run also has the rppd loads, series resistors and termination.
 
