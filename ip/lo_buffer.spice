@@ -1,16 +1,18 @@
 .subckt lo_buffer vcc gnd in_p in_n vb_buf vtail out_p out_n
 
 * input coupling
-* 50 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.72 um square
+* 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square; 2 fF more than before buys
+* back the swing at slow_hotpassives that the 1 kohm base bias and the L = 1 um tail take
 * in series with about 25 fF of base, it passes 0.44 of the base spread to the filter
-xcp in_p base_p cap_cmim w=5.72u l=5.72u
-xcn in_n base_n cap_cmim w=5.72u l=5.72u
+xcp in_p base_p cap_cmim w=5.835u l=5.835u
+xcn in_n base_n cap_cmim w=5.835u l=5.835u
 
 * base bias
-* 2 kohm, so that 11 uA of base current at slow_cold takes only 21 mV from the sink's headroom
-* 2 kohm: 260 ohm/sq over 7.15 squares plus two 70 ohm heads at w = 0.5 um
-xrbp vb_buf base_p gnd rppd w=0.5u l=3.58u
-xrbn vb_buf base_n gnd rppd w=0.5u l=3.58u
+* 1 kohm: the supply ripple on the filter's common mode reaches the bases through the coupling
+* capacitors in proportion to this resistor, and moves the tail sink's drain and current.
+* 1 kohm: 260 ohm/sq over 3.31 squares plus two 70 ohm heads at w = 0.5 um
+xrbp vb_buf base_p gnd rppd w=0.5u l=1.65u
+xrbn vb_buf base_n gnd rppd w=0.5u l=1.65u
 
 * differential pair
 * two nx=1 instances a side at 1.25 mA each, near the peak of ft, since the kit draws every area on its own
@@ -31,8 +33,11 @@ xnn out_n base_n cap_cmim w=1.68u l=1.68u
 * common-mode impedance at 2f, where the common mode from the filter would otherwise move the I/Q phase.
 * 8 ohm: 7 ohm/sq over 1.01 squares plus heads at w = 11.5 um, 40 mV at 5 mA
 xtail_isolation tail sink gnd rsil w=11.5u l=11.6u
-* 5 mA at 12.5 uA/um: w = 400 um in 40 fingers of 10 um, w x l = 200 um2
-xtail sink vtail gnd gnd sg13_lv_nmos w=400u l=0.5u ng=40 ad=68p as=71.4p pd=413.6u ps=434.28u
+* 4.7 mA at tt. At L = 1 um the sink has a third more output resistance at its 0.28 V than at
+* L = 0.5 um (508 against 371 ohm at fast_hot), against the ripple that the bases' common mode
+* puts on its drain, and it carries 9 % less at fast_hot, where the swing has room:
+* 564 um in 56 fingers of 10 um
+xtail sink vtail gnd gnd sg13_lv_nmos w=563.8u l=1u ng=56 ad=95.85p as=98.47p pd=583.1u ps=598.1u
 
 * tank loads
 * resonant at 60.5 GHz with the mixer gates, the pair and the wiring, about 38 fF a side

@@ -72,10 +72,10 @@ xsink_n sink_n sink_gate gnd gnd sg13_lv_nmos w=888u l=1.5u ng=88 ad=168.72p as=
 
 * sink gate filter
 * The sink drains carry the supply ripple, and their gate-drain capacitance would put it
-* on vtail, which sets every tail. 20 kohm and 20 pF hold it off vtail and cut it at the
-* sink gates to the share that 20 pF allows.
+* on vtail, which sets every tail. 20 kohm holds it off vtail; 40 pF holds the gates to
+* 0.9 % of the drain ripple (1.7 % with 20 pF), a third of the sinks' current ripple at fast_hot.
 xgate_resistor vtail sink_gate gnd rppd w=0.5u l=38u
-xgate_cap sink_gate gnd cap_cmim w=115.4u l=115.4u
+xgate_cap sink_gate gnd cap_cmim w=163.2u l=163.2u
 
 * estimated wire loads, taken out once the block is drawn
 xwire_base_p base_p gnd cparasitic c=2f
