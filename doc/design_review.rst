@@ -144,10 +144,10 @@ Integration and layout
      - filter retuned on the extraction: R1 86.8 ohm, C1 45.3 fF, R2 94.7 ohm, C2 19.9 fF
      - ``irr`` at every corner; ``make sweep-filter``
    * - 21
-     - The TopMetal1 tabs between each segment bar and its plates are not part of the segment and add no L in the inserted netlist. By Grover's formula they may add a few pH a branch.
+     - The legs that join each segment bar to its plates (TopMetal1 tabs and Metal5 strips) are not part of the segment and add no L in the inserted netlist. By Grover's formula on the drawn shapes they add about 1 to 4 pH a branch in stage 1 and up to about 10 pH in stage 2 (the 10.2 um TopMetal1 leg alone is 4.6 pH), which would take stage 2 past the 10 pH bound.
      - medium
-     - none yet
-     - not measured; listed in ``signoff/pending``
+     - none in the drawing; the margin is measured
+     - ``make segment-margin``: with 6 and 12 pH more in the stage 1 and stage 2 segments and every Cn as drawn, the lowest IRR is 31.9, 35.1, 30.5 and 30.2 dB at tt, slow_cold, fast_hot and slow_hotpassives. The legs stay listed in ``signoff/pending``.
    * - 22
      - The first-cut split put about 1 degree of phase sigma on the input stage's npn13G2, by difference. Run alone, the input stage gives 0.03 degrees.
      - low

@@ -1,4 +1,4 @@
-# Buffer tank load and current against the I/Q spread (open)
+# Buffer tank load and current against the I/Q spread
 
 The first-cut buffers (3 mA tails, about 150 ohm a side, 30 fF coupling) gave a phase sigma of 2.28 degrees and an amplitude sigma of 1.65 % over the 30 seeds of quad60 at tt, with a mean phase error of +2.94 degrees and a worst IRR of 24.1 dB. The mismatch split (see the note on the mismatch split) put almost all of it in the buffers' npn13G2 and the mixer quads' MOS. A fixed 1 fF at chosen nodes, with no mismatch, shows where it enters (`make sensitivity`, changes from the run with nothing added):
 
@@ -27,6 +27,6 @@ Two more changes to attempt 2 were tried in the block mismatch run (`make buffer
 
 Attempt 3 is kept. Going from 3 to 5 mA took the phase sigma from 2.28 to 1.53 degrees and the amplitude sigma from 1.65 to 0.79 %, and the systematic error from +2.94 to +2.71 degrees. The buffer keeps 324 mVpp at slow_cold from the 250 mVpp drive (418 before). The whole-circuit swing fell from 348 to 269 mVpp at tt and from 203 to 154 mVpp at slow_cold, because lo_input's drive has not changed, so the swing row now misses at tt as well. At the slow_hotpassives crossing it gives 198.6 mVpp, and the tail sink keeps only 0.214 V there (see the note on buffer tail headroom).
 
-## Still open
+## Afterwards
 
-The budget of 1.2 degrees phase sigma and 2.5 degrees systematic error is not met, and the worst of 30 seeds is 26.4 dB against 27. Within this topology the remaining levers are more current, which the 40 mW budget stops at about 5.5 mA a tail, and a lower R with a larger coupling capacitor, which the swing stops. The block now keeps only 8 % over 300 mVpp at slow_cold. The next step changes the architecture and needs a design review first. Candidates are a driver for the mixer gates that isolates their draw from the tank, and a higher drive from lo_input, which would let the tank resistance fall further at the same output.
+The drive was raised in lo_input instead (see the note on drive corner tracking), and the buffer took 50 fF of coupling and a 113 ohm shunt. On the extracted core the 30 seeds of quad60 at tt (`make mismatch`) give a phase sigma of 1.37 degrees, an amplitude sigma of 0.74 %, a systematic error of +2.24 degrees and a worst IRR of 27.4 dB, so irr_mismatch is met. The phase sigma is still over the budget of 1.2 degrees and stays listed.

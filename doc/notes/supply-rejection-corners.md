@@ -4,7 +4,7 @@ Before this change, psr_min_db with no mismatch was 30.7 dB at tt (build/psr_tt0
 
 ## Diagnosis
 
-Each diagnostic deck is a copy of benches/psr.spice as signoff writes it for fast_hot (build/psr_fh0), cut down to the tone run (5 mV at 100 and 200 MHz on VCC). The copy also records the ripple on the bias nodes, and the amplitude and phase modulation of the carrier at the collectors, at the follower outputs (drive), at the filter outputs and at the I output. The figure is the worst sideband below the ripple, as in psr_lo_db. It agrees with signoff's 28.33 dB for the unchanged netlist. Each row changes one thing in the copy's cells, for diagnosis only. The decks and the scripts that make them are in build/diag (mkdeck.py, variant.py, ana.py).
+Each diagnostic deck is a copy of benches/psr.spice as signoff writes it for fast_hot (build/psr_fh0), cut down to the tone run (5 mV at 100 and 200 MHz on VCC). The copy also records the ripple on the bias nodes, and the amplitude and phase modulation of the carrier at the collectors, at the follower outputs (drive), at the filter outputs and at the I output. The figure is the worst sideband below the ripple, as in psr_lo_db. It agrees with signoff's 28.33 dB for the unchanged netlist. Each row changes one thing in the copy's cells, for diagnosis only. The scripts that make and read them are kept in runs/psr_diagnosis, whose README says how to repeat them on the netlists of that time; each row below is a key of its variant.py.
 
 | Change in the copy (fast_hot) | psr |
 |---|---|
@@ -23,18 +23,18 @@ Each diagnostic deck is a copy of benches/psr.spice as signoff writes it for fas
 | lo_input collector loads on a clean supply | 33.1 dB |
 | buffer loads on a clean supply | 28.4 dB |
 
-The path is the one the note on supply sidebands found at tt. The collector loads tie the collector level to VCC, and the followers carry it to the follower sink drains (0.96 V/V at fast_hot). The sinks' drain conductance turns that ripple into ripple on the follower current, and so does their gate-drain capacitance, which puts 1.7 % of the drain ripple on the gates. At fast_hot the followers swing down to 0.32 mA of their 5.4 mA (quad60 follower_min_ma), so the drive amplitude follows their current: 5 % more sink current gives 2 % more drive. The drive then carries 0.16 of amplitude modulation per volt of ripple, against 0.06 at the collectors. The drain conductance is about 60 % of the sink current's ripple and the gate about 40 %. The buffers pass the modulation with little compression and add their own. The filter's common mode (0.98 V/V) reaches the buffer bases through the 50 fF couplings and the 2 kohm bias (0.15 V/V at 200 MHz). That moves the drain of the L = 0.5 um buffer tail sinks, which sit at 0.28 V with 371 ohm of output resistance at fast_hot (standalone, build/diag/gds). The buffer loads on VCC add phase modulation of about 0.1 rad/V, which partly cancels the phase modulation that comes from the input.
+The path is the one the note on supply sidebands found at tt. The collector loads tie the collector level to VCC, and the followers carry it to the follower sink drains (0.96 V/V at fast_hot). The sinks' drain conductance turns that ripple into ripple on the follower current, and so does their gate-drain capacitance, which puts 1.7 % of the drain ripple on the gates. At fast_hot the followers swing down to 0.32 mA of their 5.4 mA (quad60 follower_min_ma), so the drive amplitude follows their current: 5 % more sink current gives 2 % more drive. The drive then carries 0.16 of amplitude modulation per volt of ripple, against 0.06 at the collectors. The drain conductance is about 60 % of the sink current's ripple and the gate about 40 %. The buffers pass the modulation with little compression and add their own. The filter's common mode (0.98 V/V) reaches the buffer bases through the 50 fF couplings and the 2 kohm bias (0.15 V/V at 200 MHz). That moves the drain of the L = 0.5 um buffer tail sinks, which sit at 0.28 V, near their knee. The buffer loads on VCC add phase modulation of about 0.1 rad/V, which partly cancels the phase modulation that comes from the input.
 
 What the design review suggested, tested one at a time:
 - The vb_in feed passes ripple (0.05 V/V at 100 MHz), but a clean vb_in does not change the sidebands at fast_hot.
 - A clean vb_buf gains 0.03 dB, so ripple on vb_buf is not what moves the buffer tails. The common mode of the filter through the coupling capacitors is.
-- The follower sinks' low output resistance is the cause, but a longer channel does not raise it. Driven standalone at fast_hot (5.4 mA, 0.57 V, build/diag/gds), the sink gives 885 ohm at L = 1.5 um, 1080 ohm at L = 3 um and 1140 ohm at L = 5 um. At the same current the output resistance follows the overdrive (544 ohm at four times the width), and gm/I is only 7 /V. A source resistor therefore buys little: 4 ohm, with the sink 1.5 times wider to keep its current, gave 28.2 dB. The same sinks with the cancellation above give 31.0 dB, and 32.2 dB on top of step 1 below (a copy of build/psr_a1), so the drain conductance of the follower sinks remains the largest path.
+- The follower sinks' low output resistance is the cause, but a longer channel does not raise it enough (L = 3 um in the attempts below gave 27.9 dB), since at the same current the output resistance follows the overdrive. The same sinks with the cancellation above give 31.0 dB, and 32.2 dB with the same key on the netlists of step 1 below, so the drain conductance of the follower sinks remains the largest path.
 
 The same path sets the crossings. At slow_hotpassives_cold the follower sinks sit at 0.236 V (0.41 V at tt, 0.57 V at fast_hot), so their output resistance is lower and the drive carries 0.25 of modulation per volt.
 
 ## Attempts
 
-Fast_hot figures come from the tone copies (build/diag/fh_*, base build/psr_fh0) unless signoff is named. Tt-calibrated widths come from a standalone sweep that keeps the tt current.
+Fast_hot figures come from the tone copies of runs/psr_diagnosis unless signoff is named. Tt-calibrated widths come from a standalone sweep that keeps the tt current.
 
 | Attempt (fast_hot, tone copy) | psr |
 |---|---|
@@ -42,7 +42,6 @@ Fast_hot figures come from the tone copies (build/diag/fh_*, base build/psr_fh0)
 | follower sinks 5 % wider / narrower | 28.4 / 28.3 dB |
 | four, five, eight follower units a side | 28.1, 28.1, 28.8 dB |
 | input tail 10 % narrower | 29.2 dB |
-| follower sinks 4 ohm / 6 ohm at the source, 1.5 / 1.8 times wider | 28.2 / 28.1 dB |
 | sink gate capacitor 40 pF | 28.5 dB |
 | buffer base bias 1 kohm / 700 ohm | 29.0 / 29.4 dB |
 | buffer tail 10 % narrower / wider | 29.2 / 27.6 dB |
@@ -60,13 +59,13 @@ Each of the steps below was then run by signoff at every corner. Step 1 is `sign
 | 2: 1 and buffer tail L = 1 um, w = 564 um | 31.5 | 33.2 | 29.9 | 28.0 | 28.7 | 29.2 | 31.8 | 35.4 |
 | 3: 2 and buffer coupling 52 fF | 31.4 | 33.1 | 29.8 | 27.9 | 28.6 | 29.2 | 31.8 | 35.4 |
 
-(shp is slow_hotpassives.) Step 2 left 299.5 mVpp at slow_hotpassives in quad (build/quad_a2x), because the L = 1 um tail carries less when hot. That was checked at 64 GHz in a copy of the quad deck at slow_hotpassives (build/diag/sw). It gave 299.5 mVpp for step 2, 300.3 with a 1.2 kohm base bias, 300.8 with an L = 0.75 um tail, 301.9 with both (29.4 dB at fast_hot), and 301.6 mVpp with 52 fF coupling (29.8 dB at fast_hot). Step 3 keeps the 52 fF.
+(shp is slow_hotpassives.) Step 2 left 299.5 mVpp at slow_hotpassives in quad (build/quad_a2x), because the L = 1 um tail carries less when hot. Step 3 wins it back with 52 fF of coupling and keeps 301.6 mVpp there.
 
 ## Change
 
 - lo_input: the follower sink gate capacitor is 40 pF (163.2 um square), up from 20 pF, which halves the ripple that the sinks' gate-drain capacitance puts on their gates.
 - lo_buffer: the base bias resistors are 1 kohm, down from 2 kohm, which halves the filter common mode that reaches the bases.
-- lo_buffer: the tail sink is L = 1 um, w = 563.8 um, which keeps the tt current (4.72 mA). At 0.28 V it has 508 ohm of output resistance at fast_hot, against 371 ohm at L = 0.5 um, and 462 against 364 ohm at tt. It carries 9 % less at fast_hot, and the psr bench counts the sideband against the ripple, so the lower swing there counts as well.
+- lo_buffer: the tail sink is L = 1 um, w = 563.8 um, which keeps the tt current (4.72 mA). At the same drain voltage a longer channel has the higher output resistance. It carries 9 % less at fast_hot, and the psr bench counts the sideband against the ripple, so the lower swing there counts as well.
 - lo_buffer: the coupling capacitors are 52 fF, up from 50 fF, to keep 300 mVpp at slow_hotpassives.
 
 ## Figures of step 3
@@ -88,4 +87,4 @@ Power at tt (quad60): 39.30 mW, against 39.29 before. irr_mismatch (quad60 at tt
 
 ## Open
 
-The drain conductance of the follower sinks is still the main path: it is worth about 2.4 dB at fast_hot. A longer channel and a source resistor do not help. A cascode, or a higher overdrive, needs headroom that slow_hotpassives_cold (0.236 V) and slow_cold (0.27 V) do not have. A clean collector supply gains 5 dB, but an RC filter with a 10 ohm drop would need hundreds of pF. Fast_hot stays short of 30 dB, and so do three crossings.
+The drain conductance of the follower sinks is still the main path: it is worth about 2.4 dB at fast_hot. A longer channel does not help. A cascode, or a higher overdrive, needs headroom that slow_hotpassives_cold (0.236 V) and slow_cold (0.27 V) do not have. A clean collector supply gains 5 dB, but an RC filter with a 10 ohm drop would need hundreds of pF. Fast_hot stays short of 30 dB, and so do three crossings.
