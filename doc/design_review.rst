@@ -21,12 +21,12 @@ Review of the plan
      - Cn = C/(1 - w0^2 L C) enlarges the outer capacitor. With 15 pH the ideal filter falls from 29 dB to 23 dB over band and RC span.
      - high
      - Cn = C/(1 + wk^2 L C) in ``ip/ppf_core.spice`` and ``cauquad/interconnect.py``
-     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) is not caught by ``function``: quad60 gives 30.3 dB at tt against 33.9 dB, because the drawn segments are short (4.3 and 9.6 pH). The miss is listed in ``signoff/pending``. The same fault is caught by ``irr_mismatch`` (entry ``fault_cn_sign_mismatch``).
+     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) is not caught by ``function``: quad60 gave 30.3 dB at tt against 33.9 dB, because the drawn segments are short (4.3 and 9.6 pH). The miss is listed in ``signoff/pending``. The same fault is caught by ``irr_mismatch`` (entry ``fault_cn_sign_mismatch``: 25.4 dB worst of 30 seeds against 27).
    * - 2
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
      - wk chosen by a sweep of the whole circuit over band and corners: 75 GHz for stage 1, 60 GHz for stage 2
-     - ``irr`` at every corner (``quad``): lowest 33.9, 31.6 and 30.3 dB at tt, slow_cold and fast_hot. ``make sweep-filter`` repeats the sweep on the drawn core. The model's sweep table comes with the model, not built.
+     - ``irr`` at every corner (``quad``): lowest 33.9, 31.7 and 30.4 dB at tt, slow_cold and fast_hot, and 30.1 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. The model's sweep table comes with the model, not built.
    * - 3
      - An L allowance of 15 pH takes the whole corner margin.
      - high
@@ -36,17 +36,17 @@ Review of the plan
      - A Q = 10 tank gives VCE near 2.0 V and band edges at 0.65 of the centre.
      - high
      - coil shunted by rppd: now 113 ohm, loaded Q near 1.3
-     - ``breakdown`` at every corner (1.39 V worst, fast_hot) and at the crossings (1.40 V, fast_coldpassives); ``swing`` at every corner.
+     - ``breakdown`` at every corner (1.37 V worst, fast_hot) and at the crossings (1.40 V, fast_coldpassives); ``swing`` at every corner.
    * - 5
      - Two npn13G2 tails on one vtail give an I/Q amplitude sigma of 14 % and a worst of 30 near 16 dB.
      - high
      - NMOS tails with W x L = 200 um2, buffer pairs of repeated instances
-     - ``irr_mismatch``: amplitude sigma 0.74 %, worst of 30 seeds 27.4 dB.
+     - ``irr_mismatch``: amplitude sigma 0.75 %, worst of 30 seeds 27.3 dB.
    * - 6
      - Buffer base capacitance spread alone gives a worst of 30 near 29 dB.
      - medium
      - coupling capacitor in series with the base, repeated instances, neutralization in place of a cascode (no headroom for one)
-     - ``make buffer-mismatch``: input capacitance sigma 0.73 and 0.94 fF a node on the 5 mA buffer (the note on mismatch, 30 seeds); ``irr_mismatch``.
+     - ``make buffer-mismatch``: input capacitance sigma 0.91 fF (in_p) and 1.18 fF (in_n) against the budget of 1 fF, listed, since the 52 fF coupling passes more of the base's draw; ``irr_mismatch`` is met.
    * - 7
      - With R = 75 ohm the filter input is 20 to 25 ohm a side and a 4 mA follower cuts off.
      - medium
@@ -84,37 +84,37 @@ Review of the first cut
      - Swing misses at slow_cold (203 mVpp) and at slow transistors with the fast_hot passives (254 mVpp).
      - high
      - rppd collector loads, follower sinks behind tanks, tail and sinks with longer channels that carry more current where the transistors are slow (the notes on slow_cold swing and on drive corner tracking)
-     - ``swing`` at every corner (465, 342 and 564 mVpp) and at the crossing slow_hotpassives (305 mVpp), which ``signoff/cauquad.toml`` keeps as a corner of its own. The aim of 330 mVpp is not reached at that crossing.
+     - ``swing`` at every corner (464.7, 351.4 and 536.2 mVpp) and at the crossing slow_hotpassives (301.6 mVpp), which ``signoff/cauquad.toml`` keeps as a corner of its own. The aim of 330 mVpp is not reached at that crossing.
    * - 12
      - Supply ripple with the LO on puts sidebands 25.4 dB below the ripple, through the follower sinks.
      - high
-     - sink gates filtered from vtail, longer sinks, tank tuned into the band (the note on supply sidebands)
-     - ``supply_rejection`` and ``supply_sideband``: 30.2 dB worst of 30 seeds at tt, 32.9 dB at slow_cold, 28.3 dB at fast_hot (missed and listed).
+     - sink gates filtered from vtail by 40 pF, longer sinks, tank tuned into the band, buffer bases on 1 kohm and L = 1 um buffer tails (the notes on supply sidebands and on supply sidebands at the corners)
+     - ``supply_rejection`` and ``supply_sideband``: 30.9 dB worst of 30 seeds at tt, 33.1 dB at slow_cold, 31.8 dB at slow_hotpassives, 29.8 dB at fast_hot, missed after three recorded attempts and listed.
    * - 13
      - Systematic phase error +2.94 degrees, phase sigma 2.28 degrees, amplitude sigma 1.7 %: worst of 30 seeds 24.1 dB.
      - high
      - 5 mA buffer tails with a lower tank resistance, the filter redrawn and retuned on its extraction
-     - ``irr_mismatch`` on the extracted core: worst 27.4 dB, phase sigma 1.37 degrees (budget 1.2, listed), amplitude sigma 0.74 %, systematic +2.24 degrees. ``make split`` repeats the family split (the note on the mismatch split).
+     - ``irr_mismatch`` on the extracted core: worst 27.3 dB, phase sigma 1.44 degrees (budget 1.2, listed), amplitude sigma 0.75 %, systematic +2.23 degrees. ``make split`` repeats the family split (the note on the mismatch split).
    * - 14
      - The over-neutralized buffers had no stability row.
      - medium
      - ``benches/kick.spice`` and the locked row ``stability``
-     - ``stability``: at least 144 dB of decay at every corner and crossing
+     - ``stability``: at least 156 dB of decay at every corner and crossing
    * - 15
      - Follower sinks at 0.176 V and the PMOS feed at 0.147 V at crossings; the manual claimed more.
      - medium
      - follower sinks behind tanks with no dc drop; PMOS feed four times wider; the headroom table corrected
-     - ``make headroom`` and ``make crossings``: follower sinks keep 0.235 V at least (slow_hotpassives_cold); the PMOS feed keeps only 0.146 V there and the buffer tails 0.215 V at slow_hotpassives, both listed.
+     - ``make headroom`` and ``make crossings``: follower sinks keep 0.235 V at least (slow_hotpassives_cold); the PMOS feed keeps only 0.187 V at slow_cold and 0.146 V at slow_hotpassives_cold, and the buffer tails 0.247 V at slow_cold and 0.231 V at slow_hotpassives, all listed.
    * - 16
      - Only -5 dBm was simulated.
      - medium
      - margins at -7 and -3 dBm recorded
-     - ``make levels`` (quad and quad60 at both levels and the three corners), figures in the reference manual
+     - ``make levels`` (quad and quad60 at both levels and the three corners), figures in the note on LO level margins
    * - 17
      - Figures in the notes came from runs the project did not keep.
      - low
      - every cited run kept as a bench or a make target outside CI
-     - ``make buffer-mismatch``, ``make sweep-filter``, ``make split``, ``make sensitivity``, ``make headroom``, ``make review-input``; each note names its run
+     - ``make buffer-mismatch``, ``make sweep-filter``, ``make segment-margin``, ``make split``, ``make sensitivity``, ``make headroom``, ``make review-input``, and the diagnosis scripts in ``runs/psr_diagnosis``; each note names its run
 
 Integration and layout
 ----------------------
@@ -147,14 +147,14 @@ Integration and layout
      - The legs that join each segment bar to its plates (TopMetal1 tabs and Metal5 strips) are not part of the segment and add no L in the inserted netlist. By Grover's formula on the drawn shapes they add about 1 to 4 pH a branch in stage 1 and up to about 10 pH in stage 2 (the 10.2 um TopMetal1 leg alone is 4.6 pH), which would take stage 2 past the 10 pH bound.
      - medium
      - none in the drawing; the margin is measured
-     - ``make segment-margin``: with 6 and 12 pH more in the stage 1 and stage 2 segments and every Cn as drawn, the lowest IRR is 31.9, 35.1, 30.5 and 30.2 dB at tt, slow_cold, fast_hot and slow_hotpassives. The legs stay listed in ``signoff/pending``.
+     - ``make segment-margin``: with 6 and 12 pH more in the stage 1 and stage 2 segments and every Cn as drawn, the lowest IRR is 31.9, 35.1, 30.6 and 30.2 dB at tt, slow_cold, fast_hot and slow_hotpassives. The legs stay listed in ``signoff/pending``.
    * - 22
      - The first-cut split put about 1 degree of phase sigma on the input stage's npn13G2, by difference. Run alone, the input stage gives 0.03 degrees.
      - low
      - the figure corrected in the notes
      - the note on the input stage's mismatch
    * - 23
-     - The planted fault with the specification's Cn sign moves quad60 at tt only from 33.9 to 30.3 dB and the lowest ``irr`` at tt to 30.2 dB, so neither ``function`` nor ``irr`` catches it.
+     - The planted fault with the specification's Cn sign moved quad60 at tt only from 33.9 to 30.3 dB and the lowest ``irr`` at tt to 30.2 dB (runs of a patched copy before the last buffer change), so neither ``function`` nor ``irr`` catches it.
      - medium
      - a second entry of the same fault on ``irr_mismatch``; the design is not made weaker to catch it
      - ``fault_cn_sign`` (listed miss) and ``fault_cn_sign_mismatch`` in ``signoff/cauquad.toml``
@@ -177,17 +177,17 @@ The reviewer built the stage from the changed plan in a stand-alone model (vb_in
      - A 10 mV, 200 MHz ripple on VCC modulates the LO with no mismatch: sidebands 26.6 dB below the ripple at tt, 24.7 dB at fast transistors with the cold passives (``ripple_k0_v1``). The L = 1.5 um sinks are only 650 ohm (``sink_ro``); ideal sinks give 36.2 dB, and the gate filter gains 1.8 dB.
      - high
      - see finding 12
-     - ``supply_rejection`` at every corner; ``make crossings`` gives 27.4 to 35.1 dB at the crossings (listed)
+     - ``supply_rejection`` at every corner; ``make crossings`` gives 27.9 to 35.4 dB at the crossings (listed)
    * - 25
      - The followers come near cut-off: the least follower current is 61 to 76 uA at fast transistors with the cold passives and 0.21 mA at fast_hot (``tran``).
      - medium
      - none yet; the least current is watched
-     - ``quad60.follower_min_ma``: 0.69 mA at tt, 0.19 mA at fast_coldpassives, 0.27 mA at fast_hot_low (``make crossings``). IRR and swing hold there.
+     - ``quad60.follower_min_ma``: 0.69 mA at tt, 0.18 mA at fast_coldpassives, 0.27 mA at fast_hot_low (``make crossings``); at -3 dBm the followers cut off for part of the period at fast_hot (``make levels``). IRR and swing hold in all of these.
    * - 26
      - At slow_cold the L = 2 um tail keeps its current only for vb_in of 1.25 V or more, and the feed caps vb_in near 1.28 V (``vbwindow``).
      - medium
      - none yet
-     - ``make headroom``: the input tail keeps 0.258 V at least (slow_cold_high); ``swing`` at slow_cold
+     - ``make headroom``: the input tail keeps 0.255 V at least (slow_cold); ``swing`` at slow_cold
    * - 27
      - The PMOS feed leaves saturation hot at 1.43 V and passes ripple to vb_in (``pfeed2``: 0.10 V, 0.67 V/V).
      - medium
@@ -207,6 +207,6 @@ The reviewer built the stage from the changed plan in a stand-alone model (vb_in
      - With 20 fF of pad capacitance the input return loss is -8.7 to -9.8 dB (``match``).
      - low (stretch row)
      - none yet
-     - ``return_loss`` (stretch): -14.1, -11.8 and -14.0 dB at tt, slow_cold and fast_hot without a pad model. The benches carry no pad capacitance.
+     - ``return_loss`` (stretch): -13.8, -11.6 and -13.8 dB at tt, slow_cold and fast_hot without a pad model. The benches carry no pad capacitance.
 
 The reviewer found the followers' negative input conductance (down to -6.4 mS at fast_hot near 131 GHz) held off by the 86 ohm collector loads, and a kick decaying by over 80 dB in 1 ns at every corner (``stab``, ``kick``). It did not check mismatch, the real filter and buffers, lo_bias, the layout, noise, breakdown or the coil's tolerance.

@@ -29,7 +29,7 @@ Ports
 Signal path
 -----------
 
-**Input stage** (``ip/lo_input.spice``). The LO enters through a 2 x 50 ohm rsil termination whose centre tap goes to a 1 pF cap_cmim only, so a source at any common mode is accepted. Cap_cmim DC blocks of 0.6 pF lead to the bases of a limiting npn13G2 pair (two Nx = 1 instances a side), which are biased from ``vb_in`` through 3 kohm rppd. The pair has 86 ohm rppd collector loads, whose spread does not follow the rsil corner, and a 4.3 mA sg13_lv_nmos tail (L = 2 um) behind 7.4 ohm. Two emitter followers (six Nx = 1 instances a side, 5.8 mA each) drive the filter. Each follower sink (L = 1.5 um) hangs behind a tank of a 182 pH coil (``ip/coil.spice``) and a 37.5 fF shunt, which resonates at 61 GHz, so the 250 fF or more of the sink's drain does not load the filter drive, and the coil takes no dc headroom from the sink. The sink gates are fed from ``vtail`` through 20 kohm and held by 20 pF, so the supply ripple that their drains carry does not reach ``vtail``.
+**Input stage** (``ip/lo_input.spice``). The LO enters through a 2 x 50 ohm rsil termination whose centre tap goes to a 1 pF cap_cmim only, so a source at any common mode is accepted. Cap_cmim DC blocks of 0.6 pF lead to the bases of a limiting npn13G2 pair (two Nx = 1 instances a side), which are biased from ``vb_in`` through 3 kohm rppd. The pair has 86 ohm rppd collector loads, whose spread does not follow the rsil corner, and a 4.3 mA sg13_lv_nmos tail (L = 2 um) behind 7.4 ohm. Two emitter followers (six Nx = 1 instances a side, 5.8 mA each) drive the filter. Each follower sink (L = 1.5 um) hangs behind a tank of a 182 pH coil (``ip/coil.spice``) and a 37.5 fF shunt, which resonates at 61 GHz, so the 250 fF or more of the sink's drain does not load the filter drive, and the coil takes no dc headroom from the sink. The sink gates are fed from ``vtail`` through 20 kohm and held by 40 pF, so the supply ripple that their drains carry through their gate-drain capacitance reaches neither their gates in full nor ``vtail``.
 
 The tail and the follower sinks have longer channels than the L = 0.5 um reference of ``lo_bias``. Against it they carry 13 to 16 % more current at slow transistors and cold, and 10 to 13 % less at fast transistors and hot, which narrows the spread of the drive over the corners (see the note on drive corner tracking).
 
@@ -41,7 +41,7 @@ The tail and the follower sinks have longer channels than the L = 0.5 um referen
 
 so that the branch reactance equals that of C at the compensation frequency of the stage, 75 GHz for stage 1 and 60 GHz for stage 2. L is that of the drawn TopMetal2 bar, 4.34 pH in stage 1 and 9.57 pH in stage 2, so Cn1 = 43.4 fF and Cn2 = 19.4 fF. The compensation frequencies and the stage values were chosen by sweeps of the whole circuit over band and corners on the extracted core (``make sweep-filter``).
 
-**Output buffers** (``ip/lo_buffer.spice``, one for I and one for Q). Each couples the filter output through 50 fF of cap_cmim, which in series with about 25 fF of base passes 0.44 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 2 kohm rppd. The pair is two Nx = 1 instances a side with a 5 mA sg13_lv_nmos tail (W x L = 200 um2) behind 8 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The loads are the 182 pH coil shunted by 113 ohm of rppd, about 93 ohm a side with the pair, for a loaded Q near 1.3, which bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
+**Output buffers** (``ip/lo_buffer.spice``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 8 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The loads are the 182 pH coil shunted by 113 ohm of rppd, about 93 ohm a side with the pair, for a loaded Q near 1.3, which bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
 
 Layout of the filter core
 -------------------------
@@ -70,28 +70,28 @@ The least drain-source voltage of every sink and tail, and the least source-drai
      - PMOS feed
    * - tt
      - 0.306 V
-     - 0.413 V
-     - 0.270 V
-     - 0.284 V
+     - 0.409 V
+     - 0.274 V
+     - 0.285 V
    * - slow_cold
-     - 0.280 V
-     - 0.318 V
-     - 0.256 V
+     - 0.255 V
+     - 0.269 V
+     - 0.247 V
      - 0.187 V
    * - fast_hot
-     - 0.333 V
-     - 0.528 V
-     - 0.282 V
+     - 0.355 V
+     - 0.567 V
+     - 0.298 V
      - 0.405 V
    * - slow_hotpassives
      - 0.281 V
      - 0.369 V
-     - 0.215 V
+     - 0.231 V
      - 0.247 V
    * - slow_hotpassives_cold
      - 0.288 V
      - 0.235 V
-     - 0.283 V
+     - 0.274 V
      - 0.146 V
    * - fast_coldpassives
      - 0.317 V
@@ -99,17 +99,17 @@ The least drain-source voltage of every sink and tail, and the least source-drai
      - 0.302 V
      - 0.340 V
    * - fast_hot_low
-     - 0.352 V
+     - 0.353 V
      - 0.421 V
-     - 0.280 V
+     - 0.295 V
      - 0.256 V
    * - slow_cold_high
      - 0.258 V
-     - 0.413 V
-     - 0.259 V
+     - 0.414 V
+     - 0.251 V
      - 0.335 V
 
-The buffer tails at slow_hotpassives, the follower sinks and the PMOS feed at slow_hotpassives_cold keep less than 0.25 V; they are listed in ``signoff/pending`` (see the notes on buffer tail headroom and bias feed headroom).
+The buffer tails at slow_cold and slow_hotpassives, the follower sinks at slow_hotpassives_cold, and the PMOS feed at slow_cold and slow_hotpassives_cold keep less than 0.25 V; they are listed in ``signoff/pending`` (see the notes on buffer tail headroom, bias feed headroom and the crossings).
 
 Testbenches
 -----------

@@ -1,9 +1,9 @@
 .subckt lo_buffer vcc gnd in_p in_n vb_buf vtail out_p out_n
 
 * input coupling
-* 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square; 2 fF more than before buys
-* back the swing at slow_hotpassives that the 1 kohm base bias and the L = 1 um tail take
-* in series with about 25 fF of base, it passes 0.44 of the base spread to the filter
+* 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square, the least that keeps 300 mVpp
+* at slow_hotpassives with the 1 kohm base bias and the L = 1 um tail
+* in series with about 25 fF of base, it passes 0.45 of the base spread to the filter
 xcp in_p base_p cap_cmim w=5.835u l=5.835u
 xcn in_n base_n cap_cmim w=5.835u l=5.835u
 
@@ -15,7 +15,7 @@ xrbp vb_buf base_p gnd rppd w=0.5u l=1.65u
 xrbn vb_buf base_n gnd rppd w=0.5u l=1.65u
 
 * differential pair
-* two nx=1 instances a side at 1.25 mA each, near the peak of ft, since the kit draws every area on its own
+* two nx=1 instances a side at 1.2 mA each, near the peak of ft, since the kit draws every area on its own
 * in_p drives the out_n collector, so out_p follows in_p
 xqpa out_n base_p tail gnd npn13G2 Nx=1
 xqpb out_n base_p tail gnd npn13G2 Nx=1
@@ -31,11 +31,10 @@ xnn out_n base_n cap_cmim w=1.68u l=1.68u
 * tail
 * 8 ohm keeps the sink's drain capacitance off the emitters, so the pair sees a high
 * common-mode impedance at 2f, where the common mode from the filter would otherwise move the I/Q phase.
-* 8 ohm: 7 ohm/sq over 1.01 squares plus heads at w = 11.5 um, 40 mV at 5 mA
+* 8 ohm: 7 ohm/sq over 1.01 squares plus heads at w = 11.5 um, 38 mV at 4.7 mA
 xtail_isolation tail sink gnd rsil w=11.5u l=11.6u
 * 4.7 mA at tt. At L = 1 um the sink has a third more output resistance at its 0.28 V than at
-* L = 0.5 um (508 against 371 ohm at fast_hot), against the ripple that the bases' common mode
-* puts on its drain, and it carries 9 % less at fast_hot, where the swing has room:
+* L = 0.5 um, against the ripple that the bases' common mode puts on its drain, and it carries 9 % less at fast_hot, where the swing has room:
 * 564 um in 56 fingers of 10 um
 xtail sink vtail gnd gnd sg13_lv_nmos w=563.8u l=1u ng=56 ad=95.85p as=98.47p pd=583.1u ps=598.1u
 

@@ -39,7 +39,7 @@ xtail_isolation tail sink gnd rppd w=20u l=0.3u
 xtail sink vtail gnd gnd sg13_lv_nmos w=832u l=2u ng=84 ad=158.08p as=161.844p pd=863.92u ps=884.49u
 
 * followers
-* 5.7 mA idle: six Nx=1 units a side
+* 5.8 mA idle: six Nx=1 units a side
 xfollow_p1 vcc collector_p out_p gnd npn13G2 Nx=1
 xfollow_p2 vcc collector_p out_p gnd npn13G2 Nx=1
 xfollow_p3 vcc collector_p out_p gnd npn13G2 Nx=1

@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -314,7 +316,15 @@ def load_kit():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     sys.path[:0] = [str(root), str(root / "pycell4klayout-api" / "source" / "python")]
     sys.modules["pya"] = db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes each preprocessed PCell module to one fixed name in the temporary
+    # folder and deletes it after loading, so two builds at once (two planted faults) race on it.
+    # A folder of this process's own keeps them apart.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="ppf_core_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = None
 
 
 if __name__ == "__main__":

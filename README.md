@@ -10,33 +10,38 @@ Cauquad is a 60 GHz quadrature LO generator for the transmitter of a 57 to 64 GH
                followers     branches
 ```
 
-The main figure is the image rejection ratio (IRR), which must be at least 30 dB from 57 to 64 GHz at every corner with the filter core drawn and extracted. The core is not drawn yet, so every figure below is from the schematic, with estimated wire loads and interconnect inductance in `ip/ppf_core.spice`.
+The main figure is the image rejection ratio (IRR), which must be at least 30 dB from 57 to 64 GHz at every corner with the filter core drawn and extracted. The core is drawn (`layout/ppf_core.py`) and extracted, and the inductance of each drawn crossing segment is inserted at its Cn.
 
 ## Results
 
-Figures from `signoff run signoff/cauquad.toml` on the schematic of every block, with the kit's models, at the three locked corners (tt: 1.5 V, 27 C; slow_cold: ss, HBT wcs, passives bcs, 1.43 V, -20 C; fast_hot: ff, HBT bcs, passives wcs, 1.58 V, 85 C). Mismatch rows use 30 fixed seeds at tt.
+Figures from the whole circuit with the extracted filter core and its inserted segment inductors, and every other block on its schematic with estimated wire loads, with the kit's models. Corners: tt (1.5 V, 27 C); slow_cold (ss, HBT wcs, passives bcs, 1.43 V, -20 C); fast_hot (ff, HBT bcs, passives wcs, 1.58 V, 85 C); and the crossing slow_hotpassives (ss, HBT wcs, passives wcs, 1.43 V, 85 C), which the project keeps as a corner of its own. Each figure comes from the bench named in the row, as `signoff run signoff/cauquad.toml` runs it in `make test`; mismatch rows use 30 fixed seeds at tt.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| IRR at 60.5 GHz (`quad60.irr_db`) | >= 30 dB | 31.6 | 37.3 | 43.9 | met, schematic |
-| lowest IRR at 57, 60.5, 64 GHz (`quad`, schematic figure) | >= 30 dB | 31.6 | 31.6 | 34.8 | extracted core not built |
-| IRR, worst of 30 seeds at 60.5 GHz | >= 27 dB | 24.1 | | | missed on the schematic, extracted core not built |
-| least I and Q swing, 57 to 64 GHz (`quad.swing_min_mvpp`) | >= 300 mVpp | 348 | 203 | 527 | missed at slow_cold |
-| buffer peak VCE (`quad.vce_peak_v`) | <= 1.6 V | 1.25 | 1.16 | 1.35 | met, schematic |
-| supply rejection to 200 MHz, worst of 30 seeds (`psr.psr_min_db`) | >= 30 dB | 25.4 | | | missed, LO-on sidebands |
-| total power, LO running (`quad60.power_mw`) | <= 40 mW | 32.0 | | | met, schematic |
-| model against transistors | <= 0.01 | | | | model not built |
-| input return loss (stretch, `s11`) | <= -10 dB | -14.3 | -12.0 | -14.1 | met, schematic |
-| output noise floor (stretch, estimate from .noise) | <= -150 dBc/Hz | -145.9 | -143.2 | -147.4 | missed |
+| Row | Limit | tt | slow_cold | fast_hot | slow_hotpassives | Status |
+|---|---|---|---|---|---|---|
+| IRR at 60.5 GHz (`quad60.irr_db`) | >= 30 dB | 33.9 | 37.1 | 33.8 | 34.0 | met |
+| lowest IRR at 57, 60.5, 64 GHz (`quad.irr_min_db`) | >= 30 dB | 33.9 | 31.7 | 30.4 | 30.1 | met |
+| IRR, worst of 30 seeds at 60.5 GHz (`quad60.irr_extracted_db`) | >= 27 dB | 27.3 | | | | met |
+| least I and Q swing, 57 to 64 GHz (`quad.swing_min_mvpp`) | >= 300 mVpp | 464.7 | 351.4 | 536.2 | 301.6 | met |
+| buffer peak VCE (`quad.vce_peak_v`) | <= 1.6 V | 1.30 | 1.23 | 1.37 | 1.23 | met |
+| supply rejection to 200 MHz (`psr.psr_min_db`), worst of 30 seeds at tt | >= 30 dB | 30.9 | 33.1 | 29.8 | 31.8 | missed at fast_hot, listed |
+| ringing decay after a kick (`kick.ring_decay_db`) | >= 40 dB | 162.5 | 168.9 | 156.3 | 166.5 | met |
+| total power, LO running (`quad60.power_mw`) | <= 40 mW | 39.3 | | | | met |
+| model against transistors | <= 0.01 | | | | | model not built, listed |
+| input return loss (stretch, `s11.s11_max_db`) | <= -10 dB | -13.8 | -11.6 | -13.8 | -14.1 | met |
+| output noise floor (stretch, `noise.floor_dbc_hz`, an estimate) | <= -150 dBc/Hz | -149.6 | -149.1 | -149.1 | -146.7 | missed, listed |
 
-`signoff/pending` lists every row that is not met or not built, with its figure and reason, and CI prints it. The supply rejection figure is the worst of the small-signal transfer from VCC with the LO off and the sidebands at LO +- ripple with the LO on, for slow ripple and for tones at 100 and 200 MHz (see the reference manual in `doc/`). The tones bind.
+The drawn core alone (`signoff run signoff/ppf_core.toml`): no DRC error, an LVS match, and `core_irr` (the extracted core between the transistor input stage and buffers) of 33.9, 37.1, 33.8 and 34.0 dB at tt, slow_cold, fast_hot and slow_hotpassives. Its segments are 4.34 pH (stage 1) and 9.57 pH (stage 2).
+
+Under mismatch (`make mismatch`): phase error sigma 1.44 degrees (budget 1.2, listed), Q/I amplitude sigma 0.75 %, systematic phase error +2.23 degrees at tt. At LO levels of -7 and -3 dBm IRR holds 30 dB at every corner, and the swing at slow_cold is 296 mVpp at -7 dBm (`make levels`, doc/notes/lo-level-margins.md). At the other four crossings, IRR, swing, breakdown and stability hold, and supply rejection falls to 27.9 dB (`make crossings`, doc/notes/crossings.md).
+
+`signoff/pending` lists every row, fault and budget that is not met or not built, with its figure and reason, and CI prints it. Supply rejection misses at fast_hot after three recorded attempts (doc/notes/supply-rejection-corners.md).
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| lo_input | `ip/lo_input.spice` | vcc gnd in_p in_n vb_in vtail out_p out_n |
-| ppf_core | `ip/ppf_core.spice` | in_p in_n i_p i_n q_p q_n gnd |
+| lo_input | `ip/lo_input.spice`, with `ip/coil.spice` | vcc gnd in_p in_n vb_in vtail out_p out_n |
+| ppf_core | `ip/ppf_core.spice`, drawn by `layout/ppf_core.py` | in_p in_n i_p i_n q_p q_n gnd |
 | lo_buffer | `ip/lo_buffer.spice`, with `ip/coil.spice` | vcc gnd in_p in_n vb_buf vtail out_p out_n |
 | lo_bias | `ip/lo_bias.spice` | vcc gnd iref vtail vb_in vb_buf |
 | cauquad | `ip/cauquad.spice` | vcc gnd iref lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n |
@@ -48,12 +53,12 @@ Figures from `signoff run signoff/cauquad.toml` on the schematic of every block,
 Two commands do all on a fresh machine:
 
     make          # quad60 at the typical corner, printing its figures
-    make test     # pytest, then signoff run on every configuration in signoff/
+    make test     # pytest, the drawn core's GDS, extraction and inserted netlist, then signoff run on every configuration in signoff/
 
-`make mismatch` repeats the 30-seed run of quad60 on the schematic. `.ci/run` installs what the project uses and runs `make test`.
+`make gds`, `make netlists` and `make check-segments` build the core's layout, its extraction with the segment inductors, and the check of each Cn against its segment. The runs outside CI that the documents cite are make targets too: `mismatch`, `levels`, `crossings`, `headroom`, `ramp`, `resistor-noise`, `sweep-filter`, `segment-margin`, `split`, `sensitivity`, `buffer-mismatch`, `review-input` and `layout-png` (see the reference manual). `.ci/run` installs what the project uses and runs `make test`.
 
 ## Required tools
 
 - `signoff`, the sign-off command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3 with numpy and pytest.
+- Python 3 with numpy, pytest and the klayout module (for the core's layout).

@@ -52,3 +52,5 @@ Step 9 left the slow_hotpassives crossing short: the long sinks give less curren
 | 50 fF, 116 ohm | 311 mVpp | 27.38 dB | 1.39 deg | 0.71 % |
 
 The buffer keeps 50 fF and 113 ohm.
+
+The coupling later went to 52 fF, when the buffer tails became L = 1 um (see the note on supply sidebands at the corners).

@@ -1,4 +1,8 @@
-# Mismatch on the schematic, 30 seeds
+# Mismatch, 30 seeds
+
+The first part of this note is the first cut, on the schematic core. The last section gives the present circuit on the extracted core.
+
+## First cut, schematic core
 
 quad60 was run at tt with the kit's mismatch models and seeds 1 to 30 (`signoff run signoff/cauquad.toml`, which draws them for the irr_mismatch row, and `make mismatch` repeats them). The core is the schematic with its estimated wire loads, so these are not the extracted figures that the row asks for.
 
@@ -38,3 +42,17 @@ The IRR at 60.5 GHz spans 24.1 to 47.4 dB with a mean of 32.8 dB. The worst of 3
 | 28 | 1.0134 | +4.76 | 27.5 |
 | 29 | 0.9992 | +4.11 | 28.9 |
 | 30 | 0.9700 | -1.77 | 33.3 |
+
+## Present circuit, extracted core
+
+`make mismatch` runs quad60 at tt over seeds 1 to 30 with the extracted core and its segment inductors (`signoff sim signoff/cauquad.toml quad60 --corner tt --samples 30`), the same runs that judge irr_mismatch in CI. With the drive of the note on drive corner tracking and the buffers of the note on supply sidebands at the corners:
+
+| Figure | Value |
+|---|---|
+| worst IRR of 30 seeds | 27.3 dB (limit 27) |
+| IRR with no mismatch | 33.9 dB |
+| systematic phase error (no mismatch) | +2.23 deg (budget 2.5) |
+| phase error sigma | 1.44 deg (budget 1.2) |
+| Q/I amplitude ratio sigma | 0.75 % (budget 1.5 %) |
+
+The row is met with 0.3 dB to spare; the phase sigma stays over its budget and is listed. The family split of the same seeds is in the note on the mismatch split.

@@ -55,3 +55,23 @@ The all row repeats the 30-seed run of the first cut exactly.
 | cap_cmim | 0.08 | 0.15 | +2.76 | 31.9 |
 
 The buffers' npn13G2 fell from 1.40 to 0.96 degrees and the mixer quads' MOS from 0.68 to 0.39 degrees, as the tank resistance fell from about 150 to 85 ohm. The all row is 1.53 degrees and 0.79 %, against a budget of 1.2 degrees and 1.5 %.
+
+## Present circuit
+
+The drive raised in lo_input (the note on drive corner tracking), and the buffers with 4.7 mA L = 1 um tails, 1 kohm base bias, 52 fF coupling and a 113 ohm shunt (the note on supply sidebands at the corners), on the extracted core. `make split`:
+
+| Mismatch on | Phase sigma (deg) | Amplitude sigma (%) | Mean phase error (deg) | Worst IRR (dB) |
+|---|---|---|---|---|
+| npn_all | 1.39 | 0.89 | +2.39 | 27.2 |
+| npn_buffers | 1.11 | 0.63 | +2.28 | 28.0 |
+| npn_input | 0.01 | 0.03 | +2.23 | 33.8 |
+| npn_bias | 0.00 | 0.00 | +2.24 | 33.9 |
+| mos_all | 0.58 | 0.15 | +2.31 | 30.1 |
+| mos_ip | 0.01 | 0.09 | +2.24 | 33.8 |
+| mos_mixer | 0.43 | 0.06 | +2.45 | 30.7 |
+| rsil | 0.10 | 0.07 | +2.26 | 33.0 |
+| rppd | 0.06 | 0.30 | +2.25 | 33.3 |
+| cap_cmim | 0.07 | 0.12 | +2.21 | 33.5 |
+| all | 1.44 | 0.75 | +2.16 | 27.3 |
+
+The all row repeats the 30-seed run of `make mismatch`. The buffers' npn13G2 (1.11 degrees) and the mixer quads' MOS (0.43 degrees) still set the phase spread, as before; the input stage, the bias and the filter's passives add almost nothing. The phase sigma of 1.44 degrees is over the budget of 1.2 degrees and is listed; the amplitude sigma of 0.75 % is within 1.5 %.

@@ -1,4 +1,4 @@
-# Supply ripple sidebands with the LO on (open)
+# Supply ripple sidebands with the LO on
 
 The first psr bench took the small-signal transfer from VCC to the outputs with the LO off, which only mismatch makes finite (63 to 70 dB at tt). With the LO on, a slow change of VCC moves the output phasor enough to put each sideband at LO +- ripple 33.2 dB below the ripple at tt, and ripple tones at 100 and 200 MHz put them only 26.1 to 26.3 dB below. The supply_rejection row therefore failed with the LO on at tt, with no mismatch at all.
 
@@ -37,3 +37,7 @@ The runs below come from an intermediate step with 4.3 mA sinks and a 3.5 mA tai
 | bare coil with the 2 pF gate filter | 30.7 dB |
 
 The tank's shunt capacitor costs about 5 dB against a bare coil, presumably because it carries the 2f common mode through the sink's drain capacitance, which the ripple modulates. The shunt is needed for the IRR. Taking the shunt to ground through its own capacitor gained 1.0 dB. The sinks have no headroom for a cascode at slow_hotpassives_cold (0.284 V), so the way left is to keep the collector level off VCC, which the clean-supply runs show is worth about 8 dB. The row stays open with its figure in signoff/pending.
+
+## Afterwards
+
+The note on drive corner tracking took the gate capacitor to 20 pF and the sinks to L = 1.5 um, and the note on supply sidebands at the corners took it to 40 pF with 1 kohm buffer base bias and L = 1 um buffer tails. psr_min_db is now 30.9 dB worst of 30 seeds at tt and 29.8 dB at fast_hot, which stays listed.

@@ -1,0 +1,54 @@
+# Corner crossings
+
+The three locked corners pair slow transistors with the cold, low-RC passives and fast transistors with the hot, high-RC passives. These crossings pair them otherwise, or move the supply against the temperature:
+
+| Crossing | MOS | HBT | res, cap | VCC | Temperature |
+|---|---|---|---|---|---|
+| slow_hotpassives | ss | wcs | wcs | 1.43 V | 85 C |
+| slow_hotpassives_cold | ss | wcs | wcs | 1.43 V | -20 C |
+| fast_coldpassives | ff | bcs | bcs | 1.58 V | -20 C |
+| fast_hot_low | ff | bcs | wcs | 1.43 V | 85 C |
+| slow_cold_high | ss | wcs | bcs | 1.58 V | -20 C |
+
+slow_hotpassives is where the swing binds, so `signoff/cauquad.toml` and `signoff/ppf_core.toml` keep it as a corner of their own (`signoff/corners/slow_hotpassives.toml`) and every row must hold there in CI. The other four are in `runs/crossing_corners.toml`. `make crossings` runs the short benches of every block at all five, outside CI: quad, quad60, psr, kick, s11 and headroom of the whole circuit, and the core bench of the drawn core. All figures are from the whole circuit with the extracted core and its segment inductors, every other block on its schematic, with no mismatch.
+
+## Results
+
+| Crossing | lowest IRR, 57 to 64 GHz | IRR at 60.5 GHz | core bench | least swing | VCE peak | least follower current | psr_min_db | ring_decay_db | s11 |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hotpassives | 30.14 dB (64 GHz) | 34.01 dB | 34.01 dB | 301.6 mVpp | 1.23 V | 1.35 mA | 31.76 dB | 166.5 dB | -14.1 dB |
+| slow_hotpassives_cold | 33.55 dB (57 GHz) | 34.05 dB | 34.05 dB | 479.2 mVpp | 1.24 V | 0.83 mA | 27.94 dB | 167.3 dB | -13.6 dB |
+| fast_coldpassives | 30.56 dB (57 GHz) | 35.77 dB | 35.77 dB | 657.8 mVpp | 1.40 V | 0.18 mA | 28.61 dB | 158.4 dB | -11.4 dB |
+| fast_hot_low | 30.44 dB (64 GHz) | 33.97 dB | 33.97 dB | 527.8 mVpp | 1.22 V | 0.27 mA | 29.18 dB | 157.1 dB | -13.8 dB |
+| slow_cold_high | 31.57 dB (57 GHz) | 36.98 dB | 36.98 dB | 357.5 mVpp | 1.38 V | 1.73 mA | 35.37 dB | 168.9 dB | -11.6 dB |
+
+Every block works at every crossing: IRR, swing, breakdown and stability hold the specification's limits, and the core bench agrees with quad60 to the digit, as it should, since both run the same circuit. Two things miss:
+
+- Supply rejection falls below 30 dB at three crossings (27.9 dB at slow_hotpassives_cold, 28.6 dB at fast_coldpassives, 29.2 dB at fast_hot_low), as it does at the locked fast_hot corner (29.8 dB). The path is the follower sinks' drain conductance (see the note on supply sidebands at the corners). These are listed in `signoff/pending`.
+- Headroom: see below.
+
+The power at the crossings (quad60) runs from 34.1 mW (fast_hot_low) to 45.8 mW (slow_cold_high). The power row is stated at the typical corner only; the long-channel sinks carry more where the transistors are slow and cold, by design.
+
+## Headroom
+
+The least drain-source voltage with the LO on (`headroom` bench; the same figures at the locked corners come from `make headroom`, see the reference manual):
+
+| Crossing | input tail | follower sinks | buffer tails | PMOS feed |
+|---|---|---|---|---|
+| slow_hotpassives | 0.281 V | 0.369 V | 0.231 V | 0.247 V |
+| slow_hotpassives_cold | 0.288 V | 0.235 V | 0.274 V | 0.146 V |
+| fast_coldpassives | 0.317 V | 0.470 V | 0.302 V | 0.340 V |
+| fast_hot_low | 0.353 V | 0.421 V | 0.295 V | 0.256 V |
+| slow_cold_high | 0.258 V | 0.414 V | 0.251 V | 0.335 V |
+
+Three figures stay under 0.25 V: the buffer tails at slow_hotpassives (0.231 V, up from 0.215 V with the 1 kohm base resistors), the follower sinks at slow_hotpassives_cold (0.235 V, against 0.176 V in the first cut), and the PMOS feed there (0.146 V; see the note on bias feed headroom). IRR and swing hold at both crossings, so none of them stops a block, but none has the margin that the architecture asks of the locked corners. They are listed in `signoff/pending`.
+
+## Power-up with the LO running
+
+`make ramp` runs `benches/ramp.spice` at the three locked corners: VCC and the reference rise from zero over 20 ns while the LO source runs from the start, and the last 2 ns of a 1.52 us run give the figures. The run had not finished when this note was written; its figures are added here when it has.
+
+## Commands
+
+    make crossings       # signoff sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner <the five>
+                         # and signoff sim runs/ppf_core_crossings.toml core --corner <the five>
+    make ramp            # signoff sim runs/extra.toml ramp --corner tt,slow_cold,fast_hot
