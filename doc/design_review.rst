@@ -21,7 +21,7 @@ Review of the plan
      - Cn = C/(1 - w0^2 L C) enlarges the outer capacitor. With 15 pH the ideal filter falls from 29 dB to 23 dB over band and RC span.
      - high
      - Cn = C/(1 + wk^2 L C) in ``ip/ppf_core.spice`` and ``cauquad/interconnect.py``
-     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) is not caught by ``function``: quad60 gave 30.3 dB at tt against 33.9 dB, because the drawn segments are short (4.3 and 9.6 pH). The miss is listed in ``signoff/pending``. The same fault is caught by ``irr_mismatch`` (entry ``fault_cn_sign_mismatch``: 25.4 dB worst of 30 seeds against 27).
+     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) is not caught by ``function``: quad60 gives 30.3 dB at tt against 33.9 dB (the fault entry of ``signoff run``), because the drawn segments are short (4.3 and 9.6 pH). The miss is listed in ``signoff/pending``. The same fault is caught by ``irr_mismatch`` (entry ``fault_cn_sign_mismatch``: 25.4 dB worst of 30 seeds against 27).
    * - 2
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
@@ -89,7 +89,7 @@ Review of the first cut
      - Supply ripple with the LO on puts sidebands 25.4 dB below the ripple, through the follower sinks.
      - high
      - sink gates filtered from vtail by 40 pF, longer sinks, tank tuned into the band, buffer bases on 1 kohm and L = 1 um buffer tails (the notes on supply sidebands and on supply sidebands at the corners)
-     - ``supply_rejection`` and ``supply_sideband``: 30.9 dB worst of 30 seeds at tt, 33.1 dB at slow_cold, 31.8 dB at slow_hotpassives, 29.8 dB at fast_hot, missed after three recorded attempts and listed.
+     - ``supply_rejection`` and ``supply_sideband``, which judge 30 seeds at tt: 30.9 dB worst, met. The same bench with no mismatch gives 33.1 dB at slow_cold, 31.8 dB at slow_hotpassives and 29.8 dB at fast_hot; fast_hot stayed under 30 dB after three recorded attempts and is listed.
    * - 13
      - Systematic phase error +2.94 degrees, phase sigma 2.28 degrees, amplitude sigma 1.7 %: worst of 30 seeds 24.1 dB.
      - high

@@ -176,6 +176,8 @@ Runs outside CI, each a make target that writes under ``build/``:
      - lo_buffer alone over the 30 seeds
    * - ``make review-input``
      - the failing cases of the design review of the changed input stage
+   * - ``make layout-png``
+     - the picture of the drawn core in this manual, from the built GDS
 
 Measurements
 ------------

@@ -87,4 +87,4 @@ Power at tt (quad60): 39.30 mW, against 39.29 before. irr_mismatch (quad60 at tt
 
 ## Open
 
-The drain conductance of the follower sinks is still the main path: it is worth about 2.4 dB at fast_hot. A longer channel does not help. A cascode, or a higher overdrive, needs headroom that slow_hotpassives_cold (0.236 V) and slow_cold (0.27 V) do not have. A clean collector supply gains 5 dB, but an RC filter with a 10 ohm drop would need hundreds of pF. Fast_hot stays short of 30 dB, and so do three crossings.
+The drain conductance of the follower sinks is still the main path: it is worth about 2.4 dB at fast_hot. A longer channel does not help. A cascode, or a higher overdrive, needs headroom that slow_hotpassives_cold (0.236 V) and slow_cold (0.27 V) do not have. A clean collector supply gains 5 dB, but an RC filter with a 10 ohm drop would need hundreds of pF. Fast_hot stays short of 30 dB, and so do three crossings. The locked rows supply_rejection and supply_sideband judge the 30 seeds at tt only, and are met there (30.9 dB worst); the fast_hot figure and the crossings stay in signoff/pending as a list item of their own.
