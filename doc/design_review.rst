@@ -3,7 +3,7 @@ Design review
 
 Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan.
 
-Unless a row says otherwise, figures are from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, and every other block on its schematic; the run that makes each is named. The corner crossings are those of ``runs/crossing_corners.toml`` (see the note on the crossings in ``doc/notes/crossings.md``).
+Unless a row says otherwise, figures are from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, and every other block on its schematic; the run that makes each is named. The corner crossings are those of ``runs/crossing_corners.toml`` and ``signoff/corners`` (see the note on corner crossings).
 
 Review of the plan
 ------------------

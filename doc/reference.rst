@@ -116,7 +116,7 @@ Testbenches
 
 Every bench is a plain ngspice deck in ``benches/``. ``benches/harness.spice`` places the top level between the LO source and two mixer quads. The source is 2 x 50 ohm from 0 V common mode, with 0.503 V peak open-circuit differential amplitude (-5 dBm available, ``lo_amp`` = 0.2515 V a side), whose amplitude rises over 100 ps with a raised cosine. Each output drives ``benches/mixer_load.spice``, a quad of sg13_lv NMOS (W = 8 um, L = 0.13 um, with junction areas) with its own transconductor and IF loads on a separate supply, so that the mixer current is not counted as IP power. VCC is ``{vdd}``, and the 100 uA reference is a DC current from VCC into ``iref``. The harness's behavioural sources are bench equipment: the supply and reference ramp (``t_power``), the supply ripple tones (``ripple``) and the kick (``kick``), each idle unless a bench sets it.
 
-Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast_hot and slow_hotpassives:
+Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast_hot and slow_hotpassives, except the rows with 30 seeds (irr_mismatch, supply_rejection, supply_sideband), which are judged at tt:
 
 .. list-table::
    :header-rows: 1

@@ -23,18 +23,20 @@ Figures from the whole circuit with the extracted filter core and its inserted s
 | IRR, worst of 30 seeds at 60.5 GHz (`quad60.irr_extracted_db`) | >= 27 dB | 27.3 | | | | met |
 | least I and Q swing, 57 to 64 GHz (`quad.swing_min_mvpp`) | >= 300 mVpp | 464.7 | 351.4 | 536.2 | 301.6 | met |
 | buffer peak VCE (`quad.vce_peak_v`) | <= 1.6 V | 1.30 | 1.23 | 1.37 | 1.23 | met |
-| supply rejection to 200 MHz (`psr.psr_min_db`): worst of 30 seeds at tt; no mismatch at the other corners | >= 30 dB | 30.9 | 33.1 | 29.8 | 31.8 | row met (it judges the seeds at tt); 29.8 dB at fast_hot listed |
+| supply rejection to 200 MHz (`psr.psr_min_db`): worst of 30 seeds at tt; no mismatch at the other corners (note 1) | >= 30 dB | 30.9 | 33.1 | 29.8 | 31.8 | row met (it judges the seeds at tt); 29.8 dB at fast_hot listed |
 | ringing decay after a kick (`kick.ring_decay_db`) | >= 40 dB | 162.5 | 168.9 | 156.3 | 166.5 | met |
 | total power, LO running (`quad60.power_mw`) | <= 40 mW | 39.3 | | | | met |
 | model against transistors | <= 0.01 | | | | | model not built, listed |
 | input return loss (stretch, `s11.s11_max_db`) | <= -10 dB | -13.8 | -11.6 | -13.8 | -14.1 | met |
 | output noise floor (stretch, `noise.floor_dbc_hz`, an estimate) | <= -150 dBc/Hz | -149.6 | -149.1 | -149.1 | -146.7 | missed, listed |
 
+Note 1: the supply rejection rows judge the 30 seeds at tt alone; the figures at the other corners are from `signoff sim signoff/cauquad.toml psr --corner slow_cold,fast_hot,slow_hotpassives --samples 0`.
+
 The drawn core alone (`signoff run signoff/ppf_core.toml`): no DRC error, an LVS match, and `core_irr` (the extracted core between the transistor input stage and buffers) of 33.9, 37.1, 33.8 and 34.0 dB at tt, slow_cold, fast_hot and slow_hotpassives. Its segments are 4.34 pH (stage 1) and 9.57 pH (stage 2).
 
-Under mismatch (`make mismatch`): phase error sigma 1.44 degrees (budget 1.2, listed), Q/I amplitude sigma 0.75 %, systematic phase error +2.23 degrees at tt. At LO levels of -7 and -3 dBm IRR holds 30 dB at every corner, and the swing at slow_cold is 296 mVpp at -7 dBm (`make levels`, doc/notes/lo-level-margins.md). At the other four crossings, IRR, swing, breakdown and stability hold, and supply rejection falls to 27.9 dB (`make crossings`, doc/notes/crossings.md).
+Under mismatch (`make mismatch`): phase error sigma 1.44 degrees (budget 1.2, listed), Q/I amplitude sigma 0.75 %, systematic phase error +2.23 degrees at tt. At LO levels of -7 and -3 dBm IRR holds 30 dB at every corner, and the swing at slow_cold is 296 mVpp at -7 dBm (`make levels`; see the note on LO level margins). At the other four crossings, IRR, swing, breakdown and stability hold, and supply rejection falls to 27.9 dB (`make crossings`; see the note on corner crossings).
 
-`signoff/pending` lists every row, fault and budget that is not met or not built, with its figure and reason, and CI prints it. The supply rejection rows judge 30 seeds at tt and are met; with no mismatch the same bench gives 29.8 dB at fast_hot, which three recorded attempts did not lift past 30 dB (doc/notes/supply-rejection-corners.md), and it stays listed.
+`signoff/pending` lists every row, fault and budget that is not met or not built, with its figure and reason, and CI prints it. The supply rejection rows judge 30 seeds at tt and are met; with no mismatch the same bench gives 29.8 dB at fast_hot, which three recorded attempts did not lift past 30 dB (see the note on supply sidebands at the fast corners), and it stays listed.
 
 ## Blocks
 
@@ -46,7 +48,7 @@ Under mismatch (`make mismatch`): phase error sigma 1.44 degrees (budget 1.2, li
 | lo_bias | `ip/lo_bias.spice` | vcc gnd iref vtail vb_in vb_buf |
 | cauquad | `ip/cauquad.spice` | vcc gnd iref lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n |
 
-`cauquad` is the top level, which the benches include. It is never listed as a sign-off cell, so the leaf netlists are the ones simulated. The design is described in `doc/reference.rst`, the design review in `doc/design_review.rst`, and each design failure met so far in `doc/notes/`.
+`cauquad` is the top level, which the benches include. It is never listed as a sign-off cell, so the leaf netlists are the ones simulated. The design is described in the reference manual, the design review in its own document, and each design failure met so far in a short note; all are in `doc/`.
 
 ## Use
 

@@ -1,7 +1,7 @@
 # Review cases of the changed input stage
 
 Written for the design review of the input stage whose follower sinks hang behind coil tanks
-(see the design review in the reference documents, findings 18 to 24). A reviewer who had only
+(see the design review, findings 24 to 30). A reviewer who had only
 the specification and the changed plan built the stage from the plan in `lo_input_core.inc`
 and wrote these decks to find faults in it. They model the plan, not the project's netlists:
 vb_in comes from an ideal source at VCC - 0.15 V, each pad is 20 fF, and a stand-in filter of
