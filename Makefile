@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch levels crossings headroom ramp resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input clean
 
 all: quad60
 
@@ -65,6 +65,10 @@ crossings: netlists
 # power-up with the lo running, 1.5 us of simulated time on one thread, outside CI
 ramp: netlists
 	$(SIGNOFF) sim runs/extra.toml ramp --corner tt,slow_cold,fast_hot --out build/ramp
+
+# power-up of the bias with the lo off, to 30 us, outside CI
+ramp-bias: netlists
+	$(SIGNOFF) sim runs/extra.toml ramp_bias --corner tt,slow_cold,fast_hot,slow_hotpassives --out build/ramp_bias
 
 # least drain-source voltage of every sink and tail with the lo on, outside CI
 headroom: netlists

@@ -197,7 +197,7 @@ The reviewer built the stage from the changed plan in a stand-alone model (vb_in
      - The sink gate filter settles slowly at power-up: 99 % of the sink current at 10.9 us (``powerup``).
      - low
      - none; power-up time stated
-     - ``make ramp`` prints the bias levels 1.5 us after a 20 ns supply ramp against those at the operating point
+     - ``make ramp``: 1.5 us after a 20 ns supply ramp with the LO on, vtail and the sink gate stand at 0.31 and 0.22 V of 0.45 V at tt, with no latch or oscillation; ``make ramp-bias``: within 1 % of the operating point after 10.5 to 15.1 us over the corners (the note on corner crossings)
    * - 29
      - The tank's resonance moves from 57.8 to 63.8 GHz with the cap_cmim corner, and the branch is 285 ohm at the band edge at its worst (``tank``).
      - low

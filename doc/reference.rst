@@ -56,7 +56,7 @@ The capacitors stand in one row and the resistors in one row above it, each with
 Bias
 ----
 
-``lo_bias`` takes the 100 uA reference into a single-finger sg13_lv_nmos diode (w = 8.2 um, L = 0.5 um), which reaches ``vtail`` through a 20 kohm and 10 pF filter. A cascoded NMOS copy feeds a PMOS mirror (W = 960 um, L = 1 um sources, in weak inversion), which sources about 280 uA into each of two VBE-multiplier shunts (an npn13G2 with an rppd offset resistor from collector to base and a partly fixed, partly VBE-derived offset current). Each sets its base bias output about 0.41 V above a VBE, and each output has its own 1 kohm and 10 pF filter. The shunt is a single-transistor local loop with no amplifier, and the whole block follows ``iref`` with no self-biased loop, so no start-up row applies.
+``lo_bias`` takes the 100 uA reference into a single-finger sg13_lv_nmos diode (w = 8.2 um, L = 0.5 um), which reaches ``vtail`` through a 20 kohm and 10 pF filter. A cascoded NMOS copy feeds a PMOS mirror (W = 960 um, L = 1 um sources, in weak inversion), which sources about 280 uA into each of two VBE-multiplier shunts (an npn13G2 with an rppd offset resistor from collector to base and a partly fixed, partly VBE-derived offset current). Each sets its base bias output about 0.41 V above a VBE, and each output has its own 1 kohm and 10 pF filter. The shunt is a single-transistor local loop with no amplifier, and the whole block follows ``iref`` with no self-biased loop, so no start-up row applies. It is slow to settle: the reference charges vtail and the follower sinks' gates through their 20 kohm filters, and the bias comes within 1 % of its operating point 10.5 to 15.1 us after the supply (``make ramp-bias``).
 
 The least drain-source voltage of every sink and tail, and the least source-drain voltage of the PMOS feed, over the last 0.8 ns of a run with the LO on (``make headroom`` for the corners, ``make crossings`` for the crossings):
 
@@ -162,6 +162,8 @@ Runs outside CI, each a make target that writes under ``build/``:
      - ``benches/headroom.spice`` at the three locked corners
    * - ``make ramp``
      - ``benches/ramp.spice``: VCC and the reference ramp up over 20 ns with the LO already running; 1.52 us of simulated time, about an hour a corner on one thread
+   * - ``make ramp-bias``
+     - ``benches/ramp_bias.spice``: the same ramp with the LO off to 30 us, and when vtail and the follower sinks' gate come within 1 % of the operating point
    * - ``make resistor-noise``
      - ``benches/resistor_noise.spice``: the .noise of a lone rsil and rppd against 4kTR
    * - ``make sweep-filter``

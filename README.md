@@ -36,6 +36,8 @@ The drawn core alone (`signoff run signoff/ppf_core.toml`): no DRC error, an LVS
 
 Under mismatch (`make mismatch`): phase error sigma 1.44 degrees (budget 1.2, listed), Q/I amplitude sigma 0.75 %, systematic phase error +2.23 degrees at tt. At LO levels of -7 and -3 dBm IRR holds 30 dB at every corner, and the swing at slow_cold is 296 mVpp at -7 dBm (`make levels`; see the note on LO level margins). At the other four crossings, IRR, swing, breakdown and stability hold, and supply rejection falls to 27.9 dB (`make crossings`; see the note on corner crossings).
 
+After the supply is applied the bias comes within 1 % of its operating point in 10.5 to 15.1 us over the corners (`make ramp-bias`), and a ramp with the LO already running shows no latch or oscillation on the way (`make ramp`).
+
 `signoff/pending` lists every row, fault and budget that is not met or not built, with its figure and reason, and CI prints it. The supply rejection rows judge 30 seeds at tt and are met; with no mismatch the same bench gives 29.8 dB at fast_hot, which three recorded attempts did not lift past 30 dB (see the note on supply sidebands at the fast corners), and it stays listed.
 
 ## Blocks
@@ -57,7 +59,7 @@ Two commands do all on a fresh machine:
     make          # quad60 at the typical corner, printing its figures
     make test     # pytest, the drawn core's GDS, extraction and inserted netlist, then signoff run on every configuration in signoff/
 
-`make gds`, `make netlists` and `make check-segments` build the core's layout, its extraction with the segment inductors, and the check of each Cn against its segment. The runs outside CI that the documents cite are make targets too: `mismatch`, `levels`, `crossings`, `headroom`, `ramp`, `resistor-noise`, `sweep-filter`, `segment-margin`, `split`, `sensitivity`, `buffer-mismatch`, `review-input` and `layout-png` (see the reference manual). `.ci/run` installs what the project uses and runs `make test`.
+`make gds`, `make netlists` and `make check-segments` build the core's layout, its extraction with the segment inductors, and the check of each Cn against its segment. The runs outside CI that the documents cite are make targets too: `mismatch`, `levels`, `crossings`, `headroom`, `ramp`, `ramp-bias`, `resistor-noise`, `sweep-filter`, `segment-margin`, `split`, `sensitivity`, `buffer-mismatch`, `review-input` and `layout-png` (see the reference manual). `.ci/run` installs what the project uses and runs `make test`.
 
 ## Required tools
 

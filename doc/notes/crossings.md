@@ -45,10 +45,28 @@ Three figures stay under 0.25 V: the buffer tails at slow_hotpassives (0.231 V, 
 
 ## Power-up with the LO running
 
-`make ramp` runs `benches/ramp.spice` at the three locked corners: VCC and the reference rise from zero over 20 ns while the LO source runs from the start, and the last 2 ns of a 1.52 us run give the figures. The run had not finished when this note was written; its figures are added here when it has.
+`make ramp` runs `benches/ramp.spice` at the three locked corners: VCC and the reference rise from zero over 20 ns while the LO source runs from the start, and the last 2 ns of a 1.52 us run give the figures. Each run takes about 70 minutes of one thread (`minutes = 150` in `runs/extra.toml`).
+
+| Corner | IRR at 60.5 GHz | I output | power | vtail (operating point) | sink gate (operating point) |
+|---|---|---|---|---|---|
+| tt | 31.8 dB | 8.9 mV | 6.9 mW | 0.312 V (0.449 V) | 0.215 V (0.449 V) |
+| slow_cold | 35.0 dB | 7.4 mV | 6.3 mW | 0.375 V (0.506 V) | 0.283 V (0.506 V) |
+| fast_hot | 36.0 dB | 14.5 mV | 8.5 mW | 0.253 V (0.390 V) | 0.156 V (0.390 V) |
+
+1.5 us after the ramp the circuit is still coming up: the 100 uA reference charges vtail and the follower sinks' gates through their 20 kohm filters, against 10 pF and 40 pF and the gates of every sink, so the tails carry a small part of their current and the outputs are a few percent of their level. Nothing latches or oscillates on the way, and the two outputs keep their quadrature (31.8 dB and more) even at that level. The rest of the settling is that of the RC filters, so `make ramp-bias` (`benches/ramp_bias.spice`) runs the same ramp with the LO off to 30 us with coarse steps:
+
+| Corner | vtail within 1 % | sink gate within 1 % | supply current at 30 us (operating point) |
+|---|---|---|---|
+| tt | 11.1 us | 12.6 us | 26.09 mA (26.09 mA) |
+| slow_cold | 9.2 us | 10.5 us | 28.28 mA (28.28 mA) |
+| fast_hot | 13.3 us | 15.1 us | 24.09 mA (24.09 mA) |
+| slow_hotpassives | 13.1 us | 14.9 us | 24.22 mA (24.22 mA) |
+
+The bias reaches the operating point that every other bench starts from, and so does the supply current. The LO generator is ready about 15 us after the supply at worst; the datasheet states this power-up time. The design review of the changed input stage found the same (finding 28).
 
 ## Commands
 
     make crossings       # signoff sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner <the five>
                          # and signoff sim runs/ppf_core_crossings.toml core --corner <the five>
     make ramp            # signoff sim runs/extra.toml ramp --corner tt,slow_cold,fast_hot
+    make ramp-bias       # signoff sim runs/extra.toml ramp_bias --corner tt,slow_cold,fast_hot,slow_hotpassives
