@@ -1,9 +1,9 @@
 cauquad power-up with the lo already running
 * vcc and the reference rise from zero over t_power while the lo source runs from the start.
-* The run ends 1.5 us after the ramp, 7.5 time constants of the vtail filter (20 kohm, 10 pF)
-* but only about 2 of the follower sinks' gate filter (20 kohm against 20 pF and the sinks'
-* gates), so the bias levels are printed at the operating point too, to show how far they
-* have come. Only the last 2 ns of the run are written.
+* The run ends 1.5 us after the ramp, before the bias has settled: the reference charges vtail
+* and the follower sinks' gates through their 20 kohm filters, which takes 10 to 15 us
+* (ramp_bias.spice). The bias levels are printed at the operating point too, to show how far
+* they have come. Only the last 2 ns of the run are written.
 .param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=20n
 .include harness.spice
 

@@ -33,9 +33,10 @@ xnn out_n base_n cap_cmim w=1.68u l=1.68u
 * common-mode impedance at 2f, where the common mode from the filter would otherwise move the I/Q phase.
 * 8 ohm: 7 ohm/sq over 1.01 squares plus heads at w = 11.5 um, 38 mV at 4.7 mA
 xtail_isolation tail sink gnd rsil w=11.5u l=11.6u
-* 4.7 mA at tt. At L = 1 um the sink has a third more output resistance at its 0.28 V than at
-* L = 0.5 um, against the ripple that the bases' common mode puts on its drain, and it carries 9 % less at fast_hot, where the swing has room:
-* 564 um in 56 fingers of 10 um
+* 4.7 mA at tt. L = 1 um gives the sink more output resistance at its 0.28 V than L = 0.5 um,
+* against the ripple that the bases' common mode puts on its drain (0.6 dB of psr at fast_hot,
+* the note on supply sidebands at the fast corners), and it carries 9 % less at fast_hot,
+* where the swing has room: 564 um in 56 fingers of 10 um, W x L = 564 um2
 xtail sink vtail gnd gnd sg13_lv_nmos w=563.8u l=1u ng=56 ad=95.85p as=98.47p pd=583.1u ps=598.1u
 
 * tank loads

@@ -49,17 +49,20 @@ for s_ in "pn":
     E.setdefault("fsink_w105", []).append((line, scale(line, 1.05, 1.5)))
     E.setdefault("fsink_w095", []).append((line, scale(line, 0.95, 1.5)))
 E["intail_w090"] = [("xtail sink vtail gnd gnd sg13_lv_nmos w=832u", "xtail sink vtail gnd gnd sg13_lv_nmos w=748.8u")]
-def cancel(inst, drain, vd):
-    line = [x for x in c.splitlines() if x.startswith(f"{inst} ")][0]
-    dev = line.split(None, 5)[5]
-    g = f"{inst}_"
-    add = f"""e{g}lpin {g}lpin gnd {drain} gnd 1
+def low_passed_replica(g, drain, dev):
+    # a copy of the sink whose drain follows the low-passed drain voltage
+    return f"""e{g}lpin {g}lpin gnd {drain} gnd 1
 r{g}lp {g}lpin {g}lp 1k
 c{g}lp {g}lp gnd 159f
 e{g}ad {g}ad gnd {g}lp gnd 1
 v{g}a {g}ad {g}a 0
 x{g}repa {g}a sink_gate gnd gnd {dev}
-v{g}b {g}b gnd dc {vd}
+"""
+def cancel(inst, drain, vd):
+    line = [x for x in c.splitlines() if x.startswith(f"{inst} ")][0]
+    dev = line.split(None, 5)[5]
+    g = f"{inst}_"
+    add = low_passed_replica(g, drain, dev) + f"""v{g}b {g}b gnd dc {vd}
 x{g}repb {g}b sink_gate gnd gnd {dev}
 f{g}ia gnd {drain} v{g}a 1
 f{g}ib {drain} gnd v{g}b -1
@@ -69,13 +72,7 @@ def fixedcap(inst, drain, cap):
     line = [x for x in c.splitlines() if x.startswith(f"{inst} ")][0]
     dev = line.split(None, 5)[5]
     g = f"{inst}_"
-    new = f"""e{g}lpin {g}lpin gnd {drain} gnd 1
-r{g}lp {g}lpin {g}lp 1k
-c{g}lp {g}lp gnd 159f
-e{g}ad {g}ad gnd {g}lp gnd 1
-v{g}a {g}ad {g}a 0
-x{g}repa {g}a sink_gate gnd gnd {dev}
-f{g}ia {drain} gnd v{g}a 1
+    new = low_passed_replica(g, drain, dev) + f"""f{g}ia {drain} gnd v{g}a 1
 c{g}fixed {drain} gnd {cap}"""
     return [(line, new)]
 E["fsink_cancel_gds"] = cancel("xsink_p", "sink_p", DC["fsink"]) + cancel("xsink_n", "sink_n", DC["fsinkn"])

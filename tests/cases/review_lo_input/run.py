@@ -29,8 +29,16 @@ def main(argv):
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("PDK_ROOT is not set")
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    for include in HERE.glob("*.inc"):
-        shutil.copy(include, OUTPUT)
+    from edits import EDITS  # noqa: E402
+    plan = (HERE / "lo_input_core.inc").read_text()
+    (OUTPUT / "lo_input_core.inc").write_text(plan)
+    for name, edits in EDITS.items():
+        text = plan
+        for old, new in edits:
+            if text.count(old) != 1:
+                raise SystemExit(f"{name}: an edit does not match lo_input_core.inc once")
+            text = text.replace(old, new)
+        (OUTPUT / name).write_text(text)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", OUTPUT / ".spiceinit")
     failed = 0
     for case in argv[1:] or CITED:

@@ -4,17 +4,7 @@ With the drawn core, the 5 mA buffers and the follower tank, quad gave a least s
 
 ## Where the band tilt comes from
 
-A copy of the quad60 deck that records the fundamental at every stage (differential, in mVpp) at slow_cold, before the change:
-
-| Node | 57 GHz | 60.5 GHz | 64 GHz | 57 to 64 GHz |
-|---|---|---|---|---|
-| input pair collectors | 506 | 483 | 459 | -0.85 dB |
-| follower outputs (filter input) | 339 | 319 | 300 | -1.06 dB |
-| filter I output | 196 | 182 | 169 | -1.29 dB |
-| buffer bases | 125 | 116 | 108 | -1.27 dB |
-| buffer output | 272 | 256 | 236 | -1.23 dB |
-
-Most of the tilt is the pole of the input pair's collector node (86 ohm against the pair's and the six followers' capacitance). The followers into the filter input and the filter add about 0.2 dB each, and the buffer is flat. Neither the buffer coil nor a change of value in the input stage moves that pole much, so the tilt stays and the level is raised instead. The swing at 64 GHz also spreads by 2.1 times from slow_cold to fast_hot: 1.46 times in the collector swing (rppd 11 % low at slow_cold, slower pair) and 1.31 times in the buffer gain.
+The fundamental was followed from stage to stage at slow_cold in a copy of the quad60 deck that the project does not keep, so its figures are left out here. It put most of the tilt from 57 to 64 GHz on the pole of the input pair's collector node (86 ohm against the capacitance of the pair and the six followers), with the followers and the filter adding a little each and the buffer flat. Neither the buffer coil nor a change of value in the input stage moves that pole much, so the tilt stays and the level is raised instead.
 
 ## Changes
 
@@ -26,16 +16,16 @@ Most of the tilt is the pole of the input pair's collector node (86 ohm against 
 
 ## Attempts
 
-Each step adds to the one above it. The swing is the I output at 64 GHz at slow_cold, from a copy of the quad60 deck at 64 GHz (steps 1 to 5) or from quad (from step 6). The sidebands are psr_min_db at tt with no mismatch.
+Each step adds to the one above it. The swing is the least over the band at slow_cold from quad (`signoff sim signoff/cauquad.toml quad --corner slow_cold`) from step 6 on. Steps 1 to 5 were measured at 64 GHz on a copy of the quad60 deck that the project does not keep, so their swings are left out. The sidebands are psr_min_db at tt with no mismatch.
 
 | Step | Swing, slow_cold | Other figures |
 |---|---|---|
-| before | 236 mVpp | psr 27.3 dB, 39.3 mW at tt |
-| 1: input tail L = 2 um, 4.4 mA; follower sinks L = 1 um, w = 640 um | 270 mVpp | followers cut off at fast_hot (-0.02 mA), input tail sink 0.242 V at slow_cold, psr 29.7 dB, 38.7 mW |
-| 2: tank shunt 55 fF | 282 mVpp | follower_min 0.16 mA at fast_hot |
-| 3: tank shunt 45 fF | 287 mVpp | follower_min 0.27 mA at fast_hot, psr 30.3 dB |
-| 4: coupling 50 fF, tail isolation 7.4 ohm | 304 mVpp | input tail sink 0.253 V at slow_cold, worst of 30 seeds 27.67 dB |
-| 5: gate capacitor 20 pF | 304 mVpp | psr 30.7 dB, lowest IRR 30.28 dB at fast_hot |
+| before | 235 mVpp | psr 27.3 dB, 39.3 mW at tt |
+| 1: input tail L = 2 um, 4.4 mA; follower sinks L = 1 um, w = 640 um | | followers cut off at fast_hot (-0.02 mA), input tail sink 0.242 V at slow_cold, psr 29.7 dB, 38.7 mW |
+| 2: tank shunt 55 fF | | follower_min 0.16 mA at fast_hot |
+| 3: tank shunt 45 fF | | follower_min 0.27 mA at fast_hot, psr 30.3 dB |
+| 4: coupling 50 fF, tail isolation 7.4 ohm | | input tail sink 0.253 V at slow_cold, worst of 30 seeds 27.67 dB |
+| 5: gate capacitor 20 pF | | psr 30.7 dB, lowest IRR 30.28 dB at fast_hot |
 | 6: tank shunt 37.5 fF | 307 mVpp | psr 30.9 dB |
 | 7: follower sinks L = 1.5 um, w = 880 um | 313 mVpp | psr 31.4 dB, 39.2 mW, but follower_min 0.144 mA at fast_coldpassives |
 | 8: follower sinks w = 896 um, input tail 832 um | | follower_min 0.21 mA at fast_coldpassives, 39.48 mW at tt |
@@ -46,7 +36,7 @@ Step 9 left the slow_hotpassives crossing short: the long sinks give less curren
 | Buffer | slow_hotpassives swing | Worst of 30 seeds | Phase sigma | Amplitude sigma |
 |---|---|---|---|---|
 | 50 fF, 101 ohm (step 9) | 278 mVpp | 27.77 dB | 1.28 deg | 0.86 % |
-| 60 fF, 101 ohm | 287 mVpp | | | |
+| 60 fF, 101 ohm | | | | |
 | 50 fF, 110 ohm | 299 mVpp | 27.53 dB | 1.35 deg | 0.76 % |
 | 60 fF, 110 ohm | 308 mVpp | 27.37 dB | 1.39 deg | 0.86 % |
 | 50 fF, 116 ohm | 311 mVpp | 27.38 dB | 1.39 deg | 0.71 % |
