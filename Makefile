@@ -48,7 +48,7 @@ check-segments: $(GDS)
 
 # 30 fixed-seed mismatch samples of quad60 on the schematic, outside CI
 mismatch:
-	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 30
+	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 30 --out build/mismatch
 
 # quad and quad60 at lo levels of -7 and -3 dBm (lo_amp 0.2515 V is -5 dBm), outside CI
 levels: netlists

@@ -1,0 +1,76 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cauquad import model  # noqa: E402
+from cauquad.blocks import BlockError, characterize, core_netlist, ngspice  # noqa: E402
+from cauquad.irr import WaveformError, phasor, quadrature_error, read_wrdata  # noqa: E402
+
+DECK = ROOT / "benches" / "model.spice"
+SETTLE = 1.2e-9
+TAGS = {57e9: ("57", "57e9"), 60.5e9: ("60p5", "60.5e9"), 64e9: ("64", "64e9")}
+
+
+def circuit_deck(header, netlist):
+    title, *body = DECK.read_text().splitlines()
+    body = [f".include {ROOT / 'benches' / 'harness.spice'}" if line.strip() == ".include harness.spice" else line
+            for line in body]
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end"]) + "\n"
+
+
+def emit(name, value):
+    if value is None or not np.isfinite(value):
+        raise WaveformError(f"{name} has no value")
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    corner = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ.get("SIGNOFF_PROCESS", ""),
+              "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+    # block runs, then the model from the parameter file that they leave
+    parameters, _, _ = characterize(folder, header, netlist, core_netlist(netlist), corner)
+    model.save(parameters, folder / "model_parameters.json")
+    parameters = model.load(folder / "model_parameters.json")
+    i_model, q_model = model.solve(parameters)
+    amplitude, phase = model.errors(i_model[0], q_model[0])
+    combined = np.hypot(amplitude, phase)
+
+    # the whole circuit on transistors
+    ngspice(folder, "circuit", circuit_deck(header, netlist))
+    differences = []
+    for frequency, (tag, suffix) in TAGS.items():
+        time, wave = read_wrdata(folder / f"circuit_{suffix}", ["i", "q", "i_filter", "q_filter"])
+        transistors = quadrature_error(phasor(time, wave["i"], frequency, SETTLE), phasor(time, wave["q"], frequency, SETTLE))
+        at_filter = quadrature_error(phasor(time, wave["i_filter"], frequency, SETTLE),
+                                     phasor(time, wave["q_filter"], frequency, SETTLE))
+        predicted = float(combined[parameters.at(frequency)])
+        emit(f"error_model_{tag}", predicted)
+        emit(f"error_transistors_{tag}", transistors)
+        emit(f"error_transistors_filter_{tag}", at_filter)
+        differences.append(abs(predicted - transistors))
+    emit("agreement_max", max(differences))
+
+    emit("amplitude_error_max", float(np.max(np.abs(amplitude))))
+    emit("phase_error_max_deg", float(np.degrees(np.max(np.abs(phase)))))
+    emit("irr_min_db", float(np.min(model.irr_db(i_model[0], q_model[0]))))
+    emit("noise_floor_dbc_hz", model.noise_floor_dbc_hz(parameters, 60.5e9))
+    for key in ("rsil_shift", "cmim_shift"):
+        emit(key, parameters.devices[key])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, ValueError, BlockError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        sys.exit(1)
