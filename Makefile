@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input clean
 
 all: quad60
 
@@ -49,6 +49,24 @@ check-segments: $(GDS)
 # 30 fixed-seed mismatch samples of quad60 on the schematic, outside CI
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 30 --out build/mismatch
+
+# band-wide IRR yield of the model, 10,000 samples at each corner, against the 30 seeds of
+# make mismatch; writes doc/yield.rst, outside CI
+YIELD_CORNERS := tt,slow_cold,fast_hot,slow_hotpassives
+yield: netlists
+	$(SIGNOFF) sim runs/extra.toml yield --corner $(YIELD_CORNERS) --samples 0 -j 2 --out build/yield
+	$(PYTHON) runs/yield_report.py
+
+# the filter's poles and compensation frequencies swept by the model at each corner; writes
+# doc/sweep.rst, outside CI
+sweep: netlists
+	$(SIGNOFF) sim runs/extra.toml sweep --corner $(YIELD_CORNERS) --samples 0 -j 2 --out build/sweep
+	$(PYTHON) runs/sweep_report.py
+
+# the buffers driven with the whole circuit's filter outputs, with and without their part at
+# twice the lo frequency, which the model leaves out; outside CI
+harmonic: netlists
+	$(SIGNOFF) sim runs/extra.toml harmonic --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/harmonic
 
 # quad and quad60 at lo levels of -7 and -3 dBm (lo_amp 0.2515 V is -5 dBm), outside CI
 levels: netlists

@@ -405,20 +405,24 @@ def buffer_mismatch(folder, header, netlist, placed, level, parameters, seeds=MI
             y = small[side].y[pick]
             capacitance.append([(y[0, 0] + y[0, 1]).imag / omega, (y[1, 1] + y[1, 0]).imag / omega])
             output.append(large[side])
-    capacitance, output = np.array(capacitance), np.array(output)
-    sides = len(FILTER_OUTPUTS)
-
-    def pooled(values):
-        grouped = values.reshape(seeds, sides, *values.shape[1:])
-        return np.sqrt(np.sum((grouped - grouped.mean(axis=0)) ** 2, axis=(0, 1)) / (sides * (seeds - 1)))
-
-    ratio = output.reshape(seeds, sides) / output.reshape(seeds, sides).mean(axis=0)
+    capacitance = np.array(capacitance).reshape(seeds, len(FILTER_OUTPUTS), 2)
+    output = np.array(output).reshape(seeds, len(FILTER_OUTPUTS))
+    # the bias moves both buffers alike in a seed, which the I/Q ratio does not see, so each
+    # buffer's own spread is that of the Q-to-I difference over the root of two
+    ratio = output[:, 1] / output[:, 0]
+    spread = np.column_stack([capacitance[:, 1, 0] - capacitance[:, 0, 0], capacitance[:, 1, 1] - capacitance[:, 0, 1],
+                              np.log(np.abs(ratio)), np.angle(ratio)]) / np.sqrt(2)
+    # a larger device has both more gain and more input capacitance, so the four are drawn together
+    covariance = np.cov(spread, rowvar=False)
+    sigma = np.sqrt(np.diag(covariance))
     return {
-        "buffer_input_capacitance_f": pooled(capacitance).tolist(),
-        "buffer_gain": float(pooled(np.abs(ratio).reshape(-1))),
-        "buffer_phase_rad": float(pooled(np.angle(ratio).reshape(-1))),
-        "buffer_source": f"lo_buffer as placed, {seeds} seeds of the kit's mismatch libraries at 60.5 GHz: "
-                         "input capacitance by AC, gain and phase by transient at the working inputs",
+        "buffer_input_capacitance_f": sigma[:2].tolist(),
+        "buffer_gain": float(sigma[2]),
+        "buffer_phase_rad": float(sigma[3]),
+        "buffer_covariance": covariance.tolist(),
+        "buffer_source": f"both lo_buffers as placed, {seeds} seeds of the kit's mismatch libraries at 60.5 GHz: "
+                         "input capacitance by AC, gain and phase by transient at the working inputs, from the "
+                         "Q-to-I differences over the root of two, drawn with their covariance",
     }
 
 

@@ -320,9 +320,9 @@ def noise_floor_dbc_hz(parameters, frequency):
 def draw(parameters, samples, seed, frequencies=None):
     """Factors on the filter's elements and perturbed buffer ports for mismatch samples.
 
-    Each resistor and MIM capacitor of the core takes its own relative sigma, each buffer
-    input node a capacitance, and each buffer a gain and a phase, all normal and
-    independent.
+    Each resistor and MIM capacitor of the core takes its own relative sigma. Each buffer
+    takes a capacitance at each input, a log gain and a phase, normal and drawn with
+    their covariance, independently of the other buffer.
     """
     frequencies = parameters.frequencies if frequencies is None else np.asarray(frequencies, dtype=float)
     picks = [parameters.at(frequency) for frequency in frequencies]
@@ -334,15 +334,24 @@ def draw(parameters, samples, seed, frequencies=None):
         relative = sigma["elements"].get(element.name)
         if relative:
             scale[element.name] = 1.0 + relative * generator.standard_normal(samples)
+    # each buffer's input capacitance at in_p and in_n, log gain and phase, drawn together
+    # where the parameters give their covariance
+    covariance = sigma.get("buffer_covariance")
+    if covariance is None:
+        covariance = np.diag(np.square(list(sigma["buffer_input_capacitance_f"]) + [sigma["buffer_gain"], sigma["buffer_phase_rad"]]))
+    covariance = np.asarray(covariance, dtype=float)
+    # drawn as correlated unit normals and scaled after, since farads and radians differ by 1e14
+    deviation = np.sqrt(np.diag(covariance))
+    safe = np.where(deviation > 0, deviation, 1.0)
+    correlation = covariance / np.outer(safe, safe)
     loads, gains = {}, {}
     for side in FILTER_OUTPUTS:
         buffer = parameters.buffers[side]
+        shift = generator.multivariate_normal(np.zeros(4), correlation, size=samples, method="eigh") * deviation
         load = np.array(np.broadcast_to(buffer.y[picks], (samples,) + buffer.y[picks].shape))
         for node in range(2):
-            extra = sigma["buffer_input_capacitance_f"][node] * generator.standard_normal(samples)
-            load[:, :, node, node] += 1j * omega[None, :] * extra[:, None]
-        factor = (1.0 + sigma["buffer_gain"] * generator.standard_normal(samples)) \
-            * np.exp(1j * sigma["buffer_phase_rad"] * generator.standard_normal(samples))
+            load[:, :, node, node] += 1j * omega[None, :] * shift[:, node, None]
+        factor = np.exp(shift[:, 2] + 1j * shift[:, 3])
         loads[side] = load
         gains[side] = buffer.gain[picks][None, :, :] * factor[:, None, None]
     return scale, loads, gains

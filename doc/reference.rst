@@ -142,6 +142,9 @@ Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast
    * - noise
      - .noise at 60.5 GHz (LO off) and a transient for the carrier
      - floor_dbc_hz, an estimate
+   * - model
+     - the model's block runs, then transients of the whole circuit at 57, 60.5 and 64 GHz (command ``benches/model.py`` with ``benches/model.spice``)
+     - error_model_57 and the like, error_transistors_57 and the like at the outputs and error_transistors_filter_57 at the filter outputs, agreement_max, amplitude_error_max, phase_error_max_deg, irr_min_db, noise_floor_dbc_hz, rsil_shift, cmim_shift
 
 ``signoff/ppf_core.toml`` runs the command bench ``core`` (``benches/core.py`` with ``benches/core.spice``): it takes the extracted core, inserts the segment inductors, drives it from the transistor lo_input, loads it with the two transistor lo_buffers and mixer quads, and prints ``irr_db`` at 60.5 GHz and the L of each segment.
 
@@ -180,6 +183,10 @@ Runs outside CI, each a make target that writes under ``build/``:
      - the failing cases of the design review of the changed input stage
    * - ``make layout-png``
      - the picture of the drawn core in this manual, from the built GDS
+   * - ``make yield``
+     - ``runs/yield.py``: the model's band-wide IRR over 10,000 mismatch samples at each corner, written into ``doc/yield.rst`` with the 30 seeds of ``make mismatch``
+   * - ``make sweep``
+     - ``runs/sweep.py``: the model's sweep of the filter's poles and compensation frequencies at each corner, written into ``doc/sweep.rst``
 
 Measurements
 ------------
@@ -197,3 +204,48 @@ The supply rejection figure ``psr_min_db`` is the worst of three measures. The f
 The kick figure ``ring_decay_db`` is the lower, over I and Q, of the decay from the peak-to-peak of each differential output over the 100 ps after the kick to that over the last 100 ps of the 2 ns run. A late peak-to-peak below 1 nV is taken as the simulator's floor. A kick that moves an output by less than 1 mVpp fails the run.
 
 The noise floor is an estimate, because ngspice has no periodic noise analysis. The output noise density at 60.5 GHz at the operating point with the LO off is set against the carrier power of a transient run. ``make resistor-noise`` shows that the kit's r3_cmc resistors give the thermal noise of their resistance in .noise, to within 0.1 % at tt, slow_cold and fast_hot.
+
+Model
+-----
+
+``cauquad/model.py`` is a linear nodal model of the filter between the input stage and the two buffers, at one corner. The node voltages solve
+
+.. math::
+
+   Y v = Z_s^{-1} v_{open}
+
+where Y holds every element of the core's netlist (the extracted one with its inserted segment inductors), the input stage's 2 x 2 output impedance Z_s at the filter inputs and each buffer's 2 x 2 input admittance at its pair of filter outputs. v_open is the input stage's open-circuit drive. Each buffer's differential output is
+
+.. math::
+
+   out = k \, (g_p v_p + g_n v_n)
+
+with its small-signal gain row (g_p, g_n) and its compression k, the ratio of its large-signal output to the small-signal one at the inputs that the linear model gives it. The combined quadrature error is the root of (abs(Q/I) - 1) squared plus (arg(Q/I) - 90 degrees, in radians) squared.
+
+``cauquad/blocks.py`` makes every parameter at the corner of its run, and the model bench and the yield and sweep benches call it afresh each time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - R, C and the rsil body capacitance of each core device
+     - operating point and AC at 60.5 GHz of each rsil and cap_cmim size of the core, at the corner, at 27 C and at the typical resistor and capacitor corner (which give the corner's shifts and the rsil temperature slope)
+   * - wiring capacitance and segment L
+     - the core's netlist as it is simulated
+   * - Z_s and v_open
+     - lo_input and lo_bias as placed in ``ip/cauquad.spice``, outputs open: AC with a current into each output over 57 to 64 GHz in 0.5 GHz steps, and transients at 57, 60.5 and 64 GHz with the LO at -5 dBm (v_open is interpolated between them by magnitude and phase)
+   * - buffer input admittance and gain row
+     - both lo_buffers and lo_bias as placed, each with a mixer quad, driven at each input in turn by AC over the same grid
+   * - compression k
+     - transients of the same deck at 57, 60.5 and 64 GHz, driven with the inputs that the linear model gives
+   * - noise
+     - .noise of each buffer with its inputs held, and of lo_input at its open outputs, at 60.5 GHz
+   * - mismatch of R and C
+     - 200 copies of each core device size in one run of the kit's mismatch libraries
+   * - mismatch of the buffers (yield only)
+     - the buffer deck under the kit's mismatch libraries with 30 seeds: each buffer's input capacitance at in_p and in_n (AC), gain and phase (transient), taken from the Q-to-I differences and drawn with their covariance, because a larger device brings both more gain and more input load
+
+The model's noise floor adds each core resistor's 4kT/R, the input stage's differential noise and each buffer's own output noise at 60.5 GHz, and sets it against the model's carrier. It leaves out the buffers' input noise currents.
+
+The model does not carry the common mode at twice the LO frequency that the input stage's followers and the buffers' emitters put on the filter outputs. The buffers turn it into an I/Q amplitude difference, which is most of the gap between the model and the transistors: the model bench prints the transistors' error at the filter outputs beside that at the buffer outputs, and at fast_hot the buffers add 0.005 at 57 GHz, where the model and the transistors agree to 0.002 at the filter outputs.
