@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots clean
 
 all: quad60
 
@@ -104,6 +104,11 @@ buffer-mismatch:
 # the failing cases of the design review of the changed input stage, outside CI
 review-input:
 	$(PYTHON) tests/cases/review_lo_input/run.py
+
+# the datasheet's plots in doc/plots, committed; make mismatch and make yield must have run first
+plots: netlists
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/plots
+	$(PYTHON) runs/plots.py
 
 clean:
 	rm -rf build spec

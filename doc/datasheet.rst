@@ -1,0 +1,383 @@
+Cauquad datasheet
+=================
+
+Cauquad is a 60 GHz quadrature LO generator for the transmitter of a 57 to 64 GHz radio in IHP SG13G2. A differential LO enters a limiting npn13G2 input stage, whose emitter followers drive a two-stage type-a RC polyphase filter in the form-II floorplan, in which the inductance of each drawn crossing segment is compensated at its capacitor. Two tuned npn13G2 buffers restore the level and drive the gates of the I and Q mixer switching quads, with Q leading I by 90 degrees. A bias block mirrors a 100 uA reference into every tail and base bias node. The main figure is the image rejection ratio (IRR), which must be at least 30 dB from 57 to 64 GHz at every corner with the filter core drawn and extracted. The circuit and its testbenches are described in the reference manual.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vcc``, ``gnd``
+     - supply
+     - 1.43 to 1.58 V
+   * - ``iref``
+     - input
+     - 100 uA reference current from VCC
+   * - ``lo_p``, ``lo_n``
+     - input
+     - LO at -5 dBm from a 100 ohm differential source, any common mode
+   * - ``lo_i_p``, ``lo_i_n``
+     - output
+     - I phase, to the gates of a mixer switching quad
+   * - ``lo_q_p``, ``lo_q_n``
+     - output
+     - Q phase, leading I by 90 degrees, to the gates of a mixer switching quad
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Typical
+   * - supply (``vcc`` to ``gnd``)
+     - 1.43 to 1.58 V
+     - 1.5 V
+   * - temperature
+     - -20 to 85 C
+     - 27 C
+   * - reference current into ``iref``
+     - 100 uA DC from VCC
+     - 100 uA
+   * - LO level, available
+     - -7 to -3 dBm (margins, not rows)
+     - -5 dBm (0.503 V peak open-circuit differential)
+   * - LO source
+     - 2 x 50 ohm, any common mode
+     - 0 V common mode, 100 ps raised-cosine start
+   * - band
+     - 57 to 64 GHz
+     - 60.5 GHz
+   * - load on each output
+     - the gates of a mixer switching quad of sg13_lv NMOS (W = 8 um, L = 0.13 um, with junction areas)
+     - as in the range
+
+The mixer quads have their own transconductors and IF loads on a separate supply, so their current is not counted in the power of the IP.
+
+Results
+-------
+
+The rows are held at four corners. These are tt (1.5 V, 27 C), slow_cold (ss, HBT wcs, passives bcs, 1.43 V, -20 C), fast_hot (ff, HBT bcs, passives wcs, 1.58 V, 85 C) and the crossing slow_hotpassives (ss, HBT wcs, passives wcs, 1.43 V, 85 C), which the sign-off keeps as a corner of its own because the swing binds there. The rows with 30 fixed mismatch seeds, and power, are judged at tt alone.
+
+Every figure comes from one of two sources. A figure marked "extracted core" is from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, with lo_input, lo_buffer and lo_bias on their schematics with estimated wire loads. A figure marked "model" is from the Python model of the filter between the input stage and the buffers, whose parameters come from block runs of that same circuit at the same corner. No figure in this datasheet comes from a schematic filter core.
+
+The runs are named in the last column. "signoff run" is ``signoff run signoff/cauquad.toml`` as ``make test`` runs it. "model bench" is ``signoff sim signoff/cauquad.toml model --corner tt,slow_cold,fast_hot --samples 0``, the first step of ``make plots``, and the same command with ``--corner slow_hotpassives`` for that corner. "psr bench" is ``signoff sim signoff/cauquad.toml psr --corner slow_cold,fast_hot,slow_hotpassives --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 8 8 10 10 14 10
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hotpassives
+     - Source
+     - Run
+     - Status
+   * - function_tt (``quad60.irr_db``), IRR at 60.5 GHz
+     - >= 30 dB
+     - 33.9
+     -
+     -
+     -
+     - extracted core
+     - signoff run
+     - met
+   * - function (``quad60.irr_db``), IRR at 60.5 GHz
+     - >= 30 dB
+     - 33.9
+     - 37.1
+     - 33.8
+     - 34.0
+     - extracted core
+     - signoff run
+     - met
+   * - irr (``quad.irr_min_db``), lowest IRR at 57, 60.5 and 64 GHz
+     - >= 30 dB
+     - 33.9
+     - 31.7
+     - 30.4
+     - 30.1
+     - extracted core
+     - signoff run
+     - met
+   * - irr_mismatch (``quad60.irr_extracted_db``), worst of 30 seeds at 60.5 GHz
+     - >= 27 dB
+     - 27.3
+     -
+     -
+     -
+     - extracted core
+     - signoff run
+     - met
+   * - swing (``quad.swing_min_mvpp``), least I and Q swing, 57 to 64 GHz
+     - >= 300 mVpp
+     - 464.7
+     - 351.4
+     - 536.2
+     - 301.6
+     - extracted core
+     - signoff run
+     - met
+   * - breakdown (``quad.vce_peak_v``), buffer peak VCE
+     - <= 1.6 V
+     - 1.30
+     - 1.23
+     - 1.37
+     - 1.23
+     - extracted core
+     - signoff run
+     - met
+   * - supply_rejection (``psr.psr_min_db``), to 200 MHz
+     - >= 30 dB
+     - 30.9
+     - (33.1)
+     - (29.8)
+     - (31.8)
+     - extracted core
+     - signoff run at tt, psr bench at the other corners
+     - met at tt, 29.8 dB at fast_hot without mismatch
+   * - supply_sideband (``psr.psr_lo_db``), sidebands with the LO on
+     - >= 30 dB
+     - 30.9
+     - (33.1)
+     - (29.8)
+     - (31.8)
+     - extracted core
+     - signoff run at tt, psr bench at the other corners
+     - met at tt, 29.8 dB at fast_hot without mismatch
+   * - power (``quad60.power_mw``), LO running
+     - <= 40 mW
+     - 39.3
+     -
+     -
+     -
+     - extracted core
+     - signoff run
+     - met
+   * - stability (``kick.ring_decay_db``), ringing decay after a kick
+     - >= 40 dB
+     - 162.5
+     - 168.9
+     - 156.3
+     - 166.5
+     - extracted core
+     - signoff run
+     - met
+   * - model_agreement (``model.agreement_max``), combined quadrature error at 57, 60.5 and 64 GHz
+     - <= 0.01
+     - 0.0026
+     - 0.0012
+     - 0.0068
+     - 0.0023
+     - model against the extracted core
+     - model bench
+     - met
+   * - model_amplitude_error (``model.amplitude_error_max``), 57 to 64 GHz
+     - <= 0.03
+     - 0.0062
+     - 0.0023
+     - 0.0107
+     - 0.0112
+     - model
+     - model bench
+     - met
+   * - return_loss (stretch, ``s11.s11_max_db``), across the band
+     - <= -10 dB
+     - -13.8
+     - -11.6
+     - -13.8
+     - -14.1
+     - extracted core, no pad model
+     - signoff run
+     - met
+   * - noise_floor (stretch, ``noise.floor_dbc_hz``), far from the carrier
+     - <= -150 dBc/Hz
+     - -149.6
+     - -149.1
+     - -149.1
+     - -146.7
+     - extracted core, an estimate from .noise
+     - signoff run
+     - missed
+
+A blank cell is a corner at which the row is not judged. The limits are the specification's, except those of supply_sideband and model_amplitude_error, which are the project's own rows. supply_sideband is the LO-on part of supply rejection, and model_amplitude_error is the model's figure that a mismatched buffer pair moves first.
+
+The supply rows judge the worst of 30 seeds at tt, where seed 24 gives 30.9 dB (the note on supply sidebands at the fast corners). A figure in parentheses is from the same bench without mismatch, which the rows do not judge. The ripple tones on VCC set both figures at every corner, so they are equal. At fast_hot the psr bench gives 29.8 dB, under the specification's 30 dB, and three recorded attempts did not lift it past 30 dB (the note on supply sidebands at the fast corners).
+
+The noise floor is an estimate, because ngspice has no periodic noise analysis. The output noise density at 60.5 GHz with the LO off is set against the carrier of a transient run. This stretch row is missed at every corner, by 0.4 dB at tt and by 3.3 dB at slow_hotpassives. The return loss is met, but the testbenches carry no pad capacitance, and with 20 fF of pad it fell to -8.7 to -9.8 dB in the input stage model of the design review (finding 30).
+
+The drawn core alone is judged by ``signoff run signoff/ppf_core.toml``. It has no DRC error and an LVS match, and ``core_irr`` (the extracted core between the transistor input stage and buffers) gives 33.9, 37.1, 33.8 and 34.0 dB at tt, slow_cold, fast_hot and slow_hotpassives. Its crossing segments are 4.34 pH in stage 1 and 9.57 pH in stage 2.
+
+.. figure:: ppf_core_layout.png
+   :width: 60%
+
+   The drawn filter core, 63.4 x 41.4 um (``make gds``), with the capacitor row below, the resistor row above and the crossing bars in TopMetal2 (magenta). The picture is made by ``make layout-png``.
+
+IRR and swing over the band
+---------------------------
+
+Both plots come from the model bench at tt, slow_cold and fast_hot, which leaves the model's parameters and the waveforms of the whole circuit at 57, 60.5 and 64 GHz in one run folder a corner. The lines are the model over its grid of 15 frequencies, and the points are the transistors with the extracted core. Both are taken at the buffer outputs.
+
+.. figure:: plots/irr_band.png
+
+   IRR against LO frequency, with the specification's 30 dB. The model follows the transistors to within 0.6 dB wherever they give less than 35 dB. Above that the quadrature error is small, so the same agreement in error spans more dB (2.4 dB at fast_hot and 57 GHz). At fast_hot the model falls to 29.8 dB at 64 GHz, where the transistors give 30.4 dB. The model bench at slow_hotpassives gives 29.8 dB there against 30.1 dB. The irr row is judged on the transistors.
+
+.. figure:: plots/swing_band.png
+
+   The lesser of the I and Q differential swings against LO frequency, with the specification's 300 mVpp. Each point is twice the fundamental amplitude of a transistor waveform, which differs from the peak-to-peak of the swing row by a few mVpp (466.2 mVpp against 464.7 mVpp at tt). The model's swing stands 3 to 11 % above that of the transistors at the same frequencies, the most at fast_hot and 64 GHz.
+
+Mismatch
+--------
+
+Over the 30 fixed seeds at tt and 60.5 GHz (``make mismatch``, extracted core), the IRR spans 27.3 to 44.9 dB, and the worst seed (6) meets the specification's 27 dB by 0.3 dB. The phase error has a sigma of 1.44 degrees about a systematic +2.23 degrees, against the architecture's budget of 1.2 degrees for the sigma, and the Q/I amplitude ratio a sigma of 0.75 %.
+
+.. figure:: plots/irr_mismatch.png
+
+   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch`` on the extracted core, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's samples lie lower than the seeds (median 32.8 dB against 34.8 dB), and 1.05 % of them fall under 27 dB, down to 24.5 dB. In the same run the model's Q/I amplitude sigma is 2.5 %, against 0.75 % for the seeds, and its phase sigma 1.04 degrees, against 1.44 degrees.
+
+LO level margins
+----------------
+
+``make levels`` runs the quad and quad60 benches at -7 and -3 dBm at the three locked corners, on the extracted core (the note on LO level margins). These are margins, not rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level
+     - lowest IRR, 57 to 64 GHz
+     - IRR at 60.5 GHz
+     - least swing
+     - buffer peak VCE
+     - least follower current
+   * - tt
+     - -7 dBm
+     - 34.2 dB
+     - 34.2 dB
+     - 415.5 mVpp
+     - 1.29 V
+     - 1.25 mA
+   * - tt
+     - -3 dBm
+     - 33.5 dB
+     - 33.5 dB
+     - 498.9 mVpp
+     - 1.31 V
+     - 0.26 mA
+   * - slow_cold
+     - -7 dBm
+     - 31.7 dB
+     - 37.1 dB
+     - 296.1 mVpp
+     - 1.22 V
+     - 2.26 mA
+   * - slow_cold
+     - -3 dBm
+     - 31.5 dB
+     - 37.0 dB
+     - 400.8 mVpp
+     - 1.25 V
+     - 0.87 mA
+   * - fast_hot
+     - -7 dBm
+     - 30.0 dB
+     - 33.5 dB
+     - 499.5 mVpp
+     - 1.36 V
+     - 0.72 mA
+   * - fast_hot
+     - -3 dBm
+     - 31.0 dB
+     - 34.2 dB
+     - 559.3 mVpp
+     - 1.37 V
+     - -0.01 mA
+
+IRR holds 30 dB at both levels and every corner, with 0.02 dB to spare at fast_hot and 64 GHz at -7 dBm. At -7 dBm the swing at slow_cold is 296.1 mVpp, 3.9 mVpp under the 300 mVpp that the swing row asks at -5 dBm. At -3 dBm the followers cut off for part of the period at fast_hot, where the least current is a leakage of -0.01 mA. IRR and swing still hold there, because the compressed buffers restore the level.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the short benches of the whole circuit at the crossings that the locked corners do not cover, without mismatch and on the extracted core (the note on corner crossings). The fifth crossing, slow_hotpassives, is a corner of the results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - lowest IRR, 57 to 64 GHz
+     - least swing
+     - buffer peak VCE
+     - supply rejection
+     - ringing decay
+     - return loss
+   * - slow_hotpassives_cold (ss, wcs, wcs, 1.43 V, -20 C)
+     - 33.55 dB
+     - 479.2 mVpp
+     - 1.24 V
+     - 27.94 dB
+     - 167.3 dB
+     - -13.6 dB
+   * - fast_coldpassives (ff, bcs, bcs, 1.58 V, -20 C)
+     - 30.56 dB
+     - 657.8 mVpp
+     - 1.40 V
+     - 28.61 dB
+     - 158.4 dB
+     - -11.4 dB
+   * - fast_hot_low (ff, bcs, wcs, 1.43 V, 85 C)
+     - 30.44 dB
+     - 527.8 mVpp
+     - 1.22 V
+     - 29.18 dB
+     - 157.1 dB
+     - -13.8 dB
+   * - slow_cold_high (ss, wcs, bcs, 1.58 V, -20 C)
+     - 31.57 dB
+     - 357.5 mVpp
+     - 1.38 V
+     - 35.37 dB
+     - 168.9 dB
+     - -11.6 dB
+
+IRR, swing, breakdown and stability hold the specification's limits at every crossing. Supply rejection falls under 30 dB at three of them, to 27.9 dB at slow_hotpassives_cold. The power (quad60) runs from 34.1 mW at fast_hot_low to 45.8 mW at slow_cold_high, because the long-channel sinks carry more current where the transistors are slow and cold. The specification states power at tt only.
+
+Headroom and power-up
+---------------------
+
+The least drain-source voltage of the sinks and tails with the LO on is tabled in the reference manual (section Bias), from ``make headroom`` at the locked corners and ``make crossings``. It stays under the architecture's 0.25 V in five places, down to 0.146 V for the PMOS feed of lo_bias at slow_hotpassives_cold, and IRR and swing hold at each of those corners.
+
+With the LO off, the bias comes within 1 % of its operating point 10.5 to 15.1 us after a 20 ns supply ramp at tt, slow_cold, fast_hot and slow_hotpassives (``make ramp-bias``), and the supply current at 30 us equals that of the operating point. The IP is therefore ready about 15 us after the supply comes up. With the LO already running during the ramp, the circuit neither latches nor oscillates over the first 1.5 us, and the outputs keep their quadrature (31.8 dB or more) at a few percent of their level (``make ramp`` at the three locked corners).
+
+Checks that do not apply
+------------------------
+
+The IP has no logic, so no logic testbench, reset test or OpenROAD flow applies. lo_bias follows ``iref`` with no self-biased loop, so no start-up row applies. The power-up runs above (``make ramp`` and ``make ramp-bias``) are recorded in the note on corner crossings. The buffers are neutralized, which is positive feedback, and the stability row covers them.
+
+Open items
+----------
+
+The figures below miss a limit or a budget, and each stands on the sign-off's pending list.
+
+- The noise floor, a stretch row, is missed at every corner (see the results above).
+- Supply rejection without mismatch is 29.8 dB at fast_hot (psr bench) and 27.9 to 29.2 dB at three crossings (``make crossings``).
+- Five sink, tail and feed voltages stay under 0.25 V (``make headroom`` and ``make crossings``).
+- The I/Q phase sigma is 1.44 degrees against the architecture's 1.2 degrees (``make mismatch``).
+- The input capacitance sigma of lo_buffer alone is 0.91 fF at ``in_p`` and 1.18 fF at ``in_n``, against the architecture's 1 fF a node (``make buffer-mismatch``).
+- The legs between each crossing bar and its plates are not in the inserted L. With 6 and 12 pH added to the stage 1 and stage 2 segments, the lowest IRR stays at 30.2 dB or more at every corner (``make segment-margin``).
+
+Model, yield and filter sweep
+-----------------------------
+
+The tables of this section come from ``make yield`` and ``make sweep``.
+
+.. yield and sweep results
