@@ -243,7 +243,7 @@ Over the 30 fixed seeds at tt and 60.5 GHz (``make mismatch``, extracted core), 
 
 .. figure:: plots/irr_mismatch.png
 
-   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch`` on the extracted core, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's samples lie lower than the seeds (median 32.8 dB against 34.8 dB), and 1.05 % of them fall under 27 dB, down to 24.5 dB. In the same run the model's Q/I amplitude sigma is 2.5 %, against 0.75 % for the seeds, and its phase sigma 1.04 degrees, against 1.44 degrees.
+   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch`` on the extracted core, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's median is 34.0 dB against 34.8 dB for the seeds, and 1.9 % of its samples fall under 27 dB, down to 23.6 dB. The section on the model compares the two spreads.
 
 LO level margins
 ----------------
@@ -378,6 +378,18 @@ The figures below miss a limit or a budget, and each stands on the sign-off's pe
 Model, yield and filter sweep
 -----------------------------
 
-The tables of this section come from ``make yield`` and ``make sweep``.
+The model (section Model of the reference manual) solves the filter's nodes between the input stage's output impedance and the buffers' input admittances, and takes every parameter from block runs at the same corner. The model bench compares it with the whole circuit at 57, 60.5 and 64 GHz at every corner, and the largest difference in combined quadrature error is 0.0068 (fast_hot) against the specification's 0.01. What the model leaves out is the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. ``make harmonic`` drives both buffers with the whole circuit's filter outputs. With their fundamental alone, the buffers' quadrature error at fast_hot is 0.0220, 0.0429 and 0.0661 at 57, 60.5 and 64 GHz, as the filter outputs give it (0.0230, 0.0437 and 0.0667). With the second harmonic added (4.6 mV of common mode on the I inputs and 2.0 mV on the Q inputs at 57 GHz) it is 0.0292, 0.0419 and 0.0609, near the whole circuit's 0.0279, 0.0409 and 0.0603.
 
-.. yield and sweep results
+Band-wide yield
+~~~~~~~~~~~~~~~
+
+.. include:: yield.rst
+
+The model's phase spread is within 0.1 degree of the seeds', and its systematic phase error within 0.03 degrees. Its amplitude spread is 1.6 times that of the seeds, and its mean amplitude error 0.4 % lower. The buffers' gain spread in the model comes from both buffers driven by ideal sources at their working inputs, while in the circuit each buffer is fed from the filter's output impedance. A larger buffer device has more gain and more input capacitance, and the model draws the two together, but the seeds show that the circuit cancels more of the gain spread than that. So the model's yield reads low. At 60.5 GHz 1.9 % of its samples fall under 27 dB, which would leave the 30 seeds of irr_mismatch a 56 % chance to pass together, and the project's 30 fixed seeds pass with 0.3 dB to spare.
+
+Filter sweep
+~~~~~~~~~~~~
+
+.. include:: sweep.rst
+
+In the model the chosen point ranks well below the best by its worst corner, which is fast_hot or slow_hotpassives at 64 GHz (29.8 dB in the model, 30.4 and 30.1 dB on transistors). A second pole near 87 to 90 GHz raises the band edges at those corners by about 2 dB, but takes 1.4 to 2.6 dB from tt at 60.5 GHz, where the 30 mismatch seeds of irr_mismatch are judged with 0.3 dB to spare. The transistors show the same trade for the second-ranked point (C2 = 19.21 fF, compensation at 75 and 50 GHz), in ``make sweep-filter FILTER_POINTS="45.3,19.9,75,60 45.3,19.21,75,50"`` on the extracted core: the lowest IRR over tt, slow_cold and fast_hot rises from 30.4 to 31.8 dB, and tt at 60.5 GHz falls from 33.9 to 32.6 dB. The chosen point keeps the margin where the mismatch row binds. Compensating each stage at its own pole, the specification's choice, gives up another 0.5 dB at fast_hot.

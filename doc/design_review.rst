@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan.
+Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan. Findings 31 and 32 were met while building the model.
 
 Unless a row says otherwise, figures are from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, and every other block on its schematic; the run that makes each is named. The corner crossings are those of ``runs/crossing_corners.toml`` and ``signoff/corners`` (see the note on corner crossings).
 
@@ -26,7 +26,7 @@ Review of the plan
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
      - wk chosen by a sweep of the whole circuit over band and corners: 75 GHz for stage 1, 60 GHz for stage 2
-     - ``irr`` at every corner (``quad``): lowest 33.9, 31.7 and 30.4 dB at tt, slow_cold and fast_hot, and 30.1 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. The model's sweep table comes with the model, not built.
+     - ``irr`` at every corner (``quad``): lowest 33.9, 31.7 and 30.4 dB at tt, slow_cold and fast_hot, and 30.1 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. ``make sweep`` repeats it in the model over band and the four corners (``doc/sweep.rst``, in the datasheet's section Model, yield and filter sweep): compensating both stages at their poles gives 29.3 dB at fast_hot against 29.8 dB at the chosen 75 and 60 GHz in the model, and the points that the model ranks higher give up 1.4 to 2.6 dB at tt and 60.5 GHz, where irr_mismatch binds.
    * - 3
      - An L allowance of 15 pH takes the whole corner margin.
      - high
@@ -210,3 +210,29 @@ The reviewer built the stage from the changed plan in a stand-alone model (vb_in
      - ``return_loss`` (stretch): -13.8, -11.6 and -13.8 dB at tt, slow_cold and fast_hot without a pad model. The benches carry no pad capacitance.
 
 The reviewer found the followers' negative input conductance (down to -6.4 mS at fast_hot near 131 GHz) held off by the 86 ohm collector loads, and a kick decaying by over 80 dB in 1 ns at every corner (``stab``, ``kick``). It did not check mismatch, the real filter and buffers, lo_bias, the layout, noise, breakdown or the coil's tolerance.
+
+Findings met while building the model
+-------------------------------------
+
+The model's figures are from the model bench of ``signoff/cauquad.toml`` at each corner and from ``make yield``. The planted fault ``fault_q_tail_half`` (``tests/faults/q_tail_half.patch``, the Q buffer's tail at half the I buffer's width) moves the model's amplitude error from 0.006 to about 0.3 at tt, and the project's row ``model_amplitude_error`` (at most 0.03) catches it at every corner (the fault entry of ``signoff run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The model first drew each buffer's gain, phase and input capacitance as independent normals from each buffer's own spread over 30 seeds. The bias moves both buffers alike in a seed, and a larger device brings more gain and more input load together, so the model's Q/I amplitude spread came out far above the transistors'.
+     - medium
+     - each buffer's spread taken from the Q-to-I differences and drawn with the covariance of its four terms
+     - ``make yield``: at tt and 60.5 GHz the model's amplitude sigma is 1.17 % against 0.75 % for the 30 seeds of ``make mismatch``, its phase sigma 1.35 against 1.44 degrees (``doc/yield.rst``); the note on the model's buffer mismatch
+   * - 32
+     - The model leaves out the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. At fast_hot it is most of the model's gap of 0.0068 to the transistors.
+     - low
+     - none; the row holds with 0.003 to spare
+     - ``model_agreement`` at every corner (0.0026, 0.0012, 0.0068 and 0.0023); ``make harmonic``; the note on the model and the second harmonic
+

@@ -248,4 +248,4 @@ with its small-signal gain row (g_p, g_n) and its compression k, the ratio of it
 
 The model's noise floor adds each core resistor's 4kT/R, the input stage's differential noise and each buffer's own output noise at 60.5 GHz, and sets it against the model's carrier. It leaves out the buffers' input noise currents.
 
-The model does not carry the common mode at twice the LO frequency that the input stage's followers and the buffers' emitters put on the filter outputs. The buffers turn it into an I/Q amplitude difference, which is most of the gap between the model and the transistors: the model bench prints the transistors' error at the filter outputs beside that at the buffer outputs, and at fast_hot the buffers add 0.005 at 57 GHz, where the model and the transistors agree to 0.002 at the filter outputs.
+The model does not carry the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. It is most of the gap between the model and the transistors. The model bench prints the transistors' error at the filter outputs beside that at the buffer outputs: at fast_hot and 57 GHz the buffers add 0.005, where the model and the transistors agree to 0.002 at the filter outputs. ``make harmonic`` drives both buffers with the whole circuit's filter outputs, with their fundamental alone and with their second harmonic added. Only the latter gives the whole circuit's error at the buffer outputs (the datasheet, section Model, yield and filter sweep). The 2f common mode is not the same on the I and Q inputs (4.6 and 2.0 mV at fast_hot and 57 GHz), so a model of it would need both the input stage's 2f drive into the loaded filter and what each buffer puts back on its own inputs.

@@ -14,7 +14,7 @@ The main figure is the image rejection ratio (IRR), which must be at least 30 dB
 
 ## Results
 
-Figures from the whole circuit with the extracted filter core and its inserted segment inductors, and every other block on its schematic with estimated wire loads, with the kit's models. Corners: tt (1.5 V, 27 C); slow_cold (ss, HBT wcs, passives bcs, 1.43 V, -20 C); fast_hot (ff, HBT bcs, passives wcs, 1.58 V, 85 C); and the crossing slow_hotpassives (ss, HBT wcs, passives wcs, 1.43 V, 85 C), which the project keeps as a corner of its own. Each figure comes from the bench named in the row, as `signoff run signoff/cauquad.toml` runs it in `make test`; mismatch rows use 30 fixed seeds at tt.
+The datasheet (`doc/datasheet.rst`) holds the full table, with the run and the source of every figure, the margins, the plots and the model's yield and filter sweep. The table below is a summary, with figures from the whole circuit with the extracted filter core and its inserted segment inductors, and every other block on its schematic with estimated wire loads, with the kit's models. Corners: tt (1.5 V, 27 C); slow_cold (ss, HBT wcs, passives bcs, 1.43 V, -20 C); fast_hot (ff, HBT bcs, passives wcs, 1.58 V, 85 C); and the crossing slow_hotpassives (ss, HBT wcs, passives wcs, 1.43 V, 85 C), which the project keeps as a corner of its own. The two model rows compare the model, fitted from block runs at each corner, with the same circuit. Each figure comes from the bench named in the row, as `signoff run signoff/cauquad.toml` runs it in `make test`; mismatch rows use 30 fixed seeds at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hotpassives | Status |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,8 @@ Figures from the whole circuit with the extracted filter core and its inserted s
 | supply rejection to 200 MHz (`psr.psr_min_db`): worst of 30 seeds at tt; no mismatch at the other corners (note 1) | >= 30 dB | 30.9 | 33.1 | 29.8 | 31.8 | row met (it judges the seeds at tt); 29.8 dB at fast_hot listed |
 | ringing decay after a kick (`kick.ring_decay_db`) | >= 40 dB | 162.5 | 168.9 | 156.3 | 166.5 | met |
 | total power, LO running (`quad60.power_mw`) | <= 40 mW | 39.3 | | | | met |
-| model against transistors | <= 0.01 | | | | | model not built, listed |
+| model against transistors, combined quadrature error (`model.agreement_max`) | <= 0.01 | 0.0026 | 0.0012 | 0.0068 | 0.0023 | met |
+| model's largest Q/I amplitude error, the project's own row (`model.amplitude_error_max`) | <= 0.03 | 0.0062 | 0.0023 | 0.0107 | 0.0112 | met |
 | input return loss (stretch, `s11.s11_max_db`) | <= -10 dB | -13.8 | -11.6 | -13.8 | -14.1 | met |
 | output noise floor (stretch, `noise.floor_dbc_hz`, an estimate) | <= -150 dBc/Hz | -149.6 | -149.1 | -149.1 | -146.7 | missed, listed |
 
@@ -59,10 +60,10 @@ Two commands do all on a fresh machine:
     make          # quad60 at the typical corner, printing its figures
     make test     # pytest, the drawn core's GDS, extraction and inserted netlist, then signoff run on every configuration in signoff/
 
-`make gds`, `make netlists` and `make check-segments` build the core's layout, its extraction with the segment inductors, and the check of each Cn against its segment. The runs outside CI that the documents cite are make targets too: `mismatch`, `levels`, `crossings`, `headroom`, `ramp`, `ramp-bias`, `resistor-noise`, `sweep-filter`, `segment-margin`, `split`, `sensitivity`, `buffer-mismatch`, `review-input` and `layout-png` (see the reference manual). `.ci/run` installs what the project uses and runs `make test`.
+`make gds`, `make netlists` and `make check-segments` build the core's layout, its extraction with the segment inductors, and the check of each Cn against its segment. The runs outside CI that the documents cite are make targets too: `mismatch`, `levels`, `crossings`, `headroom`, `ramp`, `ramp-bias`, `resistor-noise`, `sweep-filter`, `segment-margin`, `split`, `sensitivity`, `buffer-mismatch`, `review-input`, `layout-png`, `yield`, `sweep`, `harmonic` and `plots` (see the reference manual). `make yield` and `make sweep` write `doc/yield.rst` and `doc/sweep.rst`, and `make plots` (after `make mismatch` and `make yield`) the PNGs in `doc/plots/`. `.ci/run` installs what the project uses and runs `make test`.
 
 ## Required tools
 
 - `signoff`, the sign-off command of this machine. It is the project's sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3 with numpy, pytest and the klayout module (for the core's layout).
+- Python 3 with numpy, pytest and the klayout module (for the core's layout), and matplotlib for `make plots`.
