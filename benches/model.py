@@ -1,5 +1,3 @@
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cauquad import model  # noqa: E402
-from cauquad.blocks import BlockError, characterize, core_netlist, ngspice  # noqa: E402
+from cauquad.blocks import BlockError, run_environment, characterize, core_netlist, ngspice  # noqa: E402
 from cauquad.irr import WaveformError, phasor, quadrature_error, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "model.spice"
@@ -31,11 +29,7 @@ def emit(name, value):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ.get("SIGNOFF_PROCESS", ""),
-              "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+    folder, header, netlist, corner = run_environment()
 
     # block runs, then the model from the parameter file that they leave
     parameters, _, _ = characterize(folder, header, netlist, core_netlist(netlist), corner)

@@ -12,8 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .irr import WaveformError, phasor, read_wrdata
-from .model import FILTER_INPUTS, FILTER_OUTPUTS, Element, ModelError, Parameters, Port, filter_voltages, port_voltages
+from .interconnect import joined_lines
+from .irr import phasor, read_wrdata
+from .model import FILTER_INPUTS, FILTER_OUTPUTS, Element, Parameters, Port, filter_voltages, port_voltages
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "cauquad.spice"
@@ -32,6 +33,13 @@ DEVICE_COPIES = 200
 
 class BlockError(RuntimeError):
     """A block run that failed or whose output cannot be read."""
+
+
+def run_environment():
+    """(run folder, header, cells netlist, corner) of a command bench, from signoff's variables."""
+    corner = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ.get("SIGNOFF_PROCESS", ""),
+              "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), corner
 
 
 def ngspice(folder, name, text):
@@ -71,16 +79,6 @@ def check_grid(path, frequencies, grid=GRID):
 
 
 # the top level, read as it is placed
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def top_level(path=TOP):
     """(ports, [(instance, nodes, model)]) of the subcircuit cauquad."""
@@ -146,7 +144,7 @@ def input_stage_deck(header, netlist, ports, nets, roles, control):
     lines = ["* input stage as placed, outputs open"] + header_lines(header) + [f".include {netlist}", f".include {TOP}"]
     lines += [f".subckt placed_input {' '.join(outer)}"] + inside + [".ends placed_input"]
     lines += [
-        f".param f_lo=60.5e9 lo_amp=0 lo_ac=0 out_p_ac=0 out_n_ac=0",
+        ".param f_lo=60.5e9 lo_amp=0 lo_ac=0 out_p_ac=0 out_n_ac=0",
         "vcc vcc 0 dc {vdd}",
         f"iref vcc ref dc {REFERENCE_CURRENT}",
         "blo_p source_p 0 v = lo_amp * (time < 100p ? 0.5 - 0.5 * cos(pi * time / 100p) : 1) * sin(2 * pi * f_lo * time)",
@@ -645,4 +643,3 @@ def core_netlist(netlist):
     raise BlockError(f"{netlist}: no subcircuit ppf_core, included or in place")
 
 
-__all__ = ["BlockError", "characterize", "buffer_mismatch", "core_netlist", "ModelError"]

@@ -149,17 +149,22 @@ def read_segments(gds):
     return segments
 
 
-def read_subcircuit(path, name):
-    """Instance lines of one subcircuit as {instance: (nodes, model, {param: text})}, continuations joined."""
-    text = _read(path, "netlist")
+def joined_lines(text):
+    """The lines of a netlist with each continuation line joined to the one before it."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def read_subcircuit(path, name):
+    """Instance lines of one subcircuit as {instance: (nodes, model, {param: text})}, continuations joined."""
+    text = _read(path, "netlist")
     inside, devices = False, {}
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

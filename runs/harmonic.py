@@ -6,7 +6,6 @@ filter output, and again with its second harmonic added. It prints the quadratur
 at the filter outputs, at the buffer outputs of the whole circuit and of both drives.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cauquad.blocks import BlockError, TRANSIENT, buffer_deck, ngspice, placement  # noqa: E402
+from cauquad.blocks import BlockError, TRANSIENT, buffer_deck, ngspice, placement, run_environment  # noqa: E402
 from cauquad.irr import WaveformError, mean, phasor, quadrature_error, read_wrdata  # noqa: E402
 
 SETTLE = 1.2e-9
@@ -46,9 +45,7 @@ def sources(frequency, fundamental, second, level):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder, header, netlist, _ = run_environment()
     placed = placement()
     ngspice(folder, "whole", circuit_deck(header, netlist))
     for frequency, (tag, suffix) in TAGS.items():

@@ -8,7 +8,6 @@ folder; runs/sweep_report.py gathers the corners.
 
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cauquad import model  # noqa: E402
-from cauquad.blocks import BlockError, characterize, core_netlist  # noqa: E402
+from cauquad.blocks import BlockError, characterize, core_netlist, run_environment  # noqa: E402
 
 POLE_1_STEPS = np.arange(-6.0, 6.01, 1.5) * 1e9
 POLE_2_STEPS = np.arange(-12.0, 12.01, 3.0) * 1e9
@@ -32,11 +31,8 @@ def pole(resistance, capacitance):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ.get("SIGNOFF_PROCESS", ""),
-              "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
-    parameters, _, _ = characterize(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                                    core_netlist(os.environ["SIGNOFF_NETLIST"]), corner)
+    folder, header, netlist, corner = run_environment()
+    parameters, _, _ = characterize(folder, header, netlist, core_netlist(netlist), corner)
     model.save(parameters, folder / "model_parameters.json")
     parameters = model.load(folder / "model_parameters.json")
     drawn = model.design_values(parameters)

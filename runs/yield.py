@@ -6,7 +6,6 @@ yield_samples.npz into its run folder; runs/yield_report.py gathers the corners.
 """
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cauquad import model  # noqa: E402
-from cauquad.blocks import BlockError, buffer_mismatch, characterize, core_netlist  # noqa: E402
+from cauquad.blocks import BlockError, run_environment, buffer_mismatch, characterize, core_netlist  # noqa: E402
 
 SAMPLES = 10000
 CHUNK = 500
@@ -25,11 +24,7 @@ LIMITS = (30.0, 27.0)
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    corner = {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ.get("SIGNOFF_PROCESS", ""),
-              "temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+    folder, header, netlist, corner = run_environment()
     parameters, placed, level = characterize(folder, header, netlist, core_netlist(netlist), corner)
     parameters.mismatch.update(buffer_mismatch(folder, header, netlist, placed, level, parameters))
     model.save(parameters, folder / "model_parameters.json")

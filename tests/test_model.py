@@ -89,11 +89,12 @@ def test_two_stages_multiply_their_rejection():
     parameters = ideal(stage_one(r1, pole(r1, 44e9)) + stage_two(r2, pole(r2, 80e9)))
     i_output, q_output = model.solve(parameters)
     irr = model.irr_db(i_output, q_output)[0]
-    product = sum(20 * np.log10(np.abs(1 + FREQUENCIES / f) / np.abs(1 - FREQUENCIES / f)) for f in (44e9, 80e9))
+    with np.errstate(divide="ignore"):
+        product = sum(20 * np.log10(np.abs(1 + FREQUENCIES / f) / np.abs(1 - FREQUENCIES / f)) for f in (44e9, 80e9))
     finite = np.isfinite(product) & (product < 90)
     assert irr[finite] == pytest.approx(product[finite], abs=0.05)
-    assert model.irr_db(*model.solve(parameters, [44e9, 80e9]))[0] == pytest.approx([math.inf, math.inf], abs=1) \
-        or np.all(model.irr_db(*model.solve(parameters, [44e9, 80e9]))[0] > 80)
+    # each stage's pole is a null of the image
+    assert np.all(model.irr_db(*model.solve(parameters, [44e9, 80e9]))[0] > 80)
 
 
 def test_outer_branch_with_its_inductance_equals_the_plain_capacitor_at_omega_k():
