@@ -188,6 +188,30 @@ Runs outside CI, each a make target that writes under ``build/``:
    * - ``make sweep``
      - ``runs/sweep.py``: the model's sweep of the filter's poles and compensation frequencies at each corner, written into ``doc/sweep.rst``
 
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project, with the row or command that must catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``fault_cn_sign``
+     - ``cn_sign.patch``: Cn of both stages with the specification's sign at each stage pole
+     - ``function`` is meant to, but quad60 stays at 30.3 dB at tt, a listed miss
+   * - ``fault_cn_sign_mismatch``
+     - the same patch
+     - ``irr_mismatch``: 25.4 dB worst of 30 seeds
+   * - ``fault_q_tail_half``
+     - ``q_tail_half.patch``: the Q buffer placed from a copy of lo_buffer with half the tail width
+     - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error near 0.3
+   * - ``fault_long_segment`` (``signoff/ppf_core.toml``)
+     - ``long_segment.patch``: one crossing segment drawn past its Cn
+     - ``make check-segments`` names the segment
+
 Measurements
 ------------
 
