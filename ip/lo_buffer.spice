@@ -29,10 +29,11 @@ xnp out_p base_p cap_cmim w=1.68u l=1.68u
 xnn out_n base_n cap_cmim w=1.68u l=1.68u
 
 * tail
-* 8 ohm keeps the sink's drain capacitance off the emitters, so the pair sees a high
+* 6 ohm keeps the sink's drain capacitance off the emitters, so the pair sees a high
 * common-mode impedance at 2f, where the common mode from the filter would otherwise move the I/Q phase.
-* 8 ohm: 7 ohm/sq over 1.01 squares plus heads at w = 11.5 um, 38 mV at 4.7 mA
-xtail_isolation tail sink gnd rsil w=11.5u l=11.6u
+* 6 ohm: 7 ohm/sq over 0.77 squares plus heads at w = 15 um, 28 mV at 4.7 mA, which leaves the sink
+* 0.254 V at slow_cold with the lo on (8 ohm left 0.247 V)
+xtail_isolation tail sink gnd rsil w=15u l=11.6u
 * 4.7 mA at tt. L = 1 um gives the sink more output resistance at its 0.28 V than L = 0.5 um,
 * against the ripple that the bases' common mode puts on its drain (0.6 dB of psr at fast_hot,
 * the note on supply sidebands at the fast corners), and it carries 9 % less at fast_hot,
