@@ -73,12 +73,13 @@ levels: netlists
 	$(SIGNOFF) sim $(CONFIG) quad quad60 --corner tt,slow_cold,fast_hot --samples 0 \
 	  --at lo_amp=0.1998,0.3166 --out build/levels
 
-# the short benches at the corner crossings of runs/crossing_corners.toml, outside CI
+# the short benches at the corner crossings of runs/crossing_corners.toml, outside CI; the second
+# command ends in an error because supply rejection misses at three crossings, so it runs last
 CROSSINGS := slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high
 crossings: netlists
+	$(SIGNOFF) sim runs/ppf_core_crossings.toml core --corner $(CROSSINGS) --out build/crossings_core
 	$(SIGNOFF) sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings
-	$(SIGNOFF) sim runs/ppf_core_crossings.toml core --corner $(CROSSINGS) --out build/crossings_core
 
 # power-up with the lo running, 1.5 us of simulated time on one thread, outside CI
 ramp: netlists

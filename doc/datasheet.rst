@@ -104,9 +104,9 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
    * - irr (``quad.irr_min_db``), lowest IRR at 57, 60.5 and 64 GHz
      - >= 30 dB
      - 33.9
-     - 31.7
-     - 30.4
-     - 30.1
+     - 31.6
+     - 30.5
+     - 30.2
      - extracted core
      - signoff run
      - met
@@ -121,17 +121,17 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - met
    * - swing (``quad.swing_min_mvpp``), least I and Q swing, 57 to 64 GHz
      - >= 300 mVpp
-     - 464.7
-     - 351.4
-     - 536.2
-     - 301.6
+     - 465.4
+     - 351.7
+     - 537.6
+     - 302.5
      - extracted core
      - signoff run
      - met
    * - breakdown (``quad.vce_peak_v``), buffer peak VCE
      - <= 1.6 V
      - 1.30
-     - 1.23
+     - 1.24
      - 1.37
      - 1.23
      - extracted core
@@ -166,19 +166,19 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - met
    * - stability (``kick.ring_decay_db``), ringing decay after a kick
      - >= 40 dB
-     - 162.5
+     - 162.7
      - 168.9
-     - 156.3
-     - 166.5
+     - 156.6
+     - 166.7
      - extracted core
      - signoff run
      - met
    * - model_agreement (``model.agreement_max``), combined quadrature error at 57, 60.5 and 64 GHz
      - <= 0.01
-     - 0.0026
+     - 0.0027
      - 0.0012
-     - 0.0068
-     - 0.0023
+     - 0.0072
+     - 0.0025
      - model against the extracted core
      - model bench
      - met
@@ -186,7 +186,7 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - <= 0.03
      - 0.0062
      - 0.0023
-     - 0.0107
+     - 0.0108
      - 0.0112
      - model
      - model bench
@@ -230,20 +230,20 @@ Both plots come from the model bench at tt, slow_cold and fast_hot, which leaves
 
 .. figure:: plots/irr_band.png
 
-   IRR against LO frequency, with the specification's 30 dB. The model follows the transistors to within 0.6 dB wherever they give less than 35 dB. Above that the quadrature error is small, so the same agreement in error spans more dB (2.4 dB at fast_hot and 57 GHz). At fast_hot the model falls to 29.8 dB at 64 GHz, where the transistors give 30.4 dB. The model bench at slow_hotpassives gives 29.8 dB there against 30.1 dB. The irr row is judged on the transistors.
+   IRR against LO frequency, with the specification's 30 dB. The model follows the transistors to within 0.6 dB wherever they give less than 35 dB. Above that the quadrature error is small, so the same agreement in error spans more dB (2.4 dB at fast_hot and 57 GHz). At fast_hot the model falls to 29.8 dB at 64 GHz, where the transistors give 30.5 dB. The model bench at slow_hotpassives gives 29.8 dB there against 30.2 dB. The irr row is judged on the transistors.
 
 .. figure:: plots/swing_band.png
 
-   The lesser of the I and Q differential swings against LO frequency, with the specification's 300 mVpp. Each point is twice the fundamental amplitude of a transistor waveform, which differs from the peak-to-peak of the swing row by a few mVpp (466.2 mVpp against 464.7 mVpp at tt). The model's swing stands 3 to 11 % above that of the transistors at the same frequencies, the most at fast_hot and 64 GHz.
+   The lesser of the I and Q differential swings against LO frequency, with the specification's 300 mVpp. Each point is twice the fundamental amplitude of a transistor waveform, which differs from the peak-to-peak of the swing row by a few mVpp. The model's swing stands 3 to 11 % above that of the transistors at the same frequencies, the most at fast_hot and 64 GHz.
 
 Mismatch
 --------
 
-Over the 30 fixed seeds at tt and 60.5 GHz (``make mismatch``, extracted core), the IRR spans 27.3 to 44.9 dB, and the worst seed (6) meets the specification's 27 dB by 0.3 dB. The phase error has a sigma of 1.44 degrees about a systematic +2.23 degrees, against the architecture's budget of 1.2 degrees for the sigma, and the Q/I amplitude ratio a sigma of 0.75 %.
+Over the 30 fixed seeds at tt and 60.5 GHz (``make mismatch``, extracted core), the IRR spans 27.3 to 44.7 dB, and the worst seed (6) meets the specification's 27 dB by 0.3 dB. The phase error has a sigma of 1.44 degrees about a systematic +2.24 degrees, against the architecture's budget of 1.2 degrees for the sigma, and the Q/I amplitude ratio a sigma of 0.75 %.
 
 .. figure:: plots/irr_mismatch.png
 
-   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch`` on the extracted core, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's median is 34.0 dB against 34.8 dB for the seeds, and 1.9 % of its samples fall under 27 dB, down to 23.6 dB. The section on the model compares the two spreads.
+   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch`` on the extracted core, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's median is 34.1 dB against 34.8 dB for the seeds, and 2.0 % of its samples fall under 27 dB, down to 23.6 dB. The section on the model compares the two spreads.
 
 LO level margins
 ----------------
@@ -262,48 +262,48 @@ LO level margins
      - least follower current
    * - tt
      - -7 dBm
-     - 34.2 dB
-     - 34.2 dB
-     - 415.5 mVpp
+     - 34.1 dB
+     - 34.1 dB
+     - 416.1 mVpp
      - 1.29 V
      - 1.25 mA
    * - tt
      - -3 dBm
-     - 33.5 dB
-     - 33.5 dB
-     - 498.9 mVpp
+     - 33.4 dB
+     - 33.4 dB
+     - 499.6 mVpp
      - 1.31 V
-     - 0.26 mA
+     - 0.25 mA
    * - slow_cold
      - -7 dBm
      - 31.7 dB
      - 37.1 dB
-     - 296.1 mVpp
+     - 296.3 mVpp
      - 1.22 V
      - 2.26 mA
    * - slow_cold
      - -3 dBm
      - 31.5 dB
      - 37.0 dB
-     - 400.8 mVpp
+     - 401.2 mVpp
      - 1.25 V
      - 0.87 mA
    * - fast_hot
      - -7 dBm
      - 30.0 dB
      - 33.5 dB
-     - 499.5 mVpp
+     - 500.8 mVpp
      - 1.36 V
      - 0.72 mA
    * - fast_hot
      - -3 dBm
-     - 31.0 dB
+     - 31.1 dB
      - 34.2 dB
-     - 559.3 mVpp
+     - 560.8 mVpp
      - 1.37 V
      - -0.01 mA
 
-IRR holds 30 dB at both levels and every corner, with 0.02 dB to spare at fast_hot and 64 GHz at -7 dBm. At -7 dBm the swing at slow_cold is 296.1 mVpp, 3.9 mVpp under the 300 mVpp that the swing row asks at -5 dBm. At -3 dBm the followers cut off for part of the period at fast_hot, where the least current is a leakage of -0.01 mA. IRR and swing still hold there, because the compressed buffers restore the level.
+IRR holds 30 dB at both levels and every corner, with 0.05 dB to spare at fast_hot and 64 GHz at -7 dBm. At -7 dBm the swing at slow_cold is 296.3 mVpp, 3.7 mVpp under the 300 mVpp that the swing row asks at -5 dBm. At -3 dBm the followers cut off for part of the period at fast_hot, where the least current is a leakage of -0.01 mA. IRR and swing still hold there, because the compressed buffers restore the level.
 
 Corner crossings
 ----------------
@@ -321,35 +321,35 @@ Corner crossings
      - ringing decay
      - return loss
    * - slow_hotpassives_cold (ss, wcs, wcs, 1.43 V, -20 C)
-     - 33.55 dB
-     - 479.2 mVpp
+     - 33.54 dB
+     - 479.8 mVpp
      - 1.24 V
-     - 27.94 dB
-     - 167.3 dB
+     - 27.93 dB
+     - 167.5 dB
      - -13.6 dB
    * - fast_coldpassives (ff, bcs, bcs, 1.58 V, -20 C)
-     - 30.56 dB
-     - 657.8 mVpp
-     - 1.40 V
-     - 28.61 dB
-     - 158.4 dB
+     - 30.49 dB
+     - 659.0 mVpp
+     - 1.41 V
+     - 28.56 dB
+     - 158.6 dB
      - -11.4 dB
    * - fast_hot_low (ff, bcs, wcs, 1.43 V, 85 C)
-     - 30.44 dB
-     - 527.8 mVpp
+     - 30.49 dB
+     - 529.2 mVpp
      - 1.22 V
-     - 29.18 dB
-     - 157.1 dB
+     - 29.13 dB
+     - 157.3 dB
      - -13.8 dB
    * - slow_cold_high (ss, wcs, bcs, 1.58 V, -20 C)
      - 31.57 dB
-     - 357.5 mVpp
+     - 357.8 mVpp
      - 1.38 V
      - 35.37 dB
      - 168.9 dB
      - -11.6 dB
 
-IRR, swing, breakdown and stability hold the specification's limits at every crossing. Supply rejection falls under 30 dB at three of them, to 27.9 dB at slow_hotpassives_cold. The power (quad60) runs from 34.1 mW at fast_hot_low to 45.8 mW at slow_cold_high, because the long-channel sinks carry more current where the transistors are slow and cold. The specification states power at tt only.
+IRR, swing, breakdown and stability hold the specification's limits at every crossing. Supply rejection falls under 30 dB at three of them, to 27.9 dB at slow_hotpassives_cold. The power (quad60) runs from 34.2 mW at fast_hot_low to 45.9 mW at slow_cold_high, because the long-channel sinks carry more current where the transistors are slow and cold. The specification states power at tt only.
 
 Headroom and power-up
 ---------------------
@@ -372,24 +372,24 @@ The figures below miss a limit or a budget, and each stands on the sign-off's pe
 - Supply rejection without mismatch is 29.8 dB at fast_hot (psr bench) and 27.9 to 29.2 dB at three crossings (``make crossings``).
 - Five sink, tail and feed voltages stay under 0.25 V (``make headroom`` and ``make crossings``).
 - The I/Q phase sigma is 1.44 degrees against the architecture's 1.2 degrees (``make mismatch``).
-- The input capacitance sigma of lo_buffer alone is 0.91 fF at ``in_p`` and 1.18 fF at ``in_n``, against the architecture's 1 fF a node (``make buffer-mismatch``).
-- The legs between each crossing bar and its plates are not in the inserted L. With 6 and 12 pH added to the stage 1 and stage 2 segments, the lowest IRR stays at 30.2 dB or more at every corner (``make segment-margin``).
+- The input capacitance sigma of lo_buffer alone is 0.93 fF at ``in_p`` and 1.20 fF at ``in_n``, against the architecture's 1 fF a node (``make buffer-mismatch``).
+- The legs between each crossing bar and its plates are not in the inserted L. With 6 and 12 pH added to the stage 1 and stage 2 segments, the lowest IRR stays at 30.25 dB or more at every corner (``make segment-margin``).
 
 Model, yield and filter sweep
 -----------------------------
 
-The model (section Model of the reference manual) solves the filter's nodes between the input stage's output impedance and the buffers' input admittances, and takes every parameter from block runs at the same corner. The model bench compares it with the whole circuit at 57, 60.5 and 64 GHz at every corner, and the largest difference in combined quadrature error is 0.0068 (fast_hot) against the specification's 0.01. What the model leaves out is the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. ``make harmonic`` drives both buffers with the whole circuit's filter outputs. With their fundamental alone, the buffers' quadrature error at fast_hot is 0.0220, 0.0429 and 0.0661 at 57, 60.5 and 64 GHz, as the filter outputs give it (0.0230, 0.0437 and 0.0667). With the second harmonic added (4.6 mV of common mode on the I inputs and 2.0 mV on the Q inputs at 57 GHz) it is 0.0292, 0.0419 and 0.0609, near the whole circuit's 0.0279, 0.0409 and 0.0603.
+The model (section Model of the reference manual) solves the filter's nodes between the input stage's output impedance and the buffers' input admittances, and takes every parameter from block runs at the same corner. The model bench compares it with the whole circuit at 57, 60.5 and 64 GHz at every corner, and the largest difference in combined quadrature error is 0.0072 (fast_hot) against the specification's 0.01. What the model leaves out is the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. ``make harmonic`` drives both buffers with the whole circuit's filter outputs. With their fundamental alone, the buffers' quadrature error at fast_hot is 0.0220, 0.0429 and 0.0661 at 57, 60.5 and 64 GHz, as the filter outputs give it (0.0230, 0.0437 and 0.0667). With the second harmonic added (4.6 mV of common mode on the I inputs and 1.8 mV on the Q inputs at 57 GHz) it is 0.0295, 0.0418 and 0.0606, near the whole circuit's 0.0283, 0.0408 and 0.0600.
 
 Band-wide yield
 ~~~~~~~~~~~~~~~
 
 .. include:: yield.rst
 
-The model's phase spread is within 0.1 degree of the seeds', and its systematic phase error within 0.03 degrees. Its amplitude spread is 1.6 times that of the seeds, and its mean amplitude error 0.4 % lower. The buffers' gain spread in the model comes from both buffers driven by ideal sources at their working inputs, while in the circuit each buffer is fed from the filter's output impedance. A larger buffer device has more gain and more input capacitance, and the model draws the two together, but the seeds show that the circuit cancels more of the gain spread than that. So the model's yield reads low. At 60.5 GHz 1.9 % of its samples fall under 27 dB, which would leave the 30 seeds of irr_mismatch a 56 % chance to pass together, and the project's 30 fixed seeds pass with 0.3 dB to spare.
+The model's phase spread is within 0.1 degree of the seeds', and its mean phase error within 0.03 degrees. Its amplitude spread is 1.5 times that of the seeds, and its mean amplitude error 0.4 % lower. The buffers' gain spread in the model comes from both buffers driven by ideal sources at their working inputs, while in the circuit each buffer is fed from the filter's output impedance. A larger buffer device has more gain and more input capacitance, and the model draws the two together, but the seeds show that the circuit cancels more of the gain spread than that. So the model's yield reads low. At 60.5 GHz 2.0 % of its samples fall under 27 dB, which would leave the 30 seeds of irr_mismatch a 55 % chance to pass together, and the project's 30 fixed seeds pass with 0.3 dB to spare.
 
 Filter sweep
 ~~~~~~~~~~~~
 
 .. include:: sweep.rst
 
-In the model the chosen point ranks well below the best by its worst corner, which is fast_hot or slow_hotpassives at 64 GHz (29.8 dB in the model, 30.4 and 30.1 dB on transistors). A second pole near 87 to 90 GHz raises the band edges at those corners by about 2 dB, but takes 1.4 to 2.6 dB from tt at 60.5 GHz, where the 30 mismatch seeds of irr_mismatch are judged with 0.3 dB to spare. The transistors show the same trade for the second-ranked point (C2 = 19.21 fF, compensation at 75 and 50 GHz), in ``make sweep-filter FILTER_POINTS="45.3,19.9,75,60 45.3,19.21,75,50"`` on the extracted core: the lowest IRR over tt, slow_cold and fast_hot rises from 30.4 to 31.8 dB, and tt at 60.5 GHz falls from 33.9 to 32.6 dB. The chosen point keeps the margin where the mismatch row binds. Compensating each stage at its own pole, the specification's choice, gives up another 0.5 dB at fast_hot.
+In the model the chosen point ranks well below the best by its worst corner, which is fast_hot or slow_hotpassives at 64 GHz (29.8 dB in the model, 30.5 and 30.2 dB on transistors). A second pole near 87 to 90 GHz raises the band edges at those corners by about 2 dB, but takes 1.4 to 2.6 dB from tt at 60.5 GHz, where the 30 mismatch seeds of irr_mismatch are judged with 0.3 dB to spare. The transistors show the same trade for the second-ranked point (C2 = 19.21 fF, compensation at 75 and 50 GHz), in ``make sweep-filter FILTER_POINTS="45.3,19.9,75,60 45.3,19.21,75,50"`` on the extracted core: the lowest IRR over tt, slow_cold and fast_hot rises from 30.4 to 31.8 dB, and tt at 60.5 GHz falls from 33.9 to 32.6 dB. The chosen point keeps the margin where the mismatch row binds. Compensating each stage at its own pole, the specification's choice, gives up another 0.5 dB at fast_hot.

@@ -26,7 +26,7 @@ Review of the plan
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
      - wk chosen by a sweep of the whole circuit over band and corners: 75 GHz for stage 1, 60 GHz for stage 2
-     - ``irr`` at every corner (``quad``): lowest 33.9, 31.7 and 30.4 dB at tt, slow_cold and fast_hot, and 30.1 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. ``make sweep`` repeats it in the model over band and the four corners (``doc/sweep.rst``, in the datasheet's section Model, yield and filter sweep): compensating both stages at their poles gives 29.3 dB at fast_hot against 29.8 dB at the chosen 75 and 60 GHz in the model, and the points that the model ranks higher give up 1.4 to 2.6 dB at tt and 60.5 GHz, where irr_mismatch binds.
+     - ``irr`` at every corner (``quad``): lowest 33.9, 31.6 and 30.5 dB at tt, slow_cold and fast_hot, and 30.2 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. ``make sweep`` repeats it in the model over band and the four corners (``doc/sweep.rst``, in the datasheet's section Model, yield and filter sweep): compensating both stages at their poles gives 29.3 dB at fast_hot against 29.8 dB at the chosen 75 and 60 GHz in the model, and the points that the model ranks higher give up 1.4 to 2.6 dB at tt and 60.5 GHz, where irr_mismatch binds.
    * - 3
      - An L allowance of 15 pH takes the whole corner margin.
      - high
@@ -36,7 +36,7 @@ Review of the plan
      - A Q = 10 tank gives VCE near 2.0 V and band edges at 0.65 of the centre.
      - high
      - coil shunted by rppd: now 113 ohm, loaded Q near 1.3
-     - ``breakdown`` at every corner (1.37 V worst, fast_hot) and at the crossings (1.40 V, fast_coldpassives); ``swing`` at every corner.
+     - ``breakdown`` at every corner (1.37 V worst, fast_hot) and at the crossings (1.41 V, fast_coldpassives); ``swing`` at every corner.
    * - 5
      - Two npn13G2 tails on one vtail give an I/Q amplitude sigma of 14 % and a worst of 30 near 16 dB.
      - high
@@ -46,7 +46,7 @@ Review of the plan
      - Buffer base capacitance spread alone gives a worst of 30 near 29 dB.
      - medium
      - coupling capacitor in series with the base, repeated instances, neutralization in place of a cascode (no headroom for one)
-     - ``make buffer-mismatch``: input capacitance sigma 0.91 fF (in_p) and 1.18 fF (in_n) against the budget of 1 fF, listed, since the 52 fF coupling passes more of the base's draw; ``irr_mismatch`` is met.
+     - ``make buffer-mismatch``: input capacitance sigma 0.93 fF (in_p) and 1.20 fF (in_n) against the budget of 1 fF, listed, since the 52 fF coupling passes more of the base's draw; ``irr_mismatch`` is met.
    * - 7
      - With R = 75 ohm the filter input is 20 to 25 ohm a side and a 4 mA follower cuts off.
      - medium
@@ -84,7 +84,7 @@ Review of the first cut
      - Swing misses at slow_cold (203 mVpp) and at slow transistors with the fast_hot passives (254 mVpp).
      - high
      - rppd collector loads, follower sinks behind tanks, tail and sinks with longer channels that carry more current where the transistors are slow (the notes on slow_cold swing and on drive corner tracking)
-     - ``swing`` at every corner (464.7, 351.4 and 536.2 mVpp) and at the crossing slow_hotpassives (301.6 mVpp), which ``signoff/cauquad.toml`` keeps as a corner of its own. The aim of 330 mVpp is not reached at that crossing.
+     - ``swing`` at every corner (465.4, 351.7 and 537.6 mVpp) and at the crossing slow_hotpassives (302.5 mVpp), which ``signoff/cauquad.toml`` keeps as a corner of its own. The aim of 330 mVpp is not reached at that crossing.
    * - 12
      - Supply ripple with the LO on puts sidebands 25.4 dB below the ripple, through the follower sinks.
      - high
@@ -94,7 +94,7 @@ Review of the first cut
      - Systematic phase error +2.94 degrees, phase sigma 2.28 degrees, amplitude sigma 1.7 %: worst of 30 seeds 24.1 dB.
      - high
      - 5 mA buffer tails with a lower tank resistance, the filter redrawn and retuned on its extraction
-     - ``irr_mismatch`` on the extracted core: worst 27.3 dB, phase sigma 1.44 degrees (budget 1.2, listed), amplitude sigma 0.75 %, systematic +2.23 degrees. ``make split`` repeats the family split (the note on the mismatch split).
+     - ``irr_mismatch`` on the extracted core: worst 27.3 dB, phase sigma 1.44 degrees (budget 1.2, listed), amplitude sigma 0.75 %, systematic +2.24 degrees. ``make split`` repeats the family split (the note on the mismatch split).
    * - 14
      - The over-neutralized buffers had no stability row.
      - medium
@@ -104,7 +104,7 @@ Review of the first cut
      - Follower sinks at 0.176 V and the PMOS feed at 0.147 V at crossings; the manual claimed more.
      - medium
      - follower sinks behind tanks with no dc drop; PMOS feed four times wider; the headroom table corrected
-     - ``make headroom`` and ``make crossings``: follower sinks keep 0.235 V at least (slow_hotpassives_cold); the PMOS feed keeps only 0.187 V at slow_cold and 0.146 V at slow_hotpassives_cold, and the buffer tails 0.247 V at slow_cold and 0.231 V at slow_hotpassives, all listed.
+     - ``make headroom`` and ``make crossings``: follower sinks keep 0.235 V at least (slow_hotpassives_cold); the PMOS feed keeps only 0.187 V at slow_cold and 0.146 V at slow_hotpassives_cold, all listed; the buffer tails keep 0.254 V at slow_cold with the 6 ohm tail isolation and 0.240 V at slow_hotpassives, listed (the notes on buffer tail headroom and PMOS feed headroom).
    * - 16
      - Only -5 dBm was simulated.
      - medium
@@ -147,7 +147,7 @@ Integration and layout
      - The legs that join each segment bar to its plates (TopMetal1 tabs and Metal5 strips) are not part of the segment and add no L in the inserted netlist. By Grover's formula on the drawn shapes they add about 1 to 4 pH a branch in stage 1 and up to about 10 pH in stage 2 (the 10.2 um TopMetal1 leg alone is 4.6 pH), which would take stage 2 past the 10 pH bound.
      - medium
      - none in the drawing; the margin is measured
-     - ``make segment-margin``: with 6 and 12 pH more in the stage 1 and stage 2 segments and every Cn as drawn, the lowest IRR is 31.9, 35.1, 30.6 and 30.2 dB at tt, slow_cold, fast_hot and slow_hotpassives. The legs stay listed in ``signoff/pending``.
+     - ``make segment-margin``: with 6 and 12 pH more in the stage 1 and stage 2 segments and every Cn as drawn, the lowest IRR is 31.9, 35.1, 30.7 and 30.25 dB at tt, slow_cold, fast_hot and slow_hotpassives. The legs stay listed in ``signoff/pending``.
    * - 22
      - The first-cut split put about 1 degree of phase sigma on the input stage's npn13G2, by difference. Run alone, the input stage gives 0.03 degrees.
      - low
@@ -229,10 +229,10 @@ The model's figures are from the model bench of ``signoff/cauquad.toml`` at each
      - The model first drew each buffer's gain, phase and input capacitance as independent normals from each buffer's own spread over 30 seeds. The bias moves both buffers alike in a seed, and a larger device brings more gain and more input load together, so the model's Q/I amplitude spread came out far above the transistors'.
      - medium
      - each buffer's spread taken from the Q-to-I differences and drawn with the covariance of its four terms
-     - ``make yield``: at tt and 60.5 GHz the model's amplitude sigma is 1.17 % against 0.75 % for the 30 seeds of ``make mismatch``, its phase sigma 1.35 against 1.44 degrees (``doc/yield.rst``); the note on the model's buffer mismatch
+     - ``make yield``: at tt and 60.5 GHz the model's amplitude sigma is 1.12 % against 0.75 % for the 30 seeds of ``make mismatch``, its phase sigma 1.37 against 1.44 degrees (``doc/yield.rst``); the note on the model's buffer mismatch
    * - 32
-     - The model leaves out the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. At fast_hot it is most of the model's gap of 0.0068 to the transistors.
+     - The model leaves out the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. At fast_hot it is most of the model's gap of 0.0072 to the transistors.
      - low
-     - none; the row holds with 0.003 to spare
-     - ``model_agreement`` at every corner (0.0026, 0.0012, 0.0068 and 0.0023); ``make harmonic``; the note on the model and the second harmonic
+     - none; the row holds with 0.0028 to spare
+     - ``model_agreement`` at every corner (0.0027, 0.0012, 0.0072 and 0.0025); ``make harmonic``; the note on the model and the second harmonic
 

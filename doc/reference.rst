@@ -41,7 +41,7 @@ The tail and the follower sinks have longer channels than the L = 0.5 um referen
 
 so that the branch reactance equals that of C at the compensation frequency of the stage, 75 GHz for stage 1 and 60 GHz for stage 2. L is that of the drawn TopMetal2 bar, 4.34 pH in stage 1 and 9.57 pH in stage 2, so Cn1 = 43.4 fF and Cn2 = 19.4 fF. The compensation frequencies and the stage values were chosen by sweeps of the whole circuit over band and corners on the extracted core (``make sweep-filter``).
 
-**Output buffers** (``ip/lo_buffer.spice``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 8 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The loads are the 182 pH coil shunted by 113 ohm of rppd, about 93 ohm a side with the pair, for a loaded Q near 1.3, which bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
+**Output buffers** (``ip/lo_buffer.spice``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The loads are the 182 pH coil shunted by 113 ohm of rppd, about 93 ohm a side with the pair, for a loaded Q near 1.3, which bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
 
 Layout of the filter core
 -------------------------
@@ -71,45 +71,45 @@ The least drain-source voltage of every sink and tail, and the least source-drai
    * - tt
      - 0.306 V
      - 0.409 V
-     - 0.274 V
+     - 0.283 V
      - 0.285 V
    * - slow_cold
      - 0.255 V
      - 0.269 V
-     - 0.247 V
+     - 0.254 V
      - 0.187 V
    * - fast_hot
      - 0.355 V
      - 0.567 V
-     - 0.298 V
+     - 0.308 V
      - 0.405 V
    * - slow_hotpassives
      - 0.281 V
      - 0.369 V
-     - 0.231 V
+     - 0.240 V
      - 0.247 V
    * - slow_hotpassives_cold
      - 0.288 V
      - 0.235 V
-     - 0.274 V
+     - 0.282 V
      - 0.146 V
    * - fast_coldpassives
      - 0.317 V
      - 0.470 V
-     - 0.302 V
+     - 0.308 V
      - 0.340 V
    * - fast_hot_low
      - 0.353 V
      - 0.421 V
-     - 0.295 V
+     - 0.305 V
      - 0.256 V
    * - slow_cold_high
      - 0.258 V
      - 0.414 V
-     - 0.251 V
+     - 0.257 V
      - 0.335 V
 
-The buffer tails at slow_cold and slow_hotpassives, the follower sinks at slow_hotpassives_cold, and the PMOS feed at slow_cold and slow_hotpassives_cold keep less than 0.25 V; they are listed in ``signoff/pending`` (see the notes on buffer tail headroom, bias feed headroom and the crossings).
+The buffer tails at slow_hotpassives, the follower sinks at slow_hotpassives_cold, and the PMOS feed at slow_cold and slow_hotpassives_cold keep less than 0.25 V; they are listed in ``signoff/pending`` (see the notes on buffer tail headroom, bias feed headroom and the crossings). At slow_cold the feed and the buffer tails share about 0.44 V between them, so both cannot keep 0.25 V with the feed stacked above the base bias shunt.
 
 Testbenches
 -----------
@@ -272,4 +272,4 @@ with its small-signal gain row (g_p, g_n) and its compression k, the ratio of it
 
 The model's noise floor adds each core resistor's 4kT/R, the input stage's differential noise and each buffer's own output noise at 60.5 GHz, and sets it against the model's carrier. It leaves out the buffers' input noise currents.
 
-The model does not carry the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. It is most of the gap between the model and the transistors. The model bench prints the transistors' error at the filter outputs beside that at the buffer outputs: at fast_hot and 57 GHz the buffers add 0.005, where the model and the transistors agree to 0.002 at the filter outputs. ``make harmonic`` drives both buffers with the whole circuit's filter outputs, with their fundamental alone and with their second harmonic added. Only the latter gives the whole circuit's error at the buffer outputs (the datasheet, section Model, yield and filter sweep). The 2f common mode is not the same on the I and Q inputs (4.6 and 2.0 mV at fast_hot and 57 GHz), so a model of it would need both the input stage's 2f drive into the loaded filter and what each buffer puts back on its own inputs.
+The model does not carry the common mode at twice the LO frequency on the filter outputs, which the buffers turn into an I/Q amplitude difference. It is most of the gap between the model and the transistors. The model bench prints the transistors' error at the filter outputs beside that at the buffer outputs: at fast_hot and 57 GHz the buffers add 0.005, where the model and the transistors agree to 0.002 at the filter outputs. ``make harmonic`` drives both buffers with the whole circuit's filter outputs, with their fundamental alone and with their second harmonic added. Only the latter gives the whole circuit's error at the buffer outputs (the datasheet, section Model, yield and filter sweep). The 2f common mode is not the same on the I and Q inputs (4.6 and 1.8 mV at fast_hot and 57 GHz), so a model of it would need both the input stage's 2f drive into the loaded filter and what each buffer puts back on its own inputs.

@@ -19,15 +19,15 @@ The datasheet (`doc/datasheet.rst`) holds the full table, with the run and the s
 | Row | Limit | tt | slow_cold | fast_hot | slow_hotpassives | Status |
 |---|---|---|---|---|---|---|
 | IRR at 60.5 GHz (`quad60.irr_db`) | >= 30 dB | 33.9 | 37.1 | 33.8 | 34.0 | met |
-| lowest IRR at 57, 60.5, 64 GHz (`quad.irr_min_db`) | >= 30 dB | 33.9 | 31.7 | 30.4 | 30.1 | met |
+| lowest IRR at 57, 60.5, 64 GHz (`quad.irr_min_db`) | >= 30 dB | 33.9 | 31.6 | 30.5 | 30.2 | met |
 | IRR, worst of 30 seeds at 60.5 GHz (`quad60.irr_extracted_db`) | >= 27 dB | 27.3 | | | | met |
-| least I and Q swing, 57 to 64 GHz (`quad.swing_min_mvpp`) | >= 300 mVpp | 464.7 | 351.4 | 536.2 | 301.6 | met |
-| buffer peak VCE (`quad.vce_peak_v`) | <= 1.6 V | 1.30 | 1.23 | 1.37 | 1.23 | met |
+| least I and Q swing, 57 to 64 GHz (`quad.swing_min_mvpp`) | >= 300 mVpp | 465.4 | 351.7 | 537.6 | 302.5 | met |
+| buffer peak VCE (`quad.vce_peak_v`) | <= 1.6 V | 1.30 | 1.24 | 1.37 | 1.23 | met |
 | supply rejection to 200 MHz (`psr.psr_min_db`): worst of 30 seeds at tt; no mismatch at the other corners (note 1) | >= 30 dB | 30.9 | 33.1 | 29.8 | 31.8 | row met (it judges the seeds at tt); 29.8 dB at fast_hot listed |
-| ringing decay after a kick (`kick.ring_decay_db`) | >= 40 dB | 162.5 | 168.9 | 156.3 | 166.5 | met |
+| ringing decay after a kick (`kick.ring_decay_db`) | >= 40 dB | 162.7 | 168.9 | 156.6 | 166.7 | met |
 | total power, LO running (`quad60.power_mw`) | <= 40 mW | 39.3 | | | | met |
-| model against transistors, combined quadrature error (`model.agreement_max`) | <= 0.01 | 0.0026 | 0.0012 | 0.0068 | 0.0023 | met |
-| model's largest Q/I amplitude error, the project's own row (`model.amplitude_error_max`) | <= 0.03 | 0.0062 | 0.0023 | 0.0107 | 0.0112 | met |
+| model against transistors, combined quadrature error (`model.agreement_max`) | <= 0.01 | 0.0027 | 0.0012 | 0.0072 | 0.0025 | met |
+| model's largest Q/I amplitude error, the project's own row (`model.amplitude_error_max`) | <= 0.03 | 0.0062 | 0.0023 | 0.0108 | 0.0112 | met |
 | input return loss (stretch, `s11.s11_max_db`) | <= -10 dB | -13.8 | -11.6 | -13.8 | -14.1 | met |
 | output noise floor (stretch, `noise.floor_dbc_hz`, an estimate) | <= -150 dBc/Hz | -149.6 | -149.1 | -149.1 | -146.7 | missed, listed |
 
@@ -35,7 +35,7 @@ Note 1: the supply rejection rows judge the 30 seeds at tt alone; the figures at
 
 The drawn core alone (`signoff run signoff/ppf_core.toml`): no DRC error, an LVS match, and `core_irr` (the extracted core between the transistor input stage and buffers) of 33.9, 37.1, 33.8 and 34.0 dB at tt, slow_cold, fast_hot and slow_hotpassives. Its segments are 4.34 pH (stage 1) and 9.57 pH (stage 2).
 
-Under mismatch (`make mismatch`): phase error sigma 1.44 degrees (budget 1.2, listed), Q/I amplitude sigma 0.75 %, systematic phase error +2.23 degrees at tt. At LO levels of -7 and -3 dBm IRR holds 30 dB at every corner, and the swing at slow_cold is 296 mVpp at -7 dBm (`make levels`; see the note on LO level margins). At the other four crossings, IRR, swing, breakdown and stability hold, and supply rejection falls to 27.9 dB (`make crossings`; see the note on corner crossings).
+Under mismatch (`make mismatch`): phase error sigma 1.44 degrees (budget 1.2, listed), Q/I amplitude sigma 0.75 %, systematic phase error +2.24 degrees at tt. At LO levels of -7 and -3 dBm IRR holds 30 dB at every corner, and the swing at slow_cold is 296 mVpp at -7 dBm (`make levels`; see the note on LO level margins). At the other four crossings, IRR, swing, breakdown and stability hold, and supply rejection falls to 27.9 dB (`make crossings`; see the note on corner crossings).
 
 After the supply is applied the bias comes within 1 % of its operating point in 10.5 to 15.1 us over the corners (`make ramp-bias`), and a ramp with the LO already running shows no latch or oscillation on the way (`make ramp`).
 

@@ -20,3 +20,7 @@ The margin at slow_cold is 4 mV. At slow_hotpassives (slow transistors with rsil
 ## With the L = 1 um tail
 
 The tail sink became L = 1 um at 4.7 mA (see the note on supply sidebands at the corners). The kick bench gives 0.273, 0.247, 0.294 and 0.230 V at tt, slow_cold, fast_hot and slow_hotpassives (`signoff sim signoff/cauquad.toml kick --corner tt,slow_cold,fast_hot,slow_hotpassives`), and the headroom bench, with the LO on, 0.247 V at slow_cold (`make headroom`) and 0.231 V at slow_hotpassives (`make crossings`). Both stay under 0.25 V and are listed in signoff/pending.
+
+## With 6 ohm isolation
+
+The tail isolation resistor went from 8 to 6 ohm (w = 15 um in place of 11.5 um), which takes 10 mV less from the sink at 4.7 mA. The headroom bench now gives the buffer tails 0.283, 0.254 and 0.308 V at tt, slow_cold and fast_hot (`make headroom`), and 0.240 V at slow_hotpassives (`make crossings`). Slow_cold now meets the architecture's 0.25 V; slow_hotpassives, a crossing where the architecture sets no bound, stays listed. The change moved the lowest IRR by +0.1 dB at fast_hot and slow_hotpassives and left irr_mismatch (27.3 dB) and supply rejection (30.9 dB worst of 30 seeds) as they were and the ringing decay within 0.3 dB (`signoff run signoff/cauquad.toml`).

@@ -16,18 +16,18 @@ slow_hotpassives is where the swing binds, so `signoff/cauquad.toml` and `signof
 
 | Crossing | lowest IRR, 57 to 64 GHz | IRR at 60.5 GHz | core bench | least swing | VCE peak | least follower current | psr_min_db | ring_decay_db | s11 |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_hotpassives | 30.14 dB (64 GHz) | 34.01 dB | 34.01 dB | 301.6 mVpp | 1.23 V | 1.35 mA | 31.76 dB | 166.5 dB | -14.1 dB |
-| slow_hotpassives_cold | 33.55 dB (57 GHz) | 34.05 dB | 34.05 dB | 479.2 mVpp | 1.24 V | 0.83 mA | 27.94 dB | 167.3 dB | -13.6 dB |
-| fast_coldpassives | 30.56 dB (57 GHz) | 35.77 dB | 35.77 dB | 657.8 mVpp | 1.40 V | 0.18 mA | 28.61 dB | 158.4 dB | -11.4 dB |
-| fast_hot_low | 30.44 dB (64 GHz) | 33.97 dB | 33.97 dB | 527.8 mVpp | 1.22 V | 0.27 mA | 29.18 dB | 157.1 dB | -13.8 dB |
-| slow_cold_high | 31.57 dB (57 GHz) | 36.98 dB | 36.98 dB | 357.5 mVpp | 1.38 V | 1.73 mA | 35.37 dB | 168.9 dB | -11.6 dB |
+| slow_hotpassives | 30.17 dB (64 GHz) | 34.04 dB | 34.04 dB | 302.5 mVpp | 1.23 V | 1.35 mA | 31.77 dB | 166.7 dB | -14.1 dB |
+| slow_hotpassives_cold | 33.54 dB (57 GHz) | 34.04 dB | 34.04 dB | 479.8 mVpp | 1.24 V | 0.83 mA | 27.93 dB | 167.5 dB | -13.6 dB |
+| fast_coldpassives | 30.49 dB (57 GHz) | 35.69 dB | 35.69 dB | 659.0 mVpp | 1.41 V | 0.19 mA | 28.56 dB | 158.6 dB | -11.4 dB |
+| fast_hot_low | 30.49 dB (64 GHz) | 34.01 dB | 34.01 dB | 529.2 mVpp | 1.22 V | 0.27 mA | 29.13 dB | 157.3 dB | -13.8 dB |
+| slow_cold_high | 31.57 dB (57 GHz) | 36.98 dB | 36.98 dB | 357.8 mVpp | 1.38 V | 1.73 mA | 35.37 dB | 168.9 dB | -11.6 dB |
 
 Every block works at every crossing: IRR, swing, breakdown and stability hold the specification's limits, and the core bench agrees with quad60 to the digit, as it should, since both run the same circuit. Two things miss:
 
 - Supply rejection falls below 30 dB at three crossings (27.9 dB at slow_hotpassives_cold, 28.6 dB at fast_coldpassives, 29.2 dB at fast_hot_low), as it does at the locked fast_hot corner (29.8 dB). The path is the follower sinks' drain conductance (see the note on supply sidebands at the corners). These are listed in `signoff/pending`.
 - Headroom: see below.
 
-The power at the crossings (quad60) runs from 34.1 mW (fast_hot_low) to 45.8 mW (slow_cold_high). The power row is stated at the typical corner only; the long-channel sinks carry more where the transistors are slow and cold, by design.
+The power at the crossings (quad60) runs from 34.2 mW (fast_hot_low) to 45.9 mW (slow_cold_high). The power row is stated at the typical corner only; the long-channel sinks carry more where the transistors are slow and cold, by design.
 
 ## Headroom
 
@@ -35,13 +35,13 @@ The least drain-source voltage with the LO on (`headroom` bench; the same figure
 
 | Crossing | input tail | follower sinks | buffer tails | PMOS feed |
 |---|---|---|---|---|
-| slow_hotpassives | 0.281 V | 0.369 V | 0.231 V | 0.247 V |
-| slow_hotpassives_cold | 0.288 V | 0.235 V | 0.274 V | 0.146 V |
-| fast_coldpassives | 0.317 V | 0.470 V | 0.302 V | 0.340 V |
-| fast_hot_low | 0.353 V | 0.421 V | 0.295 V | 0.256 V |
-| slow_cold_high | 0.258 V | 0.414 V | 0.251 V | 0.335 V |
+| slow_hotpassives | 0.281 V | 0.369 V | 0.240 V | 0.247 V |
+| slow_hotpassives_cold | 0.288 V | 0.235 V | 0.282 V | 0.146 V |
+| fast_coldpassives | 0.317 V | 0.470 V | 0.308 V | 0.340 V |
+| fast_hot_low | 0.353 V | 0.421 V | 0.305 V | 0.256 V |
+| slow_cold_high | 0.258 V | 0.414 V | 0.257 V | 0.335 V |
 
-Three figures stay under 0.25 V: the buffer tails at slow_hotpassives (0.231 V, up from 0.215 V with the 1 kohm base resistors), the follower sinks at slow_hotpassives_cold (0.235 V, against 0.176 V in the first cut), and the PMOS feed there (0.146 V; see the note on bias feed headroom). IRR and swing hold at both crossings, so none of them stops a block, but none has the margin that the architecture asks of the locked corners. They are listed in `signoff/pending`.
+Three figures stay under 0.25 V: the buffer tails at slow_hotpassives (0.240 V, up from 0.215 V with the 1 kohm base resistors and the 6 ohm tail isolation), the follower sinks at slow_hotpassives_cold (0.235 V, against 0.176 V in the first cut), and the PMOS feed there (0.146 V; see the note on bias feed headroom). IRR and swing hold at both crossings, so none of them stops a block, but none has the margin that the architecture asks of the locked corners. They are listed in `signoff/pending`.
 
 ## Power-up with the LO running
 
@@ -57,16 +57,16 @@ Three figures stay under 0.25 V: the buffer tails at slow_hotpassives (0.231 V, 
 
 | Corner | vtail within 1 % | sink gate within 1 % | supply current at 30 us (operating point) |
 |---|---|---|---|
-| tt | 11.1 us | 12.6 us | 26.09 mA (26.09 mA) |
-| slow_cold | 9.2 us | 10.5 us | 28.28 mA (28.28 mA) |
-| fast_hot | 13.3 us | 15.1 us | 24.09 mA (24.09 mA) |
-| slow_hotpassives | 13.1 us | 14.9 us | 24.22 mA (24.22 mA) |
+| tt | 11.1 us | 12.6 us | 26.12 mA (26.12 mA) |
+| slow_cold | 9.2 us | 10.5 us | 28.31 mA (28.31 mA) |
+| fast_hot | 13.3 us | 15.1 us | 24.12 mA (24.13 mA) |
+| slow_hotpassives | 13.1 us | 14.9 us | 24.29 mA (24.29 mA) |
 
 The bias reaches the operating point that every other bench starts from, and so does the supply current. The LO generator is ready about 15 us after the supply at worst; the datasheet states this power-up time. The design review of the changed input stage found the same (finding 28).
 
 ## Commands
 
-    make crossings       # signoff sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner <the five>
-                         # and signoff sim runs/ppf_core_crossings.toml core --corner <the five>
+    make crossings       # signoff sim runs/ppf_core_crossings.toml core --corner <the five>
+                         # and signoff sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner <the five>
     make ramp            # signoff sim runs/extra.toml ramp --corner tt,slow_cold,fast_hot
     make ramp-bias       # signoff sim runs/extra.toml ramp_bias --corner tt,slow_cold,fast_hot,slow_hotpassives

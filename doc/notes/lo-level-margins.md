@@ -4,16 +4,16 @@ The specification drives the input at -5 dBm (``lo_amp`` = 0.2515 V a side, open
 
 | Corner | Level | lowest IRR, 57 to 64 GHz | IRR at 60.5 GHz | least swing | VCE peak | least follower current |
 |---|---|---|---|---|---|---|
-| tt | -7 dBm | 34.2 dB | 34.2 dB | 415.5 mVpp | 1.29 V | 1.25 mA |
-| tt | -5 dBm | 33.9 dB | 33.9 dB | 464.7 mVpp | 1.30 V | 0.69 mA |
-| tt | -3 dBm | 33.5 dB | 33.5 dB | 498.9 mVpp | 1.31 V | 0.26 mA |
-| slow_cold | -7 dBm | 31.7 dB | 37.1 dB | 296.1 mVpp | 1.22 V | 2.26 mA |
-| slow_cold | -3 dBm | 31.5 dB | 37.0 dB | 400.8 mVpp | 1.25 V | 0.87 mA |
-| fast_hot | -7 dBm | 30.0 dB | 33.5 dB | 499.5 mVpp | 1.36 V | 0.72 mA |
-| fast_hot | -3 dBm | 31.0 dB | 34.2 dB | 559.3 mVpp | 1.37 V | -0.01 mA |
+| tt | -7 dBm | 34.1 dB | 34.1 dB | 416.1 mVpp | 1.29 V | 1.25 mA |
+| tt | -5 dBm | 33.9 dB | 33.9 dB | 465.4 mVpp | 1.30 V | 0.69 mA |
+| tt | -3 dBm | 33.4 dB | 33.4 dB | 499.6 mVpp | 1.31 V | 0.25 mA |
+| slow_cold | -7 dBm | 31.7 dB | 37.1 dB | 296.3 mVpp | 1.22 V | 2.26 mA |
+| slow_cold | -3 dBm | 31.5 dB | 37.0 dB | 401.2 mVpp | 1.25 V | 0.87 mA |
+| fast_hot | -7 dBm | 30.0 dB | 33.5 dB | 500.8 mVpp | 1.36 V | 0.72 mA |
+| fast_hot | -3 dBm | 31.1 dB | 34.2 dB | 560.8 mVpp | 1.37 V | -0.01 mA |
 
 The -5 dBm figures at tt are from `make mismatch` (its nominal run) and quad in CI.
 
-- IRR holds 30 dB at both levels and every corner; the least margin is 0.02 dB at fast_hot and 64 GHz at -7 dBm.
+- IRR holds 30 dB at both levels and every corner; the least margin is 0.05 dB at fast_hot and 64 GHz at -7 dBm.
 - At -7 dBm the swing at slow_cold is 296 mVpp, 4 mVpp short of the 300 mVpp that the row asks at -5 dBm.
 - At -3 dBm the followers cut off for part of the period at fast_hot (the least emitter current of a follower's six instances is -0.01 mA, a leakage). The IRR and the swing still hold there, because the compressed buffers restore the level, but the drive has no margin left at that corner (see the design review, finding 25).

@@ -51,7 +51,7 @@ The IRR at 60.5 GHz spans 24.1 to 47.4 dB with a mean of 32.8 dB. The worst of 3
 |---|---|
 | worst IRR of 30 seeds | 27.3 dB (limit 27) |
 | IRR with no mismatch | 33.9 dB |
-| systematic phase error (no mismatch) | +2.23 deg (budget 2.5) |
+| systematic phase error (no mismatch) | +2.24 deg (budget 2.5) |
 | phase error sigma | 1.44 deg (budget 1.2) |
 | Q/I amplitude ratio sigma | 0.75 % (budget 1.5 %) |
 
