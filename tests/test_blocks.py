@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+from cauquad.blocks import (GRID, BlockError, check_grid, interpolate, placement, read_ac, read_printed, seeded_header,
+                            typical_header)
+
+from test_interconnect import ROOT
+
+TOP = ROOT / "ip" / "cauquad.spice"
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 85
+.param vdd=1.5
+"""
+
+
+def test_roles_follow_the_nets_of_the_top_level():
+    _, nets, roles = placement(TOP)
+    assert roles["filter"][0] == "xppf" and roles["input"][0] == "xinput"
+    assert roles["buffer_i"][0] == "xbuf_i" and roles["buffer_q"][0] == "xbuf_q"
+    assert [entry[0] for entry in roles["bias"]] == ["xbias"]
+    assert nets["i_p"] == "ppf_i_p" and nets["q_n"] == "ppf_q_n"
+
+
+def test_a_buffer_placed_from_another_subcircuit_is_still_found(tmp_path):
+    top = tmp_path / "cauquad.spice"
+    top.write_text(TOP.read_text().replace("lo_q_p lo_q_n lo_buffer", "lo_q_p lo_q_n lo_buffer_q"))
+    _, _, roles = placement(top)
+    assert roles["buffer_q"][2] == "lo_buffer_q"
+
+
+def test_a_top_level_without_the_filter_fails(tmp_path):
+    top = tmp_path / "cauquad.spice"
+    top.write_text("\n".join(line for line in TOP.read_text().splitlines() if "ppf_core" not in line) + "\n")
+    with pytest.raises(BlockError, match="0 instances of ppf_core"):
+        placement(top)
+
+
+def test_seeded_header_takes_the_mismatch_libraries(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = seeded_header(header, tmp_path, 7).read_text()
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text and "hbt_typ_mismatch" in text
+    assert "dio_tt\n" in text and "seed=7 " in text
+
+
+def test_typical_header_keeps_the_transistors(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = typical_header(header, tmp_path).read_text()
+    assert "cap_typ" in text and "res_typ" in text and "mos_tt" in text and ".temp 27" in text
+
+
+def test_ac_table_with_the_wrong_columns_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("5.7e10 1 0 5.7e10 1\n")
+    with pytest.raises(BlockError, match="columns"):
+        read_ac(path, ["a", "b"])
+    path.write_text("5.7e10 1 0\nnot a number\n")
+    with pytest.raises(BlockError, match="not a table"):
+        read_ac(path, ["a"])
+    with pytest.raises(BlockError, match="no such"):
+        read_ac(tmp_path / "none.txt", ["a"])
+
+
+def test_ac_table_off_the_grid_fails(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("".join(f"{frequency:.10e} 1 0\n" for frequency in GRID))
+    frequencies, vectors = read_ac(path, ["a"])
+    check_grid(path, frequencies)
+    assert vectors["a"] == pytest.approx(np.ones(GRID.size))
+    with pytest.raises(BlockError, match="grid"):
+        check_grid(path, frequencies[:-1])
+
+
+def test_printed_values_are_read_or_fail(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(out_p) = 8.1e-01\nv(out_n) = 8.2e-01\n")
+    assert read_printed(path, ["v(out_p)", "v(out_n)"]) == {"v(out_p)": 0.81, "v(out_n)": 0.82}
+    path.write_text("v(out_p) = 8.1e-01\n")
+    with pytest.raises(BlockError, match="cannot read"):
+        read_printed(path, ["v(out_p)", "v(out_n)"])
+
+
+def test_interpolation_is_linear_in_magnitude_and_phase():
+    known = {57e9: 1.0 * np.exp(1j * 0.1), 64e9: 2.0 * np.exp(1j * 0.8)}
+    values = interpolate(known)
+    middle = int(np.argmin(np.abs(GRID - 60.5e9)))
+    assert abs(values[middle]) == pytest.approx(1.5)
+    assert np.angle(values[middle]) == pytest.approx(0.45)
+    assert values[0] == pytest.approx(known[57e9]) and values[-1] == pytest.approx(known[64e9])
