@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cauquad.report import list_table  # noqa: E402
+
 RUNS = ROOT / "build" / "sweep" / "spec" / "sweep"
 OUTPUT = ROOT / "doc" / "sweep.rst"
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hotpassives")
@@ -75,11 +79,7 @@ def main():
         "segment L at its compensation frequency. The last figure is the IRR at tt and 60.5 GHz alone,",
         "where the 30 mismatch seeds of irr_mismatch are judged.",
         "",
-        ".. list-table::", "   :header-rows: 1", "",
-    ]
-    for cells in [header] + rows:
-        lines.append("   * - " + cells[0])
-        lines += [f"     - {cell}" for cell in cells[1:]]
+    ] + list_table(rows, header)
     OUTPUT.write_text("\n".join(lines) + "\n")
     print(f"wrote {OUTPUT}")
 

@@ -11,6 +11,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cauquad.report import list_table  # noqa: E402
+
 RUNS = ROOT / "build" / "yield" / "spec" / "yield"
 SEEDS = ROOT / "build" / "mismatch" / "spec" / "quad60"
 OUTPUT = ROOT / "doc" / "yield.rst"
@@ -44,14 +48,6 @@ def transistor_seeds():
     return {name: np.array(found) for name, found in values.items()}
 
 
-def table(rows, header):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append("   * - " + row[0])
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
-
-
 def main():
     summaries = {corner: corner_summary(corner) for corner in CORNERS}
     seeds = transistor_seeds()
@@ -69,7 +65,7 @@ def main():
     for corner, summary in summaries.items():
         rows.append([corner, f"{summary['nominal_band_min_db']:.1f}", f"{summary['yield_30_pct']:.1f}",
                      f"{summary['yield_27_pct']:.1f}", f"{summary['worst_band_min_db']:.1f}"])
-    lines += table(rows, ["Corner", "No mismatch (dB)", "Yield at 30 dB (%)", "Yield at 27 dB (%)", "Worst sample (dB)"])
+    lines += list_table(rows, ["Corner", "No mismatch (dB)", "Yield at 30 dB (%)", "Yield at 27 dB (%)", "Worst sample (dB)"])
     phase, ratio, irr = seeds["phase_error_deg"], seeds["amplitude_ratio"], seeds["irr_db"]
     lines += [
         "",
@@ -77,7 +73,7 @@ def main():
         "(the whole circuit with the extracted core):",
         "",
     ]
-    lines += table([
+    lines += list_table([
         ["phase error, mean (deg)", f"{tt['phase_mean_deg']:.2f}", f"{phase.mean():.2f}"],
         ["phase error, sigma (deg)", f"{tt['phase_sigma_deg']:.2f}", f"{phase.std(ddof=1):.2f}"],
         ["Q/I amplitude error, mean (%)", f"{tt['amplitude_mean_pct']:.2f}", f"{100 * (ratio.mean() - 1):.2f}"],
