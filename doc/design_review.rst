@@ -46,7 +46,7 @@ Review of the plan
      - Buffer base capacitance spread alone gives a worst of 30 near 29 dB.
      - medium
      - coupling capacitor in series with the base, repeated instances, neutralization in place of a cascode (no headroom for one)
-     - ``make buffer-mismatch``: input capacitance sigma 0.93 fF (in_p) and 1.20 fF (in_n) against the budget of 1 fF, listed, since the 52 fF coupling passes more of the base's draw; ``irr_mismatch`` is met.
+     - ``make buffer-mismatch``: input capacitance sigma 0.93 fF (in_p) and 1.20 fF (in_n) against the budget of 1 fF, listed, since the 52 fF coupling passes more of the base's draw, with three attempts recorded in the note on the buffer input capacitance spread; both buffers as placed give 0.49 and 0.76 fF from their Q-to-I differences (``make yield``); ``irr_mismatch`` is met.
    * - 7
      - With R = 75 ohm the filter input is 20 to 25 ohm a side and a 4 mA follower cuts off.
      - medium
