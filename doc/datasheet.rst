@@ -230,7 +230,7 @@ Both plots come from the model bench at tt, slow_cold and fast_hot, which leaves
 
 .. figure:: plots/irr_band.png
 
-   IRR against LO frequency, with the specification's 30 dB. The model follows the transistors to within 0.6 dB wherever they give less than 35 dB. Above that the quadrature error is small, so the same agreement in error spans more dB (2.4 dB at fast_hot and 57 GHz). At fast_hot the model falls to 29.8 dB at 64 GHz, where the transistors give 30.5 dB. The model bench at slow_hotpassives gives 29.8 dB there against 30.2 dB. The irr row is judged on the transistors.
+   IRR against LO frequency, with the specification's 30 dB. The model follows the transistors to within 0.7 dB wherever they give less than 35 dB. Above that the quadrature error is small, so the same agreement in error spans more dB (2.5 dB at fast_hot and 57 GHz). At fast_hot the model falls to 29.8 dB at 64 GHz, where the transistors give 30.5 dB. The model bench at slow_hotpassives gives 29.8 dB there against 30.2 dB. The irr row is judged on the transistors.
 
 .. figure:: plots/swing_band.png
 
