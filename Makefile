@@ -10,7 +10,7 @@ INSERTED := build/netlists/ppf_core_lc.spice
 
 all: quad60
 
-quad60:
+quad60: netlists
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 0
 
 test: pytest netlists signoff
