@@ -356,7 +356,7 @@ Headroom and power-up
 
 The least drain-source voltage of the sinks and tails with the LO on is tabled in the reference manual (section Bias), from ``make headroom`` at the locked corners and ``make crossings``. It stays under the architecture's 0.25 V in five places, down to 0.146 V for the PMOS feed of lo_bias at slow_hotpassives_cold, and IRR and swing hold at each of those corners.
 
-With the LO off, the bias comes within 1 % of its operating point 10.5 to 15.1 us after a 20 ns supply ramp at tt, slow_cold, fast_hot and slow_hotpassives (``make ramp-bias``), and the supply current at 30 us equals that of the operating point. The IP is therefore ready about 15 us after the supply comes up. With the LO already running during the ramp, the circuit neither latches nor oscillates over the first 1.5 us, and the outputs keep their quadrature (31.8 dB or more) at a few percent of their level (``make ramp`` at the three locked corners).
+With the LO off, the bias comes within 1 % of its operating point 10.5 to 15.1 us after a 20 ns supply ramp at tt, slow_cold, fast_hot and slow_hotpassives (``make ramp-bias``), and the supply current at 30 us equals that of the operating point. The IP is therefore ready about 15 us after the supply comes up. With the LO already running during the ramp, the circuit neither latches nor oscillates over the first 1.5 us, and the outputs keep their quadrature (31.7 dB or more) at a few percent of their level (``make ramp`` at the three locked corners).
 
 Checks that do not apply
 ------------------------

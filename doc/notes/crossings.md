@@ -49,11 +49,11 @@ Three figures stay under 0.25 V: the buffer tails at slow_hotpassives (0.240 V, 
 
 | Corner | IRR at 60.5 GHz | I output | power | vtail (operating point) | sink gate (operating point) |
 |---|---|---|---|---|---|
-| tt | 31.8 dB | 8.9 mV | 6.9 mW | 0.312 V (0.449 V) | 0.215 V (0.449 V) |
+| tt | 31.7 dB | 8.9 mV | 6.9 mW | 0.312 V (0.449 V) | 0.215 V (0.449 V) |
 | slow_cold | 35.0 dB | 7.4 mV | 6.3 mW | 0.375 V (0.506 V) | 0.283 V (0.506 V) |
-| fast_hot | 36.0 dB | 14.5 mV | 8.5 mW | 0.253 V (0.390 V) | 0.156 V (0.390 V) |
+| fast_hot | 36.2 dB | 14.5 mV | 8.6 mW | 0.253 V (0.390 V) | 0.156 V (0.390 V) |
 
-1.5 us after the ramp the circuit is still coming up: the 100 uA reference charges vtail and the follower sinks' gates through their 20 kohm filters, against 10 pF and 40 pF and the gates of every sink, so the tails carry a small part of their current and the outputs are a few percent of their level. Nothing latches or oscillates on the way, and the two outputs keep their quadrature (31.8 dB and more) even at that level. The rest of the settling is that of the RC filters, so `make ramp-bias` (`benches/ramp_bias.spice`) runs the same ramp with the LO off to 30 us with coarse steps:
+1.5 us after the ramp the circuit is still coming up: the 100 uA reference charges vtail and the follower sinks' gates through their 20 kohm filters, against 10 pF and 40 pF and the gates of every sink, so the tails carry a small part of their current and the outputs are a few percent of their level. Nothing latches or oscillates on the way, and the two outputs keep their quadrature (31.7 dB and more) even at that level. The rest of the settling is that of the RC filters, so `make ramp-bias` (`benches/ramp_bias.spice`) runs the same ramp with the LO off to 30 us with coarse steps:
 
 | Corner | vtail within 1 % | sink gate within 1 % | supply current at 30 us (operating point) |
 |---|---|---|---|
