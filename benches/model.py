@@ -7,19 +7,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cauquad import model  # noqa: E402
-from cauquad.blocks import BlockError, run_environment, characterize, core_netlist, ngspice  # noqa: E402
-from cauquad.irr import WaveformError, phasor, quadrature_error, read_wrdata  # noqa: E402
+from cauquad.blocks import BlockError, characterize, core_netlist, run_environment, whole_circuit  # noqa: E402
+from cauquad.irr import WaveformError, phasor, quadrature_error  # noqa: E402
 
-DECK = ROOT / "benches" / "model.spice"
 SETTLE = 1.2e-9
-TAGS = {57e9: ("57", "57e9"), 60.5e9: ("60p5", "60.5e9"), 64e9: ("64", "64e9")}
-
-
-def circuit_deck(header, netlist):
-    title, *body = DECK.read_text().splitlines()
-    body = [f".include {ROOT / 'benches' / 'harness.spice'}" if line.strip() == ".include harness.spice" else line
-            for line in body]
-    return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end"]) + "\n"
+TAGS = {57e9: "57", 60.5e9: "60p5", 64e9: "64"}
 
 
 def emit(name, value):
@@ -40,13 +32,15 @@ def main():
     combined = np.hypot(amplitude, phase)
 
     # the whole circuit on transistors
-    ngspice(folder, "circuit", circuit_deck(header, netlist))
     differences = []
-    for frequency, (tag, suffix) in TAGS.items():
-        time, wave = read_wrdata(folder / f"circuit_{suffix}", ["i", "q", "i_filter", "q_filter"])
-        transistors = quadrature_error(phasor(time, wave["i"], frequency, SETTLE), phasor(time, wave["q"], frequency, SETTLE))
-        at_filter = quadrature_error(phasor(time, wave["i_filter"], frequency, SETTLE),
-                                     phasor(time, wave["q_filter"], frequency, SETTLE))
+    for frequency, (time, wave) in whole_circuit(folder, header, netlist).items():
+        tag = TAGS[frequency]
+
+        def at(name):
+            return phasor(time, wave[name], frequency, SETTLE)
+
+        transistors = quadrature_error(at("i"), at("q"))
+        at_filter = quadrature_error(at("i_p") - at("i_n"), at("q_p") - at("q_n"))
         predicted = float(combined[parameters.at(frequency)])
         emit(f"error_model_{tag}", predicted)
         emit(f"error_transistors_{tag}", transistors)

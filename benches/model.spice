@@ -1,4 +1,4 @@
-cauquad whole circuit for the model bench, outputs and filter outputs at 57, 60.5 and 64 GHz
+cauquad whole circuit for the model bench, outputs and each filter output at 57, 60.5 and 64 GHz
 .param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=0
 .include harness.spice
 
@@ -10,8 +10,6 @@ foreach frequency 57e9 60.5e9 64e9
   tran 0.2p 2n
   let i_out = v(lo_i_p) - v(lo_i_n)
   let q_out = v(lo_q_p) - v(lo_q_n)
-  let i_filter = v(xdut.ppf_i_p) - v(xdut.ppf_i_n)
-  let q_filter = v(xdut.ppf_q_p) - v(xdut.ppf_q_n)
-  wrdata circuit_$frequency i_out q_out i_filter q_filter
+  wrdata circuit_$frequency i_out q_out v(xdut.ppf_i_p) v(xdut.ppf_i_n) v(xdut.ppf_q_p) v(xdut.ppf_q_n)
 end
 .endc

@@ -19,6 +19,10 @@ from .model import FILTER_INPUTS, FILTER_OUTPUTS, Element, Parameters, Port, fil
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "cauquad.spice"
 MIXER_LOAD = ROOT / "benches" / "mixer_load.spice"
+CIRCUIT = ROOT / "benches" / "model.spice"
+HARNESS = ROOT / "benches" / "harness.spice"
+CIRCUIT_FREQUENCIES = {57e9: "57e9", 60.5e9: "60.5e9", 64e9: "64e9"}
+CIRCUIT_WAVES = ["i", "q", "i_p", "i_n", "q_p", "q_n"]
 # 57 to 64 GHz in 0.5 GHz steps, which holds 57, 60.5 and 64 GHz
 GRID = np.linspace(57e9, 64e9, 15)
 NOISE_FREQUENCY = 60.5e9
@@ -53,6 +57,21 @@ def ngspice(folder, name, text):
     if run.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small|too many args", log):
         raise BlockError(f"ngspice failed on {deck} (exit {run.returncode}), see {folder / (name + '.log')}")
     return log
+
+
+def whole_circuit(folder, header, netlist):
+    """Run the whole circuit of benches/model.spice at 57, 60.5 and 64 GHz; the waveforms stay in folder."""
+    title, *body = CIRCUIT.read_text().splitlines()
+    body = [f".include {HARNESS}" if line.strip() == ".include harness.spice" else line for line in body]
+    ngspice(folder, "circuit", "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end"]) + "\n")
+    return read_circuit(folder)
+
+
+def read_circuit(folder):
+    """{frequency: (time, {wave: values})} of a whole-circuit run: the differential outputs i and q,
+    and each filter output (i_p, i_n, q_p, q_n)."""
+    return {frequency: read_wrdata(Path(folder) / f"circuit_{suffix}", CIRCUIT_WAVES)
+            for frequency, suffix in CIRCUIT_FREQUENCIES.items()}
 
 
 def read_ac(path, names):
@@ -316,13 +335,19 @@ def characterize_buffers(folder, header, netlist, placed, level):
     return result, noise
 
 
-def transient_sources(inputs, level):
-    """Sources at the four buffer inputs, each a phasor at f_lo on the inputs' dc level."""
+def transient_sources(inputs, level, second=None):
+    """Sources at the four buffer inputs, each a phasor at f_lo, and at 2 f_lo where second gives
+    one, on a dc level (one for all, or one an input)."""
+    levels = np.broadcast_to(np.asarray(level, dtype=float), (4,))
+    second = [None] * 4 if second is None else second
     lines = []
-    for source, node, value in zip(("vi_p", "vi_n", "vq_p", "vq_n"), ("fi_p", "fi_n", "fq_p", "fq_n"), inputs):
+    for source, node, value, harmonic, dc in zip(("vi_p", "vi_n", "vq_p", "vq_n"), ("fi_p", "fi_n", "fq_p", "fq_n"),
+                                                 inputs, second, levels):
         ramp = "(time < 100p ? 0.5 - 0.5 * cos(pi * time / 100p) : 1)"
         wave = f"{abs(value):.6g} * cos(2 * pi * f_lo * time + {np.angle(value):.6g})"
-        lines.append(f"b{source} {node} 0 v = {level:.6g} + {ramp} * {wave}")
+        if harmonic is not None:
+            wave += f" + {abs(harmonic):.6g} * cos(4 * pi * f_lo * time + {np.angle(harmonic):.6g})"
+        lines.append(f"b{source} {node} 0 v = {dc:.6g} + {ramp} * ({wave})")
     return lines
 
 

@@ -131,7 +131,7 @@ Integration and layout
    * - 18
      - First integration gave 29.0 dB at tt where the AC response of the same circuit gave 31.8 dB. The 2f common mode of the followers mixes with the fundamental in the compressed buffers.
      - high
-     - a resistor between the emitters and the tail sink in the input pair (7.4 ohm) and in the buffers (8 ohm); a tank shunt capacitor that gives the 2f common mode a path
+     - a resistor between the emitters and the tail sink in the input pair (7.4 ohm) and in the buffers (8 ohm, since taken to 6 ohm for the tail's headroom); a tank shunt capacitor that gives the 2f common mode a path
      - ``quad60`` and ``quad`` at every corner (the note on the large-signal phase error)
    * - 19
      - The first drawn core coupled filter nodes through adjacent plates and tracks: 26.6 dB at slow_cold on the core bench.

@@ -1,8 +1,8 @@
 .subckt lo_buffer vcc gnd in_p in_n vb_buf vtail out_p out_n
 
 * input coupling
-* 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square, the least that keeps 300 mVpp
-* at slow_hotpassives with the 1 kohm base bias and the L = 1 um tail
+* 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square, chosen as the least that kept 300 mVpp
+* at slow_hotpassives with 8 ohm of tail isolation; with 6 ohm the swing there is 302.5 mVpp
 * in series with about 25 fF of base, it passes 0.45 of the base spread to the filter
 xcp in_p base_p cap_cmim w=5.835u l=5.835u
 xcn in_n base_n cap_cmim w=5.835u l=5.835u
@@ -46,7 +46,8 @@ xlp vcc out_p coil
 xln vcc out_n coil
 * About 93 ohm a side with the coil and the pair, for a loaded Q near 1.3. The I/Q phase moves by
 * w R dC with the draw of the mixer gates and of the pair's collectors, so R is kept low and the current high.
-* 113 ohm, the least that keeps 300 mVpp at slow_hotpassives: 260 ohm/sq over 0.39 squares plus two 5.8 ohm heads at w = 6 um
+* 113 ohm, chosen with the coupling above for 300 mVpp at slow_hotpassives: 260 ohm/sq over 0.39 squares
+* plus two 5.8 ohm heads at w = 6 um
 xrp vcc out_p gnd rppd w=6u l=2.34u
 xrn vcc out_n gnd rppd w=6u l=2.34u
 

@@ -21,7 +21,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 from cauquad import model  # noqa: E402
-from cauquad.irr import WaveformError, irr_db, phasor, read_wrdata  # noqa: E402
+from cauquad.blocks import read_circuit  # noqa: E402
+from cauquad.irr import WaveformError, irr_db, phasor  # noqa: E402
 
 MODEL_RUNS = ROOT / "build" / "plots" / "spec" / "model"
 MISMATCH_VALUES = ROOT / "build" / "mismatch" / "spec" / "values.csv"
@@ -64,8 +65,9 @@ def corner_runs(corner):
         "swing": 2e3 * np.minimum(np.abs(i_model[0]), np.abs(q_model[0])),
     }
     points = []
-    for frequency, name in WAVEFORMS.items():
-        time, wave = read_wrdata(need(folder / name, MODEL_COMMAND), ["i", "q", "i_filter", "q_filter"])
+    for name in WAVEFORMS.values():
+        need(folder / name, MODEL_COMMAND)
+    for frequency, (time, wave) in read_circuit(folder).items():
         i_phasor = phasor(time, wave["i"], frequency, SETTLE)
         q_phasor = phasor(time, wave["q"], frequency, SETTLE)
         points.append((frequency, irr_db(i_phasor, q_phasor), 2e3 * min(abs(i_phasor), abs(q_phasor))))
