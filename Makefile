@@ -2,9 +2,11 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/cauquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GDS := build/gds/ppf_core.gds
-EXTRACTED := build/extracted/ppf_core.spice
-INSERTED := build/netlists/ppf_core_lc.spice
+# the drawn filter cores, both from layout/ppf_core.py
+CORES ?= ppf_core ppf3_core
+GDS := $(CORES:%=build/gds/%.gds)
+EXTRACTED := $(CORES:%=build/extracted/%.spice)
+INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
 .PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots clean
 
@@ -24,27 +26,32 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# the drawn filter core, its extraction and the extraction with the segment inductors
+# each drawn filter core, its extraction and the extraction with the branch inductors
 gds: $(GDS)
 
-$(GDS): layout/ppf_core.py ip/ppf_core.spice
-	$(PYTHON) layout/ppf_core.py
+build/gds/%.gds: layout/ppf_core.py ip/%.spice
+	$(PYTHON) layout/ppf_core.py ip/$*.spice $@
 
-$(EXTRACTED): $(GDS) ip/ppf_core.spice signoff/ppf_core.toml
-	$(SIGNOFF) extract signoff/ppf_core.toml ppf_core
+build/extracted/%.spice: build/gds/%.gds ip/%.spice signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
 
-$(INSERTED): $(GDS) $(EXTRACTED) cauquad/interconnect.py
-	$(PYTHON) -m cauquad.interconnect insert $(GDS) $(EXTRACTED) $@
+build/netlists/%_lc.spice: build/gds/%.gds build/extracted/%.spice cauquad/interconnect.py
+	$(PYTHON) -m cauquad.interconnect insert ip/$*.spice build/gds/$*.gds build/extracted/$*.spice $@
 
 netlists: $(INSERTED)
 
-# the picture of the drawn core in the reference manual, a generated file that is committed
-layout-png: $(GDS)
-	$(PYTHON) layout/plot.py
+# the extraction of each core is kept beside its inserted netlist
+.PRECIOUS: build/gds/%.gds build/extracted/%.spice
 
-# drawn segment inductance against the Cn sizes of the schematic
+# the pictures of the drawn cores in the reference manual, generated files that are committed
+layout-png: $(GDS)
+	@for core in $(CORES); do $(PYTHON) layout/plot.py $$core || exit 1; done
+
+# each branch's drawn inductance against its bound and the Cn sizes of the schematic
 check-segments: $(GDS)
-	$(PYTHON) -m cauquad.interconnect check $(GDS)
+	@status=0; for core in $(CORES); do \
+	  echo "== $$core"; $(PYTHON) -m cauquad.interconnect check ip/$$core.spice build/gds/$$core.gds || status=1; \
+	done; exit $$status
 
 # 30 fixed-seed mismatch samples of quad60, outside CI
 mismatch:

@@ -10,31 +10,33 @@ xr1a m0 in_p gnd rsil w=1u l=11.36u
 xr1b m1 in_p gnd rsil w=1u l=11.36u
 xr1c m2 in_n gnd rsil w=1u l=11.36u
 xr1d m3 in_n gnd rsil w=1u l=11.36u
-* C1 = 45.3 fF at 1.5 fF/um2 plus 40 aF/um of edge; the extra area goes into l, which leaves the
-* column widths and so the segment lengths as they were
+* C1 = 45.3 fF at 1.5 fF/um2 plus 40 aF/um of edge, 3.7 um wide so that the column beside the axis
+* holds both the input's tab and the stack of its filter node
 * the driven input takes the bottom plate, so the filter node sees only the small top plate
-xc1b m1 in_p cap_cmim w=4.86u l=6.09u
-xc1d m3 in_n cap_cmim w=4.86u l=6.09u
-* outer branches: Cn1 = C1/(1 + wk^2 L C1) = 43.4 fF, wk = 2 pi 75 GHz
-* for 4.3 pH, the drawn 10.9 um of 3 um TopMetal2 that crosses from the other input
-xc1a m0 in_n cap_cmim w=4.775u l=5.935u
-xc1c m2 in_p cap_cmim w=4.775u l=5.935u
+xc1b m1 in_p cap_cmim w=3.7u l=7.99u
+xc1d m3 in_n cap_cmim w=3.7u l=7.99u
+* outer branches: Cn1 = C1/(1 + wk^2 L C1) = 41.3 fF, wk = 2 pi 75 GHz, for the 9.6 pH of the drawn
+* path (the bar beside the row, its bottom-plate tabs and vias, and the TopMetal1 joint to xc2b)
+xc1a m0 in_n cap_cmim w=3.7u l=7.285u
+xc1c m2 in_p cap_cmim w=3.7u l=7.285u
 
 * stage 2, pole 84 GHz: 94.7 ohm over 12.5/1.01 squares
 xr2a i_p m0 gnd rsil w=1u l=12.5u
 xr2b q_p m1 gnd rsil w=1u l=12.5u
 xr2c i_n m2 gnd rsil w=1u l=12.5u
 xr2d q_n m3 gnd rsil w=1u l=12.5u
-* C2 = 19.9 fF; the output takes the top plate, as in the outer branches, to load I and Q alike
-xc2b q_p m0 cap_cmim w=3.59u l=3.59u
-xc2d q_n m2 cap_cmim w=3.59u l=3.59u
-* outer branches: Cn2 = 19.4 fF, wk = 2 pi 60 GHz, for 9.6 pH (19.4 um of 3 um TopMetal2)
-xc2a i_p m3 cap_cmim w=3.54u l=3.545u
-xc2c i_n m1 cap_cmim w=3.54u l=3.545u
+* C2 = 19.9 fF, 1.7 um wide to keep the columns under the stage 1 bars narrow
+* the filter nodes take the top plates, which the bars over the row reach by TopVia2 alone, and the
+* outputs the bottom plates, alike for I and Q
+xc2b m0 q_p cap_cmim w=1.7u l=7.52u
+xc2d m2 q_n cap_cmim w=1.7u l=7.52u
+* outer branches: Cn2 = 19.6 fF, wk = 2 pi 60 GHz, for the 5.8 pH of the bar over the row and its vias
+xc2a m3 i_p cap_cmim w=1.7u l=7.395u
+xc2c m1 i_n cap_cmim w=1.7u l=7.395u
 
 * dummies at the row ends, each the size of its neighbour
 xrd1 gnd gnd gnd rsil w=1u l=12.5u
 xrd2 gnd gnd gnd rsil w=1u l=12.5u
-xcd1 gnd gnd cap_cmim w=4.86u l=4.86u
-xcd2 gnd gnd cap_cmim w=4.86u l=4.86u
+xcd1 gnd gnd cap_cmim w=1.7u l=7.52u
+xcd2 gnd gnd cap_cmim w=1.7u l=7.52u
 .ends ppf_core

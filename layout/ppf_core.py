@@ -4,52 +4,59 @@ import re
 import shutil
 import sys
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "ip" / "ppf_core.spice"
-OUTPUT = ROOT / "build" / "gds" / "ppf_core.gds"
 
 LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "Metal3.text": (30, 25),
 }
-# segment names go on an exchange layer, which neither Magic nor the DRC deck reads
-SEGMENT_TEXT = (190, 25)
-SEGMENT_METAL = "TopMetal2"
-SEGMENT_WIDTH = 3.0
+# branch pieces are marked on an exchange layer, which neither Magic nor the DRC deck reads
+PIECE_MARK = (190, 0)
+PIECE_TEXT = (190, 25)
 
-# columns from the axis outwards, p side (left) and its mirror image (right)
-CAPACITORS = (["xc1b", "xc1a", "xc2a", "xc2b", "xcd1"], ["xc1d", "xc1c", "xc2c", "xc2d", "xcd2"])
-RESISTORS = (["xr1b", "xr1a", "xr2a", "xr2b", "xrd1"], ["xr1d", "xr1c", "xr2c", "xr2d", "xrd2"])
+# capacitor columns from the axis outwards on the p side, by stage count; the n side holds
+# each twin (a and c, b and d) in the mirror-image column, and a dummy ends both rows
+ORDERS = {
+    2: ["xc1b", "xc2a", "xc1a", "xc2b"],
+    3: ["xc3a", "xc1b", "xc2b", "xc1a", "xc2a", "xc3b"],
+}
+TWINS = {"a": "c", "b": "d"}
 PORTS = ["in_p", "in_n", "i_p", "i_n", "q_p", "q_n", "gnd"]
-# channel tracks from the bottom; each half holds its own nets, gnd runs across
-# gnd tracks between the long ones keep the filter nodes from coupling to each other
-TRACKS = [("in_p", "in_n"), ("gnd", "gnd"), ("m0", "m2"), ("gnd", "gnd"), ("m1", "m3"),
-          ("gnd", "gnd"), ("i_p", "i_n"), ("q_p", "q_n")]
-
-# crossing segments: (outer capacitor fed, source capacitor, net carried, side of the row)
-SEGMENTS = [("xc1a", "xc1d", "in_n", "near_below"), ("xc1c", "xc1b", "in_p", "near_above"),
-            ("xc2a", "xc1d", "m3", "far_above"), ("xc2c", "xc1b", "m1", "far_below")]
-
-# gaps between capacitor columns, counted from the axis, that hold a grounded strip: in_n against m3 and
-# m3 against m0 on the p side, and their mirror images
-SHIELDED_GAPS = (2, 3)
+OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 # which node a resistor puts on the head next to the channel, by prefix
-NEAR_HEAD_ORDER = ("i_", "q_", "m", "in_", "gnd")
+NEAR_HEAD_ORDER = ("i_", "q_", "n", "m", "in_", "gnd")
 
 MIM_ENCLOSURE = 0.6
-TOP_PLATE_INSET = 0.54
-PLATE_GAP = 0.9
+GAP = 0.9
+AXIS_GAP = 0.6
 SHIELD_WIDTH = 0.21
-STACK_OFFSET = 1.1
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 1.2
 VIA = 0.19
 GRID = 0.005
+# TopMetal1, TopVia1, TopVia2 and TopMetal2 rules of the kit's deck
+TM1_SPACE = 1.64
+TM1_WIDTH = 1.64
+TM2_SPACE = 2.0
+TV1 = 0.42
+TV1_ENCLOSURE = 0.42
+TV2 = 0.9
+TV2_SPACE = 1.06
+TV2_ENCLOSURE = 0.5
+# Metal5 lines wider than 0.195 um that run side by side for more than 1 um keep 0.24 um apart
+METAL5_SPACE = 0.24
+# crossings over the row (top plate to top plate) and beside it (with bottom-plate tabs)
+OVER_WIDTH = 2.0
+NEAR_WIDTH = 2.75
+TAB_WIDTH = 1.0
+PAD = 1.9
 
 
 def snap(value):
@@ -69,12 +76,14 @@ def parse_value(text):
     return float(match.group(1)) * scale
 
 
-def read_devices(path=SCHEMATIC):
-    """Instances of the ppf_core subcircuit as {name: (nodes, model, {param: um})}."""
-    text = Path(path).read_text()
-    match = re.search(r"(?ims)^\.subckt\s+ppf_core\b(.*?)^\.ends", text)
+def read_devices(path):
+    """Instances of the core's subcircuit, named after the file, as {name: (nodes, model, {param: um})}."""
+    path = Path(path)
+    name = path.stem
+    text = path.read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text)
     if not match:
-        raise SchematicError(f"{path}: no ppf_core subcircuit")
+        raise SchematicError(f"{path}: no {name} subcircuit")
     devices = {}
     for line in match.group(1).splitlines()[1:]:
         words = line.split()
@@ -82,21 +91,132 @@ def read_devices(path=SCHEMATIC):
             continue
         params = {key.lower(): parse_value(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
         positional = [word for word in words if "=" not in word]
-        devices[positional[0].lower()] = (positional[1:-1], positional[-1].lower(), params)
-    for name in sum(CAPACITORS + RESISTORS, []):
-        if name not in devices:
-            raise SchematicError(f"{path}: ppf_core has no {name}")
-    return devices
+        devices[positional[0].lower()] = ([node.lower() for node in positional[1:-1]], positional[-1].lower(), params)
+    return name, devices
+
+
+@dataclass
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+    stage: int = 0
+    sign: int = 0
+    centre: float = 0.0
+    # the PCell's TopMetal1 over the top plate, (left, bottom, right, top)
+    top_metal: tuple = ()
+    input: str = ""
+    output: str = ""
+
+    def plate(self, net):
+        if net not in (self.top, self.bottom):
+            raise SchematicError(f"{self.name} has no plate on {net}")
+        return "top" if net == self.top else "bottom"
+
+    @property
+    def half(self):
+        return self.w / 2 + MIM_ENCLOSURE
+
+    @property
+    def inner(self):
+        """x of the Metal5 edge that faces the axis."""
+        return self.centre - self.sign * self.half
+
+    @property
+    def outer(self):
+        return self.centre + self.sign * self.half
+
+
+@dataclass
+class Plan:
+    name: str
+    stages: int
+    capacitors: dict
+    columns: list
+    hubs: dict = field(default_factory=dict)
+    crossings: list = field(default_factory=list)
+    links: list = field(default_factory=list)
+
+
+def stage_of(name):
+    match = re.fullmatch(r"xc(\d)([abcd])", name)
+    return (int(match.group(1)), match.group(2)) if match else (0, "")
+
+
+def twin(name):
+    """The mirror image of a p-side capacitor or resistor across the axis."""
+    if name in ("xcd1", "xrd1"):
+        return name[:-1] + "2"
+    return name[:-1] + TWINS[name[-1]]
+
+
+def plan(name, devices):
+    """Columns, the hub of every net and the crossings and links that join the capacitors."""
+    stages = max((stage_of(device)[0] for device in devices), default=0)
+    if stages not in ORDERS:
+        raise SchematicError(f"{name}: {stages} stages, and the floorplan knows {sorted(ORDERS)}")
+    capacitors = {}
+    for device, (nodes, model, params) in devices.items():
+        if model == "cap_cmim":
+            capacitors[device] = Capacitor(device, nodes[0], nodes[1], params["w"], params["l"])
+    order = ORDERS[stages]
+    for device in order + [twin(device) for device in order] + ["xcd1", "xcd2"]:
+        if device not in capacitors:
+            raise SchematicError(f"{name} has no capacitor {device}")
+    columns = [(order + ["xcd1"])[index] for index in range(len(order) + 1)]
+    result = Plan(name, stages, capacitors, columns)
+
+    # inputs and outputs, stage by stage
+    inputs = {"in_p", "in_n"}
+    for stage in range(1, stages + 1):
+        members = [capacitor for device, capacitor in capacitors.items() if stage_of(device)[0] == stage]
+        outputs = set()
+        for capacitor in members:
+            capacitor.stage = stage
+            ins = [net for net in (capacitor.top, capacitor.bottom) if net in inputs]
+            if len(ins) != 1:
+                raise SchematicError(f"{capacitor.name} joins {capacitor.top} and {capacitor.bottom}, "
+                                     f"which hold {len(ins)} inputs of stage {stage}")
+            capacitor.input = ins[0]
+            capacitor.output = capacitor.bottom if capacitor.input == capacitor.top else capacitor.top
+            outputs.add(capacitor.output)
+        inputs = outputs
+
+    # the hub of each net: the plate where the rest of the net meets the capacitors
+    by_stage = {(capacitor.stage, stage_of(device)[1]): capacitor for device, capacitor in capacitors.items()
+                if capacitor.stage}
+    for (stage, letter), capacitor in by_stage.items():
+        if letter in "bd":
+            result.hubs[capacitor.output] = (capacitor.name, capacitor.output)
+            if stage == 1:
+                result.hubs[capacitor.input] = (capacitor.name, capacitor.input)
+        elif stage == stages:
+            result.hubs[capacitor.output] = (capacitor.name, capacitor.output)
+        else:
+            nxt = by_stage[(stage + 1, "b" if letter == "a" else "d")]
+            if nxt.input != capacitor.output:
+                raise SchematicError(f"{nxt.name} does not take {capacitor.output} from {capacitor.name}")
+            result.hubs[capacitor.output] = (nxt.name, capacitor.output)
+            result.links.append((capacitor.name, nxt.name, capacitor.output))
+    for (stage, letter), capacitor in sorted(by_stage.items()):
+        if letter in "ac":
+            source = capacitors[result.hubs[capacitor.input][0]]
+            if stage_of(source.name)[1] in ("ab" if letter == "a" else "cd"):
+                raise SchematicError(f"{capacitor.name} takes {capacitor.input} from its own side")
+            result.crossings.append((source.name, capacitor.name, capacitor.input))
+    return result
 
 
 class Core:
-    def __init__(self, devices):
-        self.devices = devices
+    def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("ppf_core")
-        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.layer["segment"] = self.layout.layer(*SEGMENT_TEXT)
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.layer["mark"] = self.layout.layer(*PIECE_MARK)
+        self.layer["mark.text"] = self.layout.layer(*PIECE_TEXT)
         self.track_points = {}
 
     def box(self, layer, left, bottom, right, top):
@@ -117,147 +237,277 @@ class Core:
         if cell is None:
             raise RuntimeError(f"the kit has no PCell {model}")
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+        return cell
 
     def connect(self, net, x, layer, start):
         """Record a strap at x on layer (Metal2 from above, Metal4 from below) from start to net's track."""
         self.track_points.setdefault(net, []).append((x, layer, start))
 
+    def piece(self, capacitor, net, layer, start, end, width):
+        """Mark one metal piece of a branch along its centre line."""
+        start, end = tuple(snap(value) for value in start), tuple(snap(value) for value in end)
+        path = db.DPath([db.DPoint(*start), db.DPoint(*end)], snap(width))
+        self.top.shapes(self.layer["mark"]).insert(path)
+        self.text("mark.text", f"branch {capacitor} {net} {layer}", (start[0] + end[0]) / 2, (start[1] + end[1]) / 2)
 
-def pitch_widths(devices):
-    widths = []
-    for left, right in zip(*CAPACITORS):
-        width = max(devices[name][2]["w"] for name in (left, right))
-        widths.append(width + 2 * MIM_ENCLOSURE)
-    return widths
+    def via_piece(self, capacitor, net, layer, left, bottom, right, top):
+        self.box("mark", left, bottom, right, top)
+        left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
+        self.text("mark.text", f"branch {capacitor} {net} {layer}", (left + right) / 2, (bottom + top) / 2)
+
+    def top_via2(self, x, y, across, along_x):
+        """TopVia2 cuts centred at (x, y), `across` of them side by side; their outer box."""
+        pitch = TV2 + TV2_SPACE
+        span = (across - 1) * pitch
+        for index in range(across):
+            offset = -span / 2 + index * pitch
+            cx, cy = (x + offset, y) if along_x else (x, y + offset)
+            self.square("TopVia2", cx, cy, TV2 / 2)
+        if along_x:
+            return x - span / 2 - TV2 / 2, y - TV2 / 2, x + span / 2 + TV2 / 2, y + TV2 / 2
+        return x - TV2 / 2, y - span / 2 - TV2 / 2, x + TV2 / 2, y + span / 2 + TV2 / 2
 
 
-def build(devices):
-    core = Core(devices)
-    plate_widths = pitch_widths(devices)
-    capacitor_lengths = [devices[name][2]["l"] for name in sum(CAPACITORS, [])]
-    plate_top = max(capacitor_lengths) / 2 + MIM_ENCLOSURE
+def via_count(width):
+    """TopVia2 cuts that fit side by side across a TopMetal2 or TopMetal1 landing of this width."""
+    room = width - 2 * TV2_ENCLOSURE
+    return max(1, int((room + TV2_SPACE + 1e-9) // (TV2 + TV2_SPACE)))
 
-    # levels above and below the capacitor row
-    stack_y = plate_top + 0.57
-    near_y = stack_y + 2.4
-    far_y = near_y + SEGMENT_WIDTH + 2.0
-    # the channel runs under the segment levels, which keeps every strap short
-    channel_y = stack_y + 0.9
-    track_y = {index: channel_y + index * TRACK_PITCH for index in range(len(TRACKS))}
-    resistor_y = track_y[len(TRACKS) - 1] + TRACK_WIDTH / 2 + 1.5
-    level_y = {"near_above": near_y, "far_above": far_y, "near_below": -near_y, "far_below": -far_y}
 
-    centres = {}
-    pitch_halves = {}
-    for side, sign in ((0, -1), (1, 1)):
-        edge = PLATE_GAP / 2
-        for index, width in enumerate(plate_widths):
-            centre = sign * (edge + width / 2)
-            centres[CAPACITORS[side][index]] = (centre, sign)
-            centres[RESISTORS[side][index]] = (centre, sign)
-            pitch_halves[centre] = width / 2
-            edge += width + PLATE_GAP
+def build(path):
+    name, devices = read_devices(path)
+    layout_plan = plan(name, devices)
+    capacitors = layout_plan.capacitors
+    core = Core(name)
 
-    tab_half = 0.95
-    receivers = {segment[0]: segment for segment in SEGMENTS}
-    sources = {}
-    for segment in SEGMENTS:
-        sources.setdefault(segment[1], []).append(segment)
-    segment_ends = {}
+    # columns from the axis outwards
+    edge = AXIS_GAP / 2
+    for device in layout_plan.columns:
+        for side, sign in ((device, -1), (twin(device), 1)):
+            capacitor = capacitors[side]
+            capacitor.sign = sign
+            capacitor.centre = sign * (edge + capacitor.half)
+        if capacitors[device].w != capacitors[twin(device)].w:
+            raise SchematicError(f"{device} and {twin(device)} differ in width, so the halves are not mirror images")
+        edge += 2 * capacitors[device].half + GAP
 
-    def plate_of(name, net):
-        top_net, bottom_net = devices[name][0]
-        if net not in (top_net, bottom_net):
-            raise SchematicError(f"{name} has no plate on {net}, which its segment carries")
-        return "top" if net == top_net else "bottom"
+    # capacitors, with the PCell's own TopMetal1
+    tm1 = core.layout.layer(*LAYERS["TopMetal1"])
+    for capacitor in capacitors.values():
+        x0, y0 = capacitor.centre - capacitor.w / 2, -capacitor.l / 2
+        cell = core.place("cmim", {"w": f"{capacitor.w:.3f}u", "l": f"{capacitor.l:.3f}u"}, x0, y0)
+        box = db.Region(cell.begin_shapes_rec(tm1)).bbox().to_dtype(core.layout.dbu)
+        left, bottom, right, top = snap(x0) + box.left, snap(y0) + box.bottom, snap(x0) + box.right, snap(y0) + box.top
+        if right - left < TM1_WIDTH:
+            # the PCell draws a narrow plate's TopMetal1 below the deck's width, so it is widened to the plate
+            half = max(capacitor.w, TM1_WIDTH) / 2
+            left, right = snap(capacitor.centre - half), snap(capacitor.centre + half)
+            core.box("TopMetal1", left, bottom, right, top)
+        capacitor.top_metal = (left, bottom, right, top)
+    mim_top = max(capacitor.l / 2 for capacitor in capacitors.values())
+    metal5_top = mim_top + MIM_ENCLOSURE
+    metal1_top = max(max(capacitor.top_metal[3], -capacitor.top_metal[1]) for capacitor in capacitors.values())
 
-    # capacitors
-    for name in sum(CAPACITORS, []):
-        (top_net, bottom_net), _, params = devices[name][0], devices[name][1], devices[name][2]
-        width, length = params["w"], params["l"]
-        centre, sign = centres[name]
-        core.place("cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, centre - width / 2, -length / 2)
-        plate_half = width / 2 + MIM_ENCLOSURE
-        top_half = width / 2 - TOP_PLATE_INSET
-        edge = length / 2 - TOP_PLATE_INSET
-        inward = centre - sign * (top_half - tab_half)
-        bottom_tab_x = centre - sign * (plate_half - 0.55)
-        # an input's bottom-plate tab rises beside the stack, so the stack moves outwards to keep TopMetal1 apart
-        stack_x = centre + sign * (STACK_OFFSET if bottom_net.startswith("in_") else 0.0)
+    # levels: pairs of crossings from top plate to top plate run over the row, the rest beside it
+    pairs = {}
+    for source, receiver, net in layout_plan.crossings:
+        pairs.setdefault(capacitors[receiver].stage, []).append((source, receiver, net))
+    over, near = [], []
+    for stage in sorted(pairs):
+        ends = [(capacitors[source].plate(net), capacitors[receiver].plate(net)) for source, receiver, net in pairs[stage]]
+        (over if all(end == ("top", "top") for end in ends) else near).append(stage)
+    level = {}
+    for index, stage in enumerate(over):
+        level[stage] = ("over", 1 + OVER_WIDTH / 2 + index * (OVER_WIDTH + TM2_SPACE), OVER_WIDTH)
+    over_top = (1 + OVER_WIDTH + (len(over) - 1) * (OVER_WIDTH + TM2_SPACE)) if over else 0.0
+    # a pad must clear the TopMetal1 of the top plates, and its bar the bars over the row
+    pad_reach = TV2 / 2 + TV2_ENCLOSURE + (via_count(NEAR_WIDTH) - 1) * (TV2 + TV2_SPACE) / 2
+    first = max(metal1_top + TM1_SPACE + pad_reach + GRID, over_top + TM2_SPACE + NEAR_WIDTH / 2 if over else 0.0,
+                metal5_top + pad_reach)
+    for index, stage in enumerate(near):
+        level[stage] = ("near", first + index * (NEAR_WIDTH + TM2_SPACE), NEAR_WIDTH)
 
-        # each plate meets either the segment that feeds this capacitor or its own track
-        fed = plate_of(name, receivers[name][2]) if name in receivers else None
-        taps = [(receiver, plate_of(name, net), level_name) for receiver, _, net, level_name in sources.get(name, [])]
-        if name in receivers:
-            taps.append((name, fed, receivers[name][3]))
+    stack_y = snap(metal5_top + 0.57)
+    bridged = []
+    occupied = {}
 
-        if fed != "bottom":
-            strap_x = centre + sign * (plate_half - 0.35)
-            core.square("Via4", strap_x, length / 2 + 0.3, VIA / 2)
-            core.connect(bottom_net, strap_x, "Metal4", length / 2 + 0.1)
+    def contact(owner, device, net, kind, y, width):
+        """Drop from a bar at height y to the plate of device on net; returns the bar's end x."""
+        capacitor = capacitors[device]
+        sign, direction = capacitor.sign, (1 if y > 0 else -1)
+        plate_edge = direction * capacitor.l / 2
+        across = via_count(width)
+        landing = TV2 / 2 + TV2_ENCLOSURE + (across - 1) * (TV2 + TV2_SPACE) / 2
+        if capacitor.plate(net) == "top":
+            # the cut sits as near the axis as the plate allows
+            mim_inner = capacitor.centre - sign * capacitor.w / 2
+            x = mim_inner + sign * (TV2 / 2 + TV2_ENCLOSURE)
+            if capacitor.w < TV2 + 2 * TV2_ENCLOSURE:
+                x = capacitor.centre
+            # a cut beyond the plate hangs on a TopMetal1 tab from the plate's edge
+            tab = abs(y) > capacitor.l / 2
+            low, high = (plate_edge, y + direction * landing) if tab else (y - landing, y + landing)
+            core.box("TopMetal1", x - TV2 / 2 - TV2_ENCLOSURE, low, x + TV2 / 2 + TV2_ENCLOSURE, high)
+            cuts = core.top_via2(x, y, across, along_x=False)
+            if tab:
+                core.piece(owner, net, "TopMetal1", (x, plate_edge), (x, y), TV2 + 2 * TV2_ENCLOSURE)
+            core.via_piece(owner, net, "TopVia2", *cuts)
+            return x
+        if kind != "near":
+            raise SchematicError(f"{device} takes {net} on its bottom plate, which a bar over the row cannot reach")
+        # a Metal5 tab from the bottom plate at the end that faces the axis, up to a pad beside the row
+        tab_inner = capacitor.inner
+        x = tab_inner + sign * TAB_WIDTH / 2
+        core.box("Metal5", tab_inner, plate_edge, tab_inner + sign * TAB_WIDTH, y + direction * (TV1 / 2 + 0.1))
+        core.square("TopVia1", x, y, TV1 / 2)
+        pad_half = max(PAD / 2, TV1 / 2 + TV1_ENCLOSURE)
+        core.box("TopMetal1", x - pad_half, y - landing, x + pad_half, y + landing)
+        cuts = core.top_via2(x, y, across, along_x=False)
+        core.piece(owner, net, "Metal5", (x, plate_edge), (x, y), TAB_WIDTH)
+        core.via_piece(owner, net, "TopVia1", x - TV1 / 2, y - TV1 / 2, x + TV1 / 2, y + TV1 / 2)
+        core.via_piece(owner, net, "TopVia2", *cuts)
+        occupied.setdefault(device, []).append(("pad", y))
+        return x
 
-        if fed != "top":
-            core.box("TopMetal1", stack_x - tab_half, edge - 0.1, stack_x + tab_half, stack_y + 0.63)
-            core.square("TopVia1", stack_x, stack_y, 0.21)
-            core.box("Metal5", stack_x - 0.31, stack_y - 0.31, stack_x + sign * 0.8, stack_y + 0.31)
-            via4_x = stack_x + sign * 0.55
-            core.square("Via4", via4_x, stack_y, VIA / 2)
-            core.connect(top_net, via4_x, "Metal4", stack_y - 0.2)
+    # crossings: the bar to a p-side capacitor runs above the axis of the row, its mirror below
+    for source, receiver, net in layout_plan.crossings:
+        kind, height, width = level[capacitors[receiver].stage]
+        y = height if capacitors[receiver].sign < 0 else -height
+        ends = [contact(receiver, source, net, kind, y, width), contact(receiver, receiver, net, kind, y, width)]
+        left, right = sorted(ends)
+        core.box("TopMetal2", left - TV2 / 2 - TV2_ENCLOSURE, y - width / 2, right + TV2 / 2 + TV2_ENCLOSURE, y + width / 2)
+        core.piece(receiver, net, "TopMetal2", (ends[0], y), (ends[1], y), width)
 
-        for receiver, plate, level_name in taps:
-            level = level_y[level_name]
-            direction = 1 if level > 0 else -1
-            if plate == "top":
-                core.box("TopMetal1", inward - tab_half, direction * (edge - 0.1), inward + tab_half,
-                         level + direction * 0.95)
-                core.square("TopVia2", inward, level, 0.45)
-                segment_ends.setdefault(receiver, []).append(inward)
-                if direction > 0 and fed != "top":
-                    # join the tab and the stack beside it, which would leave a notch
-                    core.box("TopMetal1", min(inward, stack_x) - tab_half, edge - 0.1, max(inward, stack_x) + tab_half,
-                             stack_y + 0.63)
+    # links: an outer capacitor's output joins the next stage's inner capacitor in the next column
+    for device, receiver, net in layout_plan.links:
+        first, second = capacitors[device], capacitors[receiver]
+        column = {name: index for index, device_name in enumerate(layout_plan.columns)
+                  for name in (device_name, twin(device_name))}
+        if capacitors[device].sign != capacitors[receiver].sign or abs(column[device] - column[receiver]) != 1:
+            raise SchematicError(f"{device} and {receiver} share {net} and must stand in neighbouring columns")
+        plate = first.plate(net)
+        if second.plate(net) != plate:
+            raise SchematicError(f"{device} and {receiver} hold {net} on different plates")
+        low, high = sorted((first, second), key=lambda capacitor: capacitor.centre)
+        start = low.centre + low.w / 2
+        end = high.centre - high.w / 2
+        if plate == "top":
+            reach = snap(min(low.top_metal[3], high.top_metal[3]) - 0.5)
+            core.box("TopMetal1", low.top_metal[2] - 0.5, -reach, high.top_metal[0] + 0.5, reach)
+            layer = "TopMetal1"
+        else:
+            reach = snap(min(low.l, high.l) / 2 - GRID)
+            core.box("Metal5", low.centre + low.half - 0.1, -reach, high.centre - high.half + 0.1, reach)
+            layer = "Metal5"
+            bridged.append({low.name, high.name})
+        core.piece(device, net, layer, (start, 0), (end, 0), 2 * reach)
+
+    # each inner capacitor is the junction of the nets on both its plates
+    for capacitor in capacitors.values():
+        if capacitor.stage and stage_of(capacitor.name)[1] in "bd":
+            core.text("mark.text", f"hub {capacitor.name} {capacitor.input}", capacitor.centre, 0)
+
+    # straps from each hub, and from the dummies, to the channel
+    straps = [(hub, net) for net, hub in layout_plan.hubs.items()]
+    straps += [((dummy, "gnd"), "gnd") for dummy in ("xcd1", "xcd2")]
+    seen = set()
+    for (device, plate_net), net in straps:
+        capacitor = capacitors[device]
+        sign = capacitor.sign
+        plates = ["top", "bottom"] if device.startswith("xcd") else [capacitor.plate(plate_net)]
+        for plate in plates:
+            if (device, plate) in seen:
+                continue
+            seen.add((device, plate))
+            if plate == "bottom":
+                strap_x = capacitor.outer - sign * 0.35
+                core.square("Via4", strap_x, capacitor.l / 2 + 0.3, VIA / 2)
+                core.connect(net, strap_x, "Metal4", capacitor.l / 2 + 0.1)
             else:
-                # Metal5 runs out to the segment, so TopMetal1 is only a pad under it, clear of the top plate
-                core.box("Metal5", bottom_tab_x - 0.31, direction * (length / 2), bottom_tab_x + 0.31,
-                         level + direction * 0.31)
-                core.square("TopVia1", bottom_tab_x, level, 0.21)
-                core.square("TopMetal1", bottom_tab_x, level, tab_half)
-                core.square("TopVia2", bottom_tab_x, level, 0.45)
-                segment_ends.setdefault(receiver, []).append(bottom_tab_x)
+                # a TopMetal1 stack at the outer end of the top plate, down to Metal4
+                left, _, right, top_edge = capacitor.top_metal
+                outer_edge = right if sign > 0 else left
+                stack_x = outer_edge - sign * TM1_WIDTH / 2
+                if capacitor.w < TM1_WIDTH:
+                    stack_x = capacitor.centre
+                pads = [y for kind, y in occupied.get(device, []) if kind == "pad" and y > 0]
+                if pads:
+                    # the stack keeps clear of the pad at the inner end
+                    stack_x = capacitor.inner + sign * (TAB_WIDTH / 2 + PAD / 2 + TM1_SPACE + TM1_WIDTH / 2)
+                stack_x = snap(stack_x)
+                core.box("TopMetal1", stack_x - TM1_WIDTH / 2, top_edge - TM1_WIDTH, stack_x + TM1_WIDTH / 2, stack_y + 0.63)
+                core.square("TopVia1", stack_x, stack_y, TV1 / 2)
+                core.box("Metal5", stack_x - sign * 0.8, stack_y - 0.31, stack_x + sign * 0.31, stack_y + 0.31)
+                via4_x = stack_x - sign * 0.55
+                core.square("Via4", via4_x, stack_y, VIA / 2)
+                core.connect(net, via4_x, "Metal4", stack_y - 0.2)
 
-    # grounded Metal5 between bottom plates of filter nodes that must not couple
-    for side in (0, 1):
-        for index in SHIELDED_GAPS:
-            (inner, sign), (outer, _) = (centres[CAPACITORS[side][column]] for column in (index - 1, index))
-            shield_x = (inner + sign * pitch_halves[inner] + outer - sign * pitch_halves[outer]) / 2
-            core.box("Metal5", shield_x - SHIELD_WIDTH / 2, -plate_top, shield_x + SHIELD_WIDTH / 2, plate_top + 0.3)
-            core.square("Via4", shield_x, plate_top + 0.1, VIA / 2)
-            core.connect("gnd", shield_x, "Metal4", plate_top - 0.1)
+    # grounded Metal5 between bottom plates of nets that must not couple
+    rows = {-1: [capacitors[device] for device in layout_plan.columns],
+            1: [capacitors[twin(device)] for device in layout_plan.columns]}
+    gaps = [(rows[-1][0], rows[1][0])] + [pair for sign in (-1, 1) for pair in zip(rows[sign][:-1], rows[sign][1:])]
 
-    # crossing segments, one straight bar each
-    for receiver, _, _, level_name in SEGMENTS:
-        level = level_y[level_name]
-        left, right = sorted(segment_ends[receiver])
-        core.box(SEGMENT_METAL, left - 1.0, level - SEGMENT_WIDTH / 2, right + 1.0, level + SEGMENT_WIDTH / 2)
-        core.text("segment", f"segment {receiver} {SEGMENT_METAL}", (left + right) / 2, level)
+    def between_inputs(capacitor):
+        row = rows[capacitor.sign]
+        index = row.index(capacitor)
+        return {row[other].bottom for other in (index - 1, index + 1) if 0 <= other < len(row)} == {"in_p", "in_n"}
 
-    # resistors, body upwards from resistor_y
-    for name in sum(RESISTORS, []):
-        nodes, _, params = devices[name]
+    for first, second in gaps:
+        nets = {first.bottom, second.bottom}
+        if {first.name, second.name} in bridged or len(nets) == 1 or nets == {"in_p", "in_n"}:
+            continue
+        # An output plate is left open to a grounded plate, and to in_p and in_n on its two sides,
+        # whose couplings cancel: a strip there costs swing and an I/Q imbalance for nothing.
+        outputs = [capacitor for capacitor in (first, second) if capacitor.bottom in OUTPUTS]
+        if outputs and ("gnd" in nets or any(between_inputs(capacitor) for capacitor in outputs)):
+            continue
+        inner, outer = sorted((first, second), key=lambda capacitor: abs(capacitor.centre))
+        x = 0.0
+        if first.sign == second.sign:
+            x = (inner.centre + inner.sign * inner.half + outer.centre - outer.sign * outer.half) / 2
+            # the strip stands beside a driven plate, to keep its load off the filter node or output
+            driven = [capacitor for capacitor in (inner, outer) if capacitor.bottom in ("in_p", "in_n")]
+            if len(driven) == 1:
+                edge = inner.centre + inner.sign * inner.half if driven[0] is inner else outer.centre - outer.sign * outer.half
+                x = edge + (1 if x > edge else -1) * (METAL5_SPACE + SHIELD_WIDTH / 2)
+        core.box("Metal5", x - SHIELD_WIDTH / 2, -metal5_top, x + SHIELD_WIDTH / 2, metal5_top + 0.3)
+        core.square("Via4", x, metal5_top + 0.1, VIA / 2)
+        core.connect("gnd", x, "Metal4", metal5_top - 0.1)
+
+    # channel tracks from the bottom; each half holds its own nets, gnd runs across and lies
+    # between long tracks so that the filter nodes do not couple to each other
+    tracks = [("in_p", "in_n"), ("gnd", "gnd")]
+    for stage in range(1, layout_plan.stages):
+        outputs = sorted({capacitor.output for capacitor in capacitors.values() if capacitor.stage == stage})
+        tracks += [(outputs[0], outputs[2]), ("gnd", "gnd"), (outputs[1], outputs[3]), ("gnd", "gnd")]
+    tracks += [("i_p", "i_n"), ("q_p", "q_n")]
+    near_levels = [height for kind, height, _ in level.values() if kind == "near"]
+    channel_y = stack_y + 0.9
+    track_y = {index: channel_y + index * TRACK_PITCH for index in range(len(tracks))}
+    resistor_y = max(track_y[len(tracks) - 1] + TRACK_WIDTH / 2 + 1.5,
+                     max(near_levels, default=0) + NEAR_WIDTH / 2 + 1.0)
+
+    # resistors above their capacitors' columns, body upwards from resistor_y
+    for device in devices:
+        if not device.startswith("xr"):
+            continue
+        nodes, _, params = devices[device]
+        column = "xcd" + device[3:] if device.startswith("xrd") else "xc" + device[2:]
+        if column not in capacitors:
+            raise SchematicError(f"{name}: {device} has no capacitor column {column}")
+        centre, sign = capacitors[column].centre, capacitors[column].sign
         width, length = params["w"], params["l"]
-        centre, sign = centres[name]
         core.place("rsil", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, centre - width / 2, resistor_y)
-        # the head next to the channel goes to the output, else to the filter node, since the other
-        # head's strap runs the length of the body
-        ranks = [next(rank for rank, prefix in enumerate(NEAR_HEAD_ORDER) if node.startswith(prefix)) for node in nodes]
+        # the head next to the channel goes to the output, else to the later filter node, since
+        # the other head's strap runs the length of the body
+        ranks = [next(rank for rank, prefix in enumerate(NEAR_HEAD_ORDER) if node.startswith(prefix)) for node in nodes[:2]]
         if ranks[0] == ranks[1] and nodes[0] != nodes[1]:
-            raise SchematicError(f"{name} joins {nodes[0]} and {nodes[1]}, which rank alike for the near head")
+            raise SchematicError(f"{device} joins {nodes[0]} and {nodes[1]}, which rank alike for the near head")
         lower, upper = (nodes[0], nodes[1]) if ranks[0] <= ranks[1] else (nodes[1], nodes[0])
         head_y = resistor_y - 0.2
         lower_x = centre - sign * 0.2
         core.square("Via1", lower_x, head_y, VIA / 2)
         core.connect(lower, lower_x, "Metal2", head_y + 0.15)
-
         head_y = resistor_y + length + 0.2
         via_x = centre + sign * 0.2
         upper_x = centre + sign * 1.3
@@ -266,22 +516,22 @@ def build(devices):
         core.connect(upper, upper_x, "Metal2", head_y + 0.2)
 
     # substrate ties beside the dummies
-    for name in (CAPACITORS[0][-1], CAPACITORS[1][-1]):
-        centre, sign = centres[name]
+    for dummy in ("xcd1", "xcd2"):
+        centre, sign = capacitors[dummy].centre, capacitors[dummy].sign
         tie_x = centre - sign * 1.5
         tie_y = resistor_y - 0.85
         core.place("ptap1", {}, tie_x - 0.39, tie_y - 0.39)
         core.square("Via1", tie_x, tie_y, VIA / 2)
         core.connect("gnd", tie_x, "Metal2", tie_y + 0.2)
 
-    # channel tracks
+    # channel tracks and the straps to them
     points_of = dict(core.track_points)
     levels_of = {}
-    for index, nets in enumerate(TRACKS):
+    for index, nets in enumerate(tracks):
         for net in nets:
             levels_of.setdefault(net, []).append(track_y[index])
     labelled = set()
-    for index, nets in enumerate(TRACKS):
+    for index, nets in enumerate(tracks):
         y = track_y[index]
         for net in dict.fromkeys(nets):
             points = points_of.get(net, [])
@@ -297,15 +547,16 @@ def build(devices):
             if net in PORTS and net not in labelled:
                 core.text("Metal3.text", net, (min(xs) + max(xs)) / 2, y)
                 labelled.add(net)
-    missing = set(points_of) - {net for nets in TRACKS for net in nets}
+    missing = set(points_of) - {net for nets in tracks for net in nets}
     if missing:
         raise SchematicError(f"nets with no track: {sorted(missing)}")
     return core
 
 
 def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else OUTPUT
-    core = build(read_devices())
+    schematic = Path(argv[1]) if len(argv) > 1 else SCHEMATIC
+    output = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "gds" / f"{schematic.stem}.gds"
+    core = build(schematic)
     output.parent.mkdir(parents=True, exist_ok=True)
     core.layout.write(str(output))
     box = core.top.dbbox()
