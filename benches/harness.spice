@@ -1,5 +1,11 @@
 * cauquad between its lo source and two mixer quads
 .include ../ip/cauquad.spice
+.include ../ip/cauquad3.spice
+* ngspice expands both branches of the .if below before it drops one, so both filters must be
+* defined. Sign-off replaces the schematic of the filter that the configuration lists with its
+* extracted netlist, and the other stays unused.
+.include ../ip/ppf_core.spice
+.include ../ip/ppf3_core.spice
 .include mixer_load.spice
 
 * supplies and reference
@@ -18,7 +24,12 @@ vac_n drive_n source_n dc 0 ac {-lo_ac}
 rsource_p source_p lo_p 50
 rsource_n source_n lo_n 50
 
+* the variant, from stages in the configuration's [spice] include
+.if (stages == 2)
 xdut vcc 0 ref lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n cauquad
+.elseif (stages == 3)
+xdut vcc 0 ref lo_p lo_n lo_i_p lo_i_n lo_q_p lo_q_n cauquad3
+.endif
 xmix_i lo_i_p lo_i_n vmix 0 mixer_load
 xmix_q lo_q_p lo_q_n vmix 0 mixer_load
 

@@ -1,0 +1,2 @@
+* the benches place the two-stage variant, cauquad
+.param stages=2
