@@ -10,9 +10,10 @@ import re
 import sys
 from pathlib import Path
 
-from .interconnect import COMPENSATION, SEGMENT_PREFIX
+from .interconnect import SEGMENT_PREFIX
 from .irr import WaveformError, extremes, irr_db, mean, phasor, read_wrdata, worst
 
+ROOT = Path(__file__).resolve().parent.parent
 SETTLE = 1.2e-9
 BAND = {"57": 57e9, "60p5": 60.5e9, "64": 64e9}
 FILE_TAG = {"57": "57e9", "60p5": "60.5e9", "64": "64e9"}
@@ -31,7 +32,7 @@ def emit(name, value):
 
 
 def core_is_extracted(folder):
-    """Whether the run's ppf_core is the extracted core with an inductor at every outer branch.
+    """Whether the run's filter core (ppf_core or ppf3_core) is the extracted core with its branch inductors.
 
     The cells of a run stand in cells.spice, which may include the core's netlist by path.
     """
@@ -45,11 +46,22 @@ def core_is_extracted(folder):
             raise WaveformError(f"{cells}: includes {path}, which does not exist")
         texts.append(path.read_text(errors="replace"))
     for text in texts:
-        core = re.search(r"(?ims)^\.subckt\s+ppf_core\b(.*?)^\.ends", text)
+        core = re.search(r"(?ims)^\.subckt\s+(ppf_core|ppf3_core)\b(.*?)^\.ends", text)
         if core:
-            inductors = re.findall(rf"(?im)^{SEGMENT_PREFIX}(\w+)\s", core.group(1))
-            return sorted(name.lower() for name in inductors) == sorted(COMPENSATION)
-    raise WaveformError(f"{cells}: no subcircuit ppf_core")
+            inductors = {name.lower() for name in re.findall(rf"(?im)^{SEGMENT_PREFIX}(\w+)\s", core.group(2))}
+            return bool(inductors) and outer_capacitors(core.group(1).lower()) <= inductors
+    raise WaveformError(f"{cells}: no subcircuit ppf_core or ppf3_core")
+
+
+def outer_capacitors(core):
+    """The outer capacitors (xcKa and xcKc of every stage K) of a core's schematic, ip/CORE.spice."""
+    schematic = ROOT / "ip" / f"{core}.spice"
+    if not schematic.is_file():
+        raise WaveformError(f"{schematic}: no such schematic")
+    names = {name.lower() for name in re.findall(r"(?im)^(xc\d+[ac])\s", schematic.read_text(errors="replace"))}
+    if not names:
+        raise WaveformError(f"{schematic}: no outer capacitors")
+    return names
 
 
 def quad60(folder, vdd):
