@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cauquad import model  # noqa: E402
-from cauquad.blocks import BlockError, characterize, core_netlist, run_environment, whole_circuit  # noqa: E402
+from cauquad.blocks import (BlockError, characterize, core_netlist, filter_name, run_environment, top_path,  # noqa: E402
+                            whole_circuit)
 from cauquad.irr import WaveformError, phasor, quadrature_error  # noqa: E402
 
 SETTLE = 1.2e-9
@@ -20,11 +21,12 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
+def main(argv):
+    top = top_path(argv)
     folder, header, netlist, corner = run_environment()
 
     # block runs, then the model from the parameter file that they leave
-    parameters, _, _ = characterize(folder, header, netlist, core_netlist(netlist), corner)
+    parameters, _, _ = characterize(folder, header, netlist, core_netlist(netlist, filter_name(top)), corner, top)
     model.save(parameters, folder / "model_parameters.json")
     parameters = model.load(folder / "model_parameters.json")
     i_model, q_model = model.solve(parameters)
@@ -58,7 +60,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (KeyError, OSError, ValueError, BlockError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         sys.exit(1)

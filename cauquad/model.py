@@ -8,6 +8,7 @@ Each buffer's differential output is its gain row times its two input voltages.
 
 import json
 import math
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -36,8 +37,8 @@ class Element:
     a: str
     b: str
     value: float
-    # the family that a sweep resizes and mismatch draws on: r1, r2, c1, cn1, c2, cn2, or
-    # body, wire and segment, which stay as drawn
+    # the family that a sweep resizes and mismatch draws on (r1, c1, cn1, ... rN, cN, cnN), or
+    # body, wire, segmentN and inner_segmentN, which stay as drawn
     role: str = "wire"
 
     def admittance(self, omega):
@@ -96,41 +97,151 @@ class Parameters:
         return int(index[0])
 
 
-# the type-a ring: each node takes its resistor from one phase before it and its capacitor
-# from the phase ahead of that, outer capacitors through their segments
-TOPOLOGY = {
-    "m0": ("in_p", "in_n"), "m1": ("in_p", "in_p"), "m2": ("in_n", "in_p"), "m3": ("in_n", "in_n"),
-    "i_p": ("m0", "m3"), "q_p": ("m1", "m0"), "i_n": ("m2", "m1"), "q_n": ("m3", "m2"),
-}
-FAMILIES = ("r1", "c1", "cn1", "r2", "c2", "cn2")
+# the type-a ring: node k of a stage takes its resistor from node k of the stage before and its
+# capacitor from node k-1 there, outer capacitors through their segments. Phases count in quarter
+# turns: the last stage's nodes are the outputs, and in_p feeds phases 0 and 1 of the first stage,
+# in_n phases 2 and 3.
+OUTPUT_PHASES = ("i_p", "q_p", "i_n", "q_n")
+INPUT_PHASES = ("in_p", "in_p", "in_n", "in_n")
+FAMILY = re.compile(r"(r|c|cn)([1-9][0-9]*)")
+
+
+def families(stages):
+    """The resized families of a filter of that many stages: r1, c1, cn1, ... rN, cN, cnN."""
+    return tuple(f"{kind}{stage}" for stage in range(1, stages + 1) for kind in ("r", "c", "cn"))
+
+
+def ring(resistors):
+    """{node: (stage, phase)} of a type-a filter, from its resistors, each (name, a, b).
+
+    A node's stage is its distance from in_p and in_n through the resistors, and its phase
+    that of the output whose path of resistors reaches it. The inputs are left out.
+    """
+    touching = {}
+    for name, a, b in resistors:
+        for node, other in ((a, b), (b, a)):
+            if node not in GROUND:
+                touching.setdefault(node, []).append((name, other))
+
+    distance = {node: 0 for node in FILTER_INPUTS}
+    frontier = list(FILTER_INPUTS)
+    while frontier:
+        following = []
+        for node in frontier:
+            for _, other in touching.get(node, []):
+                if other not in distance and other not in GROUND:
+                    distance[other] = distance[node] + 1
+                    following.append(other)
+        frontier = following
+
+    nodes = {}
+    for phase, output in enumerate(OUTPUT_PHASES):
+        path, node, came = [output], output, None
+        while node not in FILTER_INPUTS:
+            onward = [(name, other) for name, other in touching.get(node, []) if name != came]
+            if len(onward) != 1:
+                raise ModelError(f"node {node} takes its resistor from {[other for _, other in onward] or 'nothing'}")
+            came, node = onward[0]
+            if node in path:
+                raise ModelError(f"the resistors from {output} close a loop at {node}")
+            path.append(node)
+        if node != INPUT_PHASES[phase]:
+            raise ModelError(f"node {path[-2]} takes its resistor from {node}, expected {INPUT_PHASES[phase]}")
+        stages = len(path) - 1
+        for position, member in enumerate(path[:-1]):
+            if member in nodes:
+                raise ModelError(f"node {member} lies on the paths of two outputs")
+            if distance.get(member) != stages - position:
+                raise ModelError(f"node {member} is {distance.get(member)} resistors from the inputs, "
+                                 f"but {stages - position} on the path of {output}")
+            nodes[member] = (stages - position, phase)
+    depths = sorted({nodes[output][0] for output in OUTPUT_PHASES})
+    if len(depths) != 1:
+        raise ModelError(f"the outputs lie {depths} stages from the inputs")
+    for name, a, b in resistors:
+        if not all(node in nodes or node in FILTER_INPUTS for node in (a, b)):
+            raise ModelError(f"resistor {name} lies off the paths from the inputs to the outputs")
+    return nodes
+
+
+def inductor_path(elements, node, nets):
+    """(net, henry, [names]) that node reaches through a chain of inductors alone, or (node, 0, [])."""
+    henry, names, came = 0.0, [], None
+    start = node
+    while node not in nets:
+        onward = [element for element in elements if element.kind == "l" and element is not came
+                  and node in (element.a, element.b)]
+        if not onward and came is None:
+            return node, 0.0, []
+        if len(onward) != 1:
+            raise ModelError(f"node {start} reaches no single net of the filter through its inductors")
+        came = onward[0]
+        node = came.b if came.a == node else came.a
+        henry += came.value
+        names.append(came.name)
+        if len(names) > len(elements):
+            raise ModelError(f"the inductors from {start} close a loop")
+    return node, henry, names
+
+
+def outer_branches(henries):
+    """The branches of one stage, {name: series L}, that carry its long crossings.
+
+    Those have more L than the middle of the stage's range, which also holds when the inner
+    branches carry the L of their own wiring.
+    """
+    if not henries:
+        return set()
+    low, high = min(henries.values()), max(henries.values())
+    return {name for name, henry in henries.items() if henry > (low + high) / 2}
 
 
 def check_filter(elements, tolerance=1e-6):
-    """Raise ModelError unless the elements form the two-stage type-a filter with equal families."""
-    through = {}
+    """Raise ModelError unless the elements form a type-a filter whose families each hold equal
+    values; return its stage count."""
+    resistors = [element for element in elements if element.kind == "r" and FAMILY.fullmatch(element.role)]
+    nodes = ring([(element.name, element.a, element.b) for element in resistors])
+    stages = nodes[OUTPUT_PHASES[0]][0]
+    place = {(stage, phase): node for node, (stage, phase) in nodes.items()}
+    place.update({(0, phase): node for phase, node in enumerate(INPUT_PHASES)})
+    nets = set(nodes) | set(FILTER_INPUTS)
+    inductors = [element for element in elements if element.kind == "l"]
+    far = {}
     for element in elements:
-        if element.kind == "l":
-            inner, outer = (element.b, element.a) if element.b.startswith("segment") else (element.a, element.b)
-            through[inner] = outer
+        if FAMILY.fullmatch(element.role):
+            for end in (element.a, element.b):
+                if end not in far:
+                    far[end] = inductor_path(inductors, end, nets)[0]
 
     def neighbours(node, roles):
-        return [through.get(other, other) for element in elements if element.role in roles and node in (element.a, element.b)
-                for other in (element.a, element.b) if other != node]
+        found = []
+        for element in elements:
+            if element.role in roles:
+                ends = [far[element.a], far[element.b]]
+                if node in ends:
+                    found.append(ends[1] if ends[0] == node else ends[0])
+        return found
 
-    for node, (resistor_from, capacitor_from) in TOPOLOGY.items():
-        stage = "1" if node.startswith("m") else "2"
+    for node, (stage, phase) in nodes.items():
+        resistor_from = place[(stage - 1, phase)]
+        capacitor_from = place[(stage - 1, (phase - 1) % 4)]
         resistors = neighbours(node, (f"r{stage}",))
         capacitors = neighbours(node, (f"c{stage}", f"cn{stage}"))
         if resistors != [resistor_from]:
             raise ModelError(f"node {node} takes its resistor from {resistors or 'nothing'}, expected {resistor_from}")
         if capacitors != [capacitor_from]:
             raise ModelError(f"node {node} takes its capacitor from {capacitors or 'nothing'}, expected {capacitor_from}")
-    for family in FAMILIES:
+    known = families(stages)
+    for element in elements:
+        if FAMILY.fullmatch(element.role) and element.role not in known:
+            raise ModelError(f"{element.name} is in family {element.role}, which a {stages}-stage filter does not have")
+    for family in known:
         values = [element.value for element in elements if element.role == family]
         if not values:
             raise ModelError(f"the filter has no {family}")
         if max(values) > min(values) * (1 + tolerance):
             raise ModelError(f"the {family} values differ: {', '.join(f'{value:.6g}' for value in values)}")
+    return stages
 
 
 # nodal solution
@@ -366,12 +477,15 @@ def mismatch_samples(parameters, samples, seed, frequencies=None):
 # the filter's design values, for the sweep
 
 def resized(parameters, values):
-    """Parameters with the families r1, c1, cn1, r2, c2, cn2 set to new values (ohm, farad).
+    """Parameters with families (r1, c1, cn1, ... rN, cN, cnN) set to new values (ohm, farad).
 
     Each new value is a design value at typical; the corner's shifts of rsil and cmim
     apply to it as they do to the drawn devices.
     """
     shift = parameters.devices
+    unknown = {role for role in values if not FAMILY.fullmatch(role)} | (set(values) - {e.role for e in parameters.elements})
+    if unknown:
+        raise ModelError(f"the filter has no family {', '.join(sorted(unknown))}")
     elements = []
     for element in parameters.elements:
         if element.role in values:
@@ -385,24 +499,34 @@ def design_values(parameters):
     """The drawn value of each family at typical, from the corner's devices and shifts."""
     found = {}
     for element in parameters.elements:
-        if element.role in ("r1", "r2", "c1", "cn1", "c2", "cn2"):
+        if FAMILY.fullmatch(element.role):
             factor = parameters.devices["rsil_shift"] if element.kind == "r" else parameters.devices["cmim_shift"]
             found.setdefault(element.role, []).append(element.value / factor)
-    missing = {"r1", "r2", "c1", "cn1", "c2", "cn2"} - set(found)
+    missing = set(families(check_filter(parameters.elements))) - set(found)
     if missing:
         raise ModelError(f"the filter has no {', '.join(sorted(missing))}")
     return {role: float(np.mean(values)) for role, values in found.items()}
 
 
 def segment_inductance(parameters):
-    """The segment L of each stage's outer branches, (stage 1, stage 2), henry."""
-    stage = {}
+    """The excess series L of each stage's outer branches over its inner ones, [stage 1, ...], henry.
+
+    The L of each family of segments is shared among the branches of its capacitors, so a
+    branch may hold its L in several pieces.
+    """
+    stages = check_filter(parameters.elements)
+    total, branches = {}, {}
     for element in parameters.elements:
-        if element.kind == "l":
-            stage.setdefault(element.role, []).append(element.value)
-    if set(stage) != {"segment1", "segment2"}:
-        raise ModelError("the filter does not hold segments of both stages")
-    return float(np.mean(stage["segment1"])), float(np.mean(stage["segment2"]))
+        total[element.role] = total.get(element.role, 0.0) + element.value
+        branches[element.role] = branches.get(element.role, 0) + 1
+    excess = []
+    for stage in range(1, stages + 1):
+        if f"segment{stage}" not in total:
+            raise ModelError(f"the filter holds no segment in stage {stage}")
+        outer = total[f"segment{stage}"] / branches[f"cn{stage}"]
+        inner = total.get(f"inner_segment{stage}", 0.0) / branches[f"c{stage}"]
+        excess.append(outer - inner)
+    return excess
 
 
 # parameter file

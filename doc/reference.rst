@@ -258,7 +258,7 @@ with its small-signal gain row (g_p, g_n) and its compression k, the ratio of it
    * - wiring capacitance and segment L
      - the core's netlist as it is simulated
    * - Z_s and v_open
-     - lo_input and lo_bias as placed in ``ip/cauquad.spice``, outputs open: AC with a current into each output over 57 to 64 GHz in 0.5 GHz steps, and transients at 57, 60.5 and 64 GHz with the LO at -5 dBm (v_open is interpolated between them by magnitude and phase)
+     - lo_input and lo_bias as placed in the top level, outputs open: AC with a current into each output over 57 to 64 GHz in 0.5 GHz steps, and transients at 57, 60.5 and 64 GHz with the LO at -5 dBm (v_open is interpolated between them by magnitude and phase)
    * - buffer input admittance and gain row
      - both lo_buffers and lo_bias as placed, each with a mixer quad, driven at each input in turn by AC over the same grid
    * - compression k
@@ -266,9 +266,35 @@ with its small-signal gain row (g_p, g_n) and its compression k, the ratio of it
    * - noise
      - .noise of each buffer with its inputs held, and of lo_input at its open outputs, at 60.5 GHz
    * - mismatch of R and C
-     - 200 copies of each core device size in one run of the kit's mismatch libraries
+     - 200 copies of each core device size under the kit's mismatch libraries, each size in a run of its own seed
    * - mismatch of the buffers (yield only)
      - the buffer deck under the kit's mismatch libraries with 30 seeds: each buffer's input capacitance at in_p and in_n (AC), gain and phase (transient), taken from the Q-to-I differences and drawn with their covariance, because a larger device brings both more gain and more input load
+
+The filter may have any number of stages. Each node's stage is its distance from ``in_p`` and ``in_n`` through the filter's resistors, and its phase that of the output whose path of resistors reaches it, so the inner nets may carry any name. The families that a sweep resizes and mismatch draws on are r1, c1 and cn1 to rN, cN and cnN, where the outer capacitors cn of a stage are those whose branches carry the most segment L. The model bench, the yield and sweep benches and ``make harmonic`` take the top level's file as their one argument (default ``ip/cauquad.spice``) and find the filter there as the instance of ``ppf_core`` or ``ppf3_core``.
+
+Every block run is a plain ngspice deck in ``benches/model/``. ``cauquad/blocks.py`` replaces the marked include lines (``header.spice``, ``cells.spice``, ``top.spice`` and ``placed.spice``) by the run's header, cells netlist, top level and the top level's own instances of the blocks, sets the ``.param`` values of the run, and runs each deck in a folder of its own under the run folder. The transient step and window of every block run are set once, in ``benches/model/window.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Measures
+   * - ``input.spice``
+     - lo_input and lo_bias as placed, filter inputs open
+     - dc level, Z_s, differential noise, v_open at 57, 60.5 and 64 GHz
+   * - ``buffers.spice``
+     - both lo_buffers and lo_bias as placed, each into a mixer quad
+     - each buffer's input admittance and gain row, and its output noise with its inputs held
+   * - ``buffers_large.spice``
+     - the same, driven at each input by a level, a fundamental and a second harmonic
+     - the buffers' outputs by transient, for compression, buffer mismatch and ``make harmonic``
+   * - ``rsil.spice``, ``cmim.spice``
+     - one core device of a size (``device_w``, ``device_l``)
+     - resistance, and series and end admittance at 60.5 GHz, at the corner, at typical passives and at 27 C
+   * - ``rsil_copies.spice``, ``cmim_copies.spice``
+     - 200 copies of one size under the mismatch libraries
+     - the size's relative sigma
 
 The model's noise floor adds each core resistor's 4kT/R, the input stage's differential noise and each buffer's own output noise at 60.5 GHz, and sets it against the model's carrier. It leaves out the buffers' input noise currents.
 

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cauquad import model  # noqa: E402
-from cauquad.blocks import BlockError, run_environment, buffer_mismatch, characterize, core_netlist  # noqa: E402
+from cauquad.blocks import (BlockError, buffer_mismatch, characterize, core_netlist, filter_name,  # noqa: E402
+                            run_environment, top_path)
 
 SAMPLES = 10000
 CHUNK = 500
@@ -23,10 +24,11 @@ SEED = 2026
 LIMITS = (30.0, 27.0)
 
 
-def main():
+def main(argv):
+    top = top_path(argv)
     folder, header, netlist, corner = run_environment()
-    parameters, placed, level = characterize(folder, header, netlist, core_netlist(netlist), corner)
-    parameters.mismatch.update(buffer_mismatch(folder, header, netlist, placed, level, parameters))
+    parameters, files, level = characterize(folder, header, netlist, core_netlist(netlist, filter_name(top)), corner, top)
+    parameters.mismatch.update(buffer_mismatch(folder, files, level, parameters))
     model.save(parameters, folder / "model_parameters.json")
     parameters = model.load(folder / "model_parameters.json")
 
@@ -63,7 +65,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (KeyError, OSError, ValueError, BlockError) as error:
         print(f"error: yield: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from cauquad.blocks import (GRID, BlockError, check_grid, interpolate, placement, read_ac, read_printed, seeded_header,
-                            typical_header)
+from cauquad.blocks import (DECKS, GRID, BlockError, block_settle, check_grid, fill, interpolate, placed_blocks, placement,
+                            read_ac, read_printed, seeded_header, typical_header)
 
 from test_interconnect import ROOT
 
@@ -39,6 +39,45 @@ def test_a_top_level_without_the_filter_fails(tmp_path):
     top.write_text("\n".join(line for line in TOP.read_text().splitlines() if "ppf_core" not in line) + "\n")
     with pytest.raises(BlockError, match="0 instances of ppf_core"):
         placement(top)
+
+
+def test_the_three_stage_top_places_ppf3_core(tmp_path):
+    top = tmp_path / "cauquad3.spice"
+    top.write_text(TOP.read_text().replace("subckt cauquad ", "subckt cauquad3 ").replace("ends cauquad", "ends cauquad3")
+                   .replace("gnd ppf_core", "gnd ppf3_core"))
+    _, nets, roles = placement(top)
+    assert roles["filter"][2] == "ppf3_core" and roles["input"][0] == "xinput"
+    text = placed_blocks(tmp_path, top).read_text()
+    assert ".subckt placed_input vcc gnd iref lo_p lo_n drive_p drive_n" in text
+    assert "xbuf_q vcc gnd ppf_q_p ppf_q_n vb_buf vtail lo_q_p lo_q_n lo_buffer" in text and "ppf3_core" not in text
+
+
+def test_a_top_level_with_two_filters_fails(tmp_path):
+    top = tmp_path / "cauquad.spice"
+    top.write_text(TOP.read_text().replace("xbias", "xppf2 drive_p drive_n a b c d gnd ppf3_core\nxbias"))
+    with pytest.raises(BlockError, match="2 instances of ppf_core or ppf3_core"):
+        placement(top)
+
+
+def test_a_deck_is_filled_with_the_run_files_and_its_parameters(tmp_path):
+    files = {"header.spice": tmp_path / "header.spice", "cells.spice": tmp_path / "cells.spice",
+             "top.spice": TOP, "placed.spice": tmp_path / "placed.spice"}
+    text = fill(DECKS / "buffers.spice", files, {"level": 0.4429514, "drive_n": "1"})
+    assert f".include {tmp_path / 'header.spice'}\n" in text and f".include {TOP}\n" in text
+    assert f".include {(DECKS.parent / 'mixer_load.spice').resolve()}\n" in text
+    assert ".param level=0.442951 drive_p=0 drive_n=1" in text
+    assert text.splitlines()[0].startswith("cauquad model block run") and text.rstrip().endswith(".end")
+    with pytest.raises(BlockError, match="level_q_n"):
+        fill(DECKS / "buffers.spice", files, {"level_q_n": 0.4})
+    with pytest.raises(BlockError, match="placed.spice"):
+        fill(DECKS / "rsil.spice", files)
+
+
+def test_the_block_runs_take_their_window_from_one_deck():
+    assert block_settle() == pytest.approx(1.2e-9)
+    for deck in DECKS.glob("*.spice"):
+        text = deck.read_text()
+        assert "tran " not in text or "tran $&block_step $&block_stop" in text, deck.name
 
 
 def test_seeded_header_takes_the_mismatch_libraries(tmp_path):

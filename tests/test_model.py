@@ -16,30 +16,41 @@ FREQUENCIES = np.linspace(30e9, 100e9, 141)
 SIGMA_FREE = {"elements": {}, "buffer_input_capacitance_f": [0.0, 0.0], "buffer_gain": 0.0, "buffer_phase_rad": 0.0}
 
 
-def stage_one(r1, c1, outer=None):
-    """Stage 1 as the core wires it; outer = (L, Cn) puts the outer branches behind segments."""
+FIRST = ("m0", "m1", "m2", "m3")
+SECOND = ("n0", "n1", "n2", "n3")
+
+
+def stage(number, before, after, resistance, capacitance, outer=None):
+    """One stage as the core wires it, from the nodes before it to its own, each in phase order.
+
+    outer = (L, Cn) puts the outer branches, those of phases 0 and 2, behind segments.
+    """
     elements = []
-    for node, (resistor_from, capacitor_from) in model.TOPOLOGY.items():
-        if not node.startswith("m"):
-            continue
-        elements.append(Element(f"r_{node}", "r", resistor_from, node, r1, "r1"))
-        if node in ("m0", "m2") and outer:
-            inductance, capacitance = outer
-            elements.append(Element(f"l_{node}", "l", capacitor_from, f"segment_{node}", inductance, "segment1"))
-            elements.append(Element(f"c_{node}", "c", node, f"segment_{node}", capacitance, "cn1"))
+    for phase, node in enumerate(after):
+        resistor_from, capacitor_from = before[phase], before[(phase - 1) % 4]
+        elements.append(Element(f"r_{node}", "r", resistor_from, node, resistance, f"r{number}"))
+        if phase in (0, 2) and outer:
+            inductance, value = outer
+            elements.append(Element(f"l_{node}", "l", capacitor_from, f"segment_{node}", inductance, f"segment{number}"))
+            elements.append(Element(f"c_{node}", "c", node, f"segment_{node}", value, f"cn{number}"))
         else:
-            elements.append(Element(f"c_{node}", "c", node, capacitor_from, c1, "cn1" if node in ("m0", "m2") else "c1"))
+            family = f"cn{number}" if phase in (0, 2) else f"c{number}"
+            elements.append(Element(f"c_{node}", "c", node, capacitor_from, capacitance, family))
     return elements
+
+
+def stage_one(r1, c1, outer=None):
+    return stage(1, model.INPUT_PHASES, FIRST, r1, c1, outer)
 
 
 def stage_two(r2, c2):
-    elements = []
-    for node, (resistor_from, capacitor_from) in model.TOPOLOGY.items():
-        if node.startswith("m"):
-            continue
-        elements.append(Element(f"r_{node}", "r", resistor_from, node, r2, "r2"))
-        elements.append(Element(f"c_{node}", "c", node, capacitor_from, c2, "cn2" if node.startswith("i") else "c2"))
-    return elements
+    return stage(2, FIRST, model.OUTPUT_PHASES, r2, c2)
+
+
+def textbook_db(poles, frequencies=FREQUENCIES):
+    """The image rejection of ideal unloaded stages at those poles, the sum of each stage's own."""
+    with np.errstate(divide="ignore"):
+        return sum(20 * np.log10(np.abs(1 + frequencies / f) / np.abs(1 - frequencies / f)) for f in poles)
 
 
 def ideal(elements, frequencies=FREQUENCIES):
@@ -89,12 +100,31 @@ def test_two_stages_multiply_their_rejection():
     parameters = ideal(stage_one(r1, pole(r1, 44e9)) + stage_two(r2, pole(r2, 80e9)))
     i_output, q_output = model.solve(parameters)
     irr = model.irr_db(i_output, q_output)[0]
-    with np.errstate(divide="ignore"):
-        product = sum(20 * np.log10(np.abs(1 + FREQUENCIES / f) / np.abs(1 - FREQUENCIES / f)) for f in (44e9, 80e9))
+    product = textbook_db((44e9, 80e9))
     finite = np.isfinite(product) & (product < 90)
     assert irr[finite] == pytest.approx(product[finite], abs=0.05)
     # each stage's pole is a null of the image
     assert np.all(model.irr_db(*model.solve(parameters, [44e9, 80e9]))[0] > 80)
+
+
+def test_three_stages_multiply_their_rejection():
+    # each stage at a hundred times the impedance of the one before
+    r1, r2, r3 = 80.0, 8000.0, 800000.0
+    elements = (stage(1, model.INPUT_PHASES, FIRST, r1, pole(r1, 41e9)) + stage(2, FIRST, SECOND, r2, pole(r2, 59.5e9))
+                + stage(3, SECOND, model.OUTPUT_PHASES, r3, pole(r3, 88e9)))
+    assert model.check_filter(elements) == 3
+    parameters = ideal(elements)
+    irr = model.irr_db(*model.solve(parameters))[0]
+    product = textbook_db((41e9, 59.5e9, 88e9))
+    finite = np.isfinite(product) & (product < 90)
+    assert np.count_nonzero(finite) > 50
+    assert irr[finite] == pytest.approx(product[finite], abs=0.05)
+    # two stages alone reject less, by the third stage's own share
+    two = ideal(stage(1, model.INPUT_PHASES, FIRST, r1, pole(r1, 41e9)) + stage(2, FIRST, model.OUTPUT_PHASES, r2, pole(r2, 59.5e9)))
+    centre = np.argmin(np.abs(FREQUENCIES - 50e9))
+    third = textbook_db((88e9,))[centre]
+    assert irr[centre] - model.irr_db(*model.solve(two))[0, centre] == pytest.approx(third, abs=0.05)
+    assert np.all(model.irr_db(*model.solve(parameters, [41e9, 59.5e9, 88e9]))[0] > 80)
 
 
 def test_outer_branch_with_its_inductance_equals_the_plain_capacitor_at_omega_k():
@@ -239,3 +269,65 @@ def test_core_with_an_unknown_device_fails(tmp_path):
     path.write_text(CASE.read_text().replace("X17 m3 q_n gnd rsil", "X17 m3 q_n gnd rppd"))
     with pytest.raises(BlockError, match="rppd"):
         core_devices(path)
+
+
+def core_values(devices):
+    return {(name, w, l): (90.0 if name == "rsil" else w * l * 1.5e-3, 0.5e-15) for _, name, _, w, l in devices}
+
+
+def test_three_stage_core_takes_its_stages_from_the_nets_not_the_names(tmp_path):
+    case = ROOT / "tests" / "cases" / "ppf3_core_inserted.spice"
+    devices, plain = core_devices(case, "ppf3_core")
+    elements = core_elements(devices, plain, core_values(devices))
+    roles = [element.role for element in elements]
+    counts = {role: roles.count(role) for role in set(roles)}
+    expected = {"body": 24, "wire": 2}
+    for stage in (1, 2, 3):
+        expected.update({f"r{stage}": 4, f"c{stage}": 2, f"cn{stage}": 2, f"segment{stage}": 2})
+    assert counts == expected
+    assert model.check_filter(elements) == 3
+    outputs = {element.name for element in elements if element.role == "r3"}
+    assert outputs == {"x1", "x13", "x19", "x24"}
+
+    # the stage-1 and stage-2 nodes under each other's names
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(case.read_text().replace(" m", " tmp").replace(" n", " m").replace(" tmp", " n"))
+    devices, plain = core_devices(swapped, "ppf3_core")
+    assert [element.role for element in core_elements(devices, plain, core_values(devices))] == roles
+
+
+def test_inner_branch_inductance_leaves_the_outer_capacitors_and_counts_as_excess(tmp_path):
+    # the inner capacitors of stage 1 behind 1 pH of their own wiring
+    path = tmp_path / "core.spice"
+    text = CASE.read_text().replace("X7 m3 in_n cap_cmim", "X7 m3 segment_xc1d cap_cmim")
+    text = text.replace("X8 m1 in_p cap_cmim", "X8 m1 segment_xc1b cap_cmim")
+    text = text.replace(".ends", "lsegment_xc1b in_p segment_xc1b 1e-12\nlsegment_xc1d in_n segment_xc1d 1e-12\n.ends")
+    path.write_text(text)
+    devices, plain = core_devices(path)
+    elements = core_elements(devices, plain, core_values(devices))
+    families = {element.name: element.role for element in elements if element.kind in ("c", "l") and element.role != "wire"}
+    assert families["x2"] == families["x6"] == "cn1" and families["x7"] == families["x8"] == "c1"
+    assert families["lsegment_xc1b"] == "inner_segment1" and families["lsegment_xc1a"] == "segment1"
+    excess = model.segment_inductance(ideal(elements))
+    assert excess == pytest.approx([4.3371e-12 - 1e-12, 9.5677e-12])
+
+
+def test_a_family_beyond_the_stage_count_or_a_stray_resistor_is_caught():
+    elements = two_stage()
+    extra = elements + [Element("c_extra", "c", "i_p", "q_p", 1e-15, "c3")]
+    with pytest.raises(ModelError, match="family c3, which a 2-stage filter does not have"):
+        model.check_filter(extra)
+    stray = elements + [Element("r_extra", "r", "m0", "m1", 80.0, "r1")]
+    with pytest.raises(ModelError, match="takes its resistor from"):
+        model.check_filter(stray)
+    with pytest.raises(ModelError, match="no family c3"):
+        model.resized(ideal(elements), {"c3": 1e-15})
+
+
+def test_outputs_at_unequal_depths_fail():
+    # i_p and i_n one stage deeper than q_p and q_n
+    elements = [e for e in two_stage() if e.name not in ("r_i_p", "r_i_n")]
+    elements += [Element("r_i_p", "r", "deep_0", "i_p", 95.0, "r2"), Element("r_deep_0", "r", "m0", "deep_0", 95.0, "r2"),
+                 Element("r_i_n", "r", "deep_2", "i_n", 95.0, "r2"), Element("r_deep_2", "r", "m2", "deep_2", 95.0, "r2")]
+    with pytest.raises(ModelError, match=r"outputs lie \[2, 3\] stages from the inputs"):
+        model.check_filter(elements)
