@@ -272,6 +272,9 @@ with its small-signal gain row (g_p, g_n) and its compression k, the ratio of it
 
 The filter may have any number of stages. Each node's stage is its distance from ``in_p`` and ``in_n`` through the filter's resistors, and its phase that of the output whose path of resistors reaches it, so the inner nets may carry any name. The families that a sweep resizes and mismatch draws on are r1, c1 and cn1 to rN, cN and cnN, where the outer capacitors cn of a stage are those whose branches carry the most segment L. The model bench, the yield and sweep benches and ``make harmonic`` take the top level's file as their one argument (default ``ip/cauquad.spice``) and find the filter there as the instance of ``ppf_core`` or ``ppf3_core``.
 
+Block decks
+~~~~~~~~~~~
+
 Every block run is a plain ngspice deck in ``benches/model/``. ``cauquad/blocks.py`` replaces the marked include lines (``header.spice``, ``cells.spice``, ``top.spice`` and ``placed.spice``) by the run's header, cells netlist, top level and the top level's own instances of the blocks, sets the ``.param`` values of the run, and runs each deck in a folder of its own under the run folder. The transient step and window of every block run are set once, in ``benches/model/window.spice``.
 
 .. list-table::
@@ -295,6 +298,9 @@ Every block run is a plain ngspice deck in ``benches/model/``. ``cauquad/blocks.
    * - ``rsil_copies.spice``, ``cmim_copies.spice``
      - 200 copies of one size under the mismatch libraries
      - the size's relative sigma
+
+Noise and what the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's noise floor adds each core resistor's 4kT/R, the input stage's differential noise and each buffer's own output noise at 60.5 GHz, and sets it against the model's carrier. It leaves out the buffers' input noise currents.
 
