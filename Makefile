@@ -105,11 +105,12 @@ resistor-noise:
 	$(SIGNOFF) sim runs/extra.toml resistor_noise --corner tt,slow_cold,fast_hot --out build/resistor_noise
 
 # stage capacitors and compensation frequencies on the drawn core's parasitics, outside CI
-FILTER_POINTS ?= 45.3,19.91,75,60 43,19.91,75,60 47.5,19.91,75,60 45.3,19,75,60 45.3,21,75,60 45.3,19.91,65,60 45.3,19.91,75,50
+FILTER_POINTS ?= 45.3,19.91,75,60 45.3,19.91,60.5,60.5 45.3,19.91,65,60 45.3,19.91,85,60 45.3,19.91,75,50 \
+  45.3,19.91,75,70 43,19.91,75,60 45.3,19,75,60
 sweep-filter: netlists
 	$(PYTHON) runs/filter_sweep.py $(FILTER_POINTS)
 
-# the lowest IRR with more L in the crossing segments than the bars alone give, outside CI
+# the lowest IRR with more L in the outer branches than the drawn paths give, outside CI
 SEGMENT_POINTS ?= 3,6 6,12
 segment-margin: netlists
 	$(PYTHON) runs/segment_margin.py $(SEGMENT_POINTS)

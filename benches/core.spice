@@ -1,5 +1,6 @@
 cauquad drawn filter core at 60.5 GHz, between the transistor input stage and buffers
-* the core is the extracted netlist with its segment inductors, which benches/core.py includes
+* the core is the extracted netlist with its branch inductors, which benches/core.py includes, in the
+* top level that the configuration places
 .param f_lo=60.5e9 lo_amp=0.2515 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=0
 .include harness.spice
 

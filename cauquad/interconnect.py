@@ -50,8 +50,8 @@ BRANCH_PREFIX = "lbranch_"
 # outer capacitor: (the inner capacitor of its stage, compensation frequency), for each core
 CORES = {
     "ppf_core": {
-        "xc1a": ("xc1b", 75e9), "xc1c": ("xc1d", 75e9),
-        "xc2a": ("xc2b", 60e9), "xc2c": ("xc2d", 60e9),
+        "xc1a": ("xc1b", 85e9), "xc1c": ("xc1d", 85e9),
+        "xc2a": ("xc2b", 70e9), "xc2c": ("xc2d", 70e9),
     },
     "ppf3_core": {
         "xc1a": ("xc1b", 60.5e9), "xc1c": ("xc1d", 60.5e9),

@@ -43,15 +43,86 @@ so that the branch reactance equals that of C at the compensation frequency of t
 
 **Output buffers** (``ip/lo_buffer.spice``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The loads are the 182 pH coil shunted by 113 ohm of rppd, about 93 ohm a side with the pair, for a loaded Q near 1.3, which bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
 
-Layout of the filter core
--------------------------
+Layout of the filter cores
+--------------------------
 
-The capacitors stand in one row and the resistors in one row above it, each with a dummy at both ends, mirrored about the I/Q axis; the core is 63.4 x 41.4 um. Every port is labelled on metal in the top cell. The four crossing segments are straight 3 um TopMetal2 bars, each named by a text on an exchange layer. ``cauquad/interconnect.py`` reads each bar from the GDS, takes the thickness of TopMetal2 from the kit's typical layer stack, computes L by Grover's straight-bar formula, and inserts it in series at the plate of its Cn in the extracted netlist (``make netlists``). ``make check-segments`` holds each Cn of ``ip/ppf_core.spice`` to the L of its bar and each L to 10 pH. The legs that join each bar to its plates are not in the L (see the design review, finding 21, and ``make segment-margin``). ``signoff/ppf_core.toml`` checks DRC, LVS and the extraction, and runs ``core_irr``. The note on the filter core layout gives the floorplan and the extracted wiring.
+Both cores are drawn by ``layout/ppf_core.py``, which reads the stage count, every device size and the net of every plate from the schematic named on its command line (``ip/ppf_core.spice`` or ``ip/ppf3_core.spice``) and writes ``build/gds/CORE.gds``. The capacitors stand in one row and the resistors in one row above it, with a channel of Metal3 tracks between them and a dummy at each end of both rows. Each n-side device is the mirror image of its p-side twin about the I/Q axis, and every port is labelled on Metal3 in the top cell. The column order of each stage count is a table in the script. The two-stage core is 45.1 x 37.0 um and the three-stage core 79.9 x 47.2 um.
+
+Each net meets its capacitors at one plate, its hub, where its strap to the channel lands: the inputs at the input plates of the stage-1 inner capacitors, each inner capacitor's output at its own output plate, and an outer capacitor's output at the input plate of the next stage's inner capacitor, which stands in the neighbouring column. Every inner branch therefore has an empty path. An outer branch's path runs from the hub on the far side of the axis to its own plate along a straight TopMetal2 bar, and, where its output joins the next stage, on through the joint between the two plates. A crossing between two top plates runs over the row and drops onto each plate's TopMetal1 through TopVia2 alone. Any other crossing runs beside the row, above it for a p-side receiver and below it for an n-side one, and reaches a bottom plate through a Metal5 tab, TopVia1, a TopMetal1 pad and TopVia2.
+
+``cauquad/interconnect.py`` reads every branch's path from the GDS. The layout marks each straight piece on the exchange layer 190/0, which neither Magic nor the DRC deck reads: a metal piece by a path along its centre line from end to end, via centre to via centre, at its drawn width, and a via by a box over its cuts. A text ``branch CAPACITOR NET LAYER`` on 190/25 sits at the centre of each marker, and ``hub CAPACITOR NET`` names each capacitor whose plates are hubs. The reader refuses a layer that the kit's layer stack lacks, a metal piece that is not straight or not covered by its metal, a via box that its cuts do not fill, and pieces of one net that do not join.
+
+Each piece is a straight bar, and its L is Grover's formula for a bar far from its return path (F. W. Grover, "Inductance Calculations", the chapter on straight conductors), with l, w and t in metres:
+
+.. math::
+
+   L = \frac{\mu_0}{2\pi} \, l \left[ \ln \frac{2 l}{w + t} + 0.50049 + \frac{w + t}{3 l} \right]
+
+A branch's L is the sum over its pieces. Mutual inductance between pieces, the TopMetal1 and Vmim cuts that spread the current over a top plate, and the plates themselves are not counted. The dimensions come from the kit's typical layer stack (``sg13g2_typ.itf``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - l
+     - w
+     - t
+   * - TopMetal2, TopMetal1 or Metal5
+     - length of its centre line
+     - drawn width
+     - 3.0, 2.0 or 0.49 um
+   * - TopVia2
+     - 2.80 um, the oxide between TopMetal1 and TopMetal2
+     - the outline of its cuts
+     - the outline of its cuts
+   * - TopVia1
+     - 0.85 um, the oxide between Metal5 and TopMetal1
+     - the outline of its cuts
+     - the outline of its cuts
+
+The pieces on both sides of a capacitor are in series with it, so ``make netlists`` inserts their sum in series at the capacitor's input plate of the extracted netlist, as ``lsegment_NAME`` for an outer branch and ``lbranch_NAME`` for an inner branch with a path. Each outer capacitor is shrunk for its excess over the inner branch of its stage:
+
+.. math::
+
+   C_n = \frac{C}{1 + \omega_k^2 (L_{outer} - L_{inner}) C}
+
+``make check-segments`` holds every branch to 10 pH and every Cn to its excess within 1 pH, which is about two 5 nm steps of a plate side.
+
+.. list-table:: Drawn branch inductance (``make check-segments``)
+   :header-rows: 1
+
+   * - Core
+     - Stage
+     - Outer branch (crossing)
+     - Inner branch
+     - Cn
+   * - ppf_core
+     - 1
+     - 9.65 pH: 11.2 um bar beside the row, Metal5 tabs, TopVia1 and TopVia2 at each end, joint to xc2b
+     - hub
+     - 40.3 fF for C1 = 45.3 fF at 85 GHz
+   * - ppf_core
+     - 2
+     - 5.85 pH: 9.4 um bar over the row, TopVia2 at each end
+     - hub
+     - 19.5 fF for C2 = 19.9 fF at 70 GHz
+   * - ppf3_core
+     - 1, 2, 3
+     - 21.3, 24.9 and 20.7 pH
+     - hub
+     - sized at 60.5 GHz
+
+The three-stage core misses the 10 pH bound: with three crossings whose ends all want the columns beside the axis, one row puts at least three columns under some bar (see the note on the three-stage branch inductance). ``signoff/ppf_core.toml`` and ``signoff/ppf3_core.toml`` check DRC, LVS and the extraction, and run ``core_irr`` on each core in its own top level. The note on the filter core layout gives the floorplan and the extracted wiring.
 
 .. figure:: ppf_core_layout.png
    :width: 60%
 
-   The drawn core: capacitor row below, resistor row above, the crossing bars in TopMetal2 (magenta). Generated by ``make layout-png`` from the built GDS.
+   The two-stage core: capacitor row below, resistor row above, the crossing bars in TopMetal2 (magenta). Generated by ``make layout-png`` from the built GDS.
+
+.. figure:: ppf3_core_layout.png
+   :width: 80%
+
+   The three-stage core, from the same script.
 
 Bias
 ----

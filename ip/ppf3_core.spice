@@ -14,8 +14,8 @@ xr1d m3 in_n gnd rsil w=1u l=13.26u
 xc1b m1 in_p cap_cmim w=3.7u l=6.845u
 xc1d m3 in_n cap_cmim w=3.7u l=6.845u
 * outer branches: placeholder
-xc1a m0 in_n cap_cmim w=3.0u l=7.615u
-xc1c m2 in_p cap_cmim w=3.0u l=7.615u
+xc1a m0 in_n cap_cmim w=3.0u l=7.52u
+xc1c m2 in_p cap_cmim w=3.0u l=7.52u
 
 * stage 2, pole 59.5 GHz
 xr2a n0 m0 gnd rsil w=1u l=13.26u
@@ -26,8 +26,8 @@ xr2d n3 m3 gnd rsil w=1u l=13.26u
 xc2b m0 n1 cap_cmim w=3.7u l=4.7u
 xc2d m2 n3 cap_cmim w=3.7u l=4.7u
 * outer branches: placeholder
-xc2a m3 n0 cap_cmim w=2.0u l=7.94u
-xc2c m1 n2 cap_cmim w=2.0u l=7.94u
+xc2a m3 n0 cap_cmim w=2.0u l=7.87u
+xc2c m1 n2 cap_cmim w=2.0u l=7.87u
 
 * stage 3, pole 88 GHz
 xr3a i_p n0 gnd rsil w=1u l=13.26u
@@ -38,8 +38,8 @@ xr3d q_n n3 gnd rsil w=1u l=13.26u
 xc3b q_p n0 cap_cmim w=3.7u l=3.16u
 xc3d q_n n2 cap_cmim w=3.7u l=3.16u
 * outer branches: placeholder
-xc3a i_p n3 cap_cmim w=3.7u l=3.005u
-xc3c i_n n1 cap_cmim w=3.7u l=3.005u
+xc3a i_p n3 cap_cmim w=3.7u l=2.995u
+xc3c i_n n1 cap_cmim w=3.7u l=2.995u
 
 * dummies at the row ends, each the size of its neighbour
 xrd1 gnd gnd gnd rsil w=1u l=13.26u

@@ -1,7 +1,9 @@
-"""Writes doc/ppf_core_layout.png, a picture of the drawn filter core, from build/gds/ppf_core.gds.
+"""Writes doc/CORE_layout.png, a picture of a drawn filter core, from build/gds/CORE.gds.
 
 The PNG is a generated file, committed for the reference manual; make layout-png remakes it.
 Layers are drawn in the kit's layer order with plain colours, without the kit's layer properties.
+
+Usage: python3 layout/plot.py {ppf_core|ppf3_core}
 """
 
 import sys
@@ -11,8 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "ppf_core.gds"
-PNG = ROOT / "doc" / "ppf_core_layout.png"
+CORES = ("ppf_core", "ppf3_core")
 # (layer, datatype): (name, fill colour, frame colour, dither pattern)
 LAYERS = {
     (24, 0): ("RES/rsil marker", 0x808080, 0x808080, 1),
@@ -28,11 +29,15 @@ LAYERS = {
 }
 
 
-def main():
-    if not GDS.exists():
-        raise SystemExit(f"{GDS}: not built; run make gds")
+def main(argv):
+    if len(argv) != 2 or argv[1] not in CORES:
+        raise SystemExit(__doc__.strip().splitlines()[-1])
+    gds = ROOT / "build" / "gds" / f"{argv[1]}.gds"
+    png = ROOT / "doc" / f"{argv[1]}_layout.png"
+    if not gds.exists():
+        raise SystemExit(f"{gds}: not built; run make gds")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.clear_layers()
     for (layer, datatype), (name, fill, frame, dither) in LAYERS.items():
         props = lay.LayerPropertiesNode()
@@ -47,10 +52,10 @@ def main():
     view.set_config("text-visible", "true")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(PNG), 900, 600)
-    print(f"wrote {PNG}")
+    view.save_image(str(png), 900, 600)
+    print(f"wrote {png}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -64,6 +64,11 @@ def snap(value):
     return math.copysign(round(abs(value) / GRID) * GRID, value)
 
 
+def up(value):
+    """Round a clearance up to the drawing grid."""
+    return math.ceil(round(value / GRID, 6)) * GRID
+
+
 class SchematicError(ValueError):
     pass
 
@@ -280,16 +285,60 @@ def build(path):
     capacitors = layout_plan.capacitors
     core = Core(name)
 
-    # columns from the axis outwards
-    edge = AXIS_GAP / 2
-    for device in layout_plan.columns:
+    # TopMetal1 beside the row: a pad where a bar beside the row meets a bottom plate, and a stack
+    # where the top plate is the hub of its net; the gaps keep these apart from the next column's
+    pads = {"top": set(), "bottom": set()}
+    for source, receiver, net in layout_plan.crossings:
+        edge_name = "top" if stage_of(receiver)[1] == "a" else "bottom"
+        for device in (source, receiver):
+            if capacitors[device].plate(net) == "bottom":
+                pads[edge_name].add(device)
+    stacked = {device for device, plate_net in layout_plan.hubs.values() if capacitors[device].plate(plate_net) == "top"}
+
+    def beside(device, edge_name):
+        """(kind, from, to) of the TopMetal1 beside the row, measured outwards from the column's inner edge."""
+        width = capacitors[device].w + 2 * MIM_ENCLOSURE
+        plate = max(capacitors[device].w, TM1_WIDTH)
+        found = [("plate", (width - plate) / 2 - 0.04, (width + plate) / 2 + 0.04)]
+        padded = device in pads[edge_name]
+        if padded:
+            found.append(("pad", TAB_WIDTH / 2 - PAD / 2, TAB_WIDTH / 2 + PAD / 2))
+        if edge_name == "top" and device in stacked:
+            reach = TAB_WIDTH / 2 + PAD / 2 + TM1_SPACE + TM1_WIDTH if padded else found[0][2]
+            found.append(("stack", reach - TM1_WIDTH, reach))
+        return found
+
+    def clearance(inner, outer, axis=False):
+        """The gap that keeps the TopMetal1 of two neighbouring columns apart; pads clear the plates by height."""
+        needed = 0.0
+        for edge_name in ("top", "bottom"):
+            for kind, low, high in beside(inner, edge_name):
+                for other, other_low, _ in beside(outer, edge_name):
+                    if {kind, other} in ({"plate", "pad"}, {"plate"}):
+                        continue
+                    facing = -low if axis else high - (capacitors[inner].w + 2 * MIM_ENCLOSURE)
+                    needed = max(needed, TM1_SPACE + 2 * GRID + facing - other_low)
+        return needed
+
+    # columns from the axis outwards; a strip between the two middle columns widens the gap there
+    first, first_twin = layout_plan.columns[0], twin(layout_plan.columns[0])
+    nets = {capacitors[first].bottom, capacitors[first_twin].bottom}
+    axis = max(AXIS_GAP, clearance(first, first_twin, axis=True))
+    if len(nets) == 2 and nets != {"in_p", "in_n"}:
+        axis = max(axis, 2 * METAL5_SPACE + SHIELD_WIDTH + GRID)
+    edge = up(axis / 2)
+    for index, device in enumerate(layout_plan.columns):
         for side, sign in ((device, -1), (twin(device), 1)):
             capacitor = capacitors[side]
             capacitor.sign = sign
             capacitor.centre = sign * (edge + capacitor.half)
         if capacitors[device].w != capacitors[twin(device)].w:
             raise SchematicError(f"{device} and {twin(device)} differ in width, so the halves are not mirror images")
-        edge += 2 * capacitors[device].half + GAP
+        gap = GAP
+        if index + 1 < len(layout_plan.columns):
+            after = layout_plan.columns[index + 1]
+            gap = max(GAP, clearance(device, after), clearance(twin(device), twin(after)))
+        edge += 2 * capacitors[device].half + up(gap)
 
     # capacitors, with the PCell's own TopMetal1
     tm1 = core.layout.layer(*LAYERS["TopMetal1"])
@@ -322,7 +371,7 @@ def build(path):
     over_top = (1 + OVER_WIDTH + (len(over) - 1) * (OVER_WIDTH + TM2_SPACE)) if over else 0.0
     # a pad must clear the TopMetal1 of the top plates, and its bar the bars over the row
     pad_reach = TV2 / 2 + TV2_ENCLOSURE + (via_count(NEAR_WIDTH) - 1) * (TV2 + TV2_SPACE) / 2
-    first = max(metal1_top + TM1_SPACE + pad_reach + GRID, over_top + TM2_SPACE + NEAR_WIDTH / 2 if over else 0.0,
+    first = max(metal1_top + TM1_SPACE + pad_reach + 2 * GRID, over_top + TM2_SPACE + NEAR_WIDTH / 2 if over else 0.0,
                 metal5_top + pad_reach)
     for index, stage in enumerate(near):
         level[stage] = ("near", first + index * (NEAR_WIDTH + TM2_SPACE), NEAR_WIDTH)

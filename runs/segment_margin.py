@@ -1,10 +1,9 @@
-"""The whole circuit with more inductance in the crossing segments than the drawn bars give.
+"""The whole circuit with more inductance in the outer branches than the drawn paths give.
 
-The inserted netlist (build/netlists/ppf_core_lc.spice) carries the L of each TopMetal2 bar
-alone. The legs that join a bar to its plates (TopMetal1 tabs and Metal5 strips) are not in it.
-Each point adds a fixed L to the segments of stage 1 and of stage 2, with every Cn left as
-drawn, and runs quad at the corners of signoff/cauquad.toml, printing the lowest IRR over
-the band at each.
+The inserted netlist (build/netlists/ppf_core_lc.spice) carries the L of each outer branch's
+drawn path, bar, legs and vias. Each point adds a fixed L to the outer branches of stage 1
+and of stage 2, with every Cn left as drawn, and runs quad at the corners of
+signoff/cauquad.toml, printing the lowest IRR over the band at each.
 
 Usage: python3 runs/segment_margin.py EXTRA1,EXTRA2 [...], in pH, after make netlists.
 """
