@@ -50,23 +50,46 @@ The extraction of the two-stage core (`make netlists`) loads the nodes to ground
 |---|---|---|---|---|
 | 8.4, 8.3 | 4.7 | 5.0 to 5.1 | 1.4 | 3.1 |
 
-i_p also couples 0.7 fF to in_p and 0.6 fF to in_n, which cancel, so both outputs carry about 3 fF. The largest couplings between filter nodes are m1 to m3 (2.45 fF), where the two bars over the row run 2 um apart over xc1b and xc1d, and the inputs to m1 and m3 (in_n to m3 2.33 fF, in_p to m1 2.15 fF), across the plates of xc1b and xc1d.
+i_p also couples 0.7 fF to in_p and 0.6 fF to in_n, which cancel, so both outputs carry about 3 fF. The largest couplings between filter nodes are m1 to m3 (2.44 fF), where the two bars over the row run 2 um apart over xc1b and xc1d, and the inputs to m1 and m3 (in_n to m3 2.33 fF, in_p to m1 2.15 fF), across the plates of xc1b and xc1d.
 
-The whole circuit with the extracted core and its inductors (`signoff sim signoff/cauquad.toml quad --corner tt,slow_cold,fast_hot,slow_hotpassives --samples 0 -j 2`) gives:
+## Compensation frequencies
+
+With the legs in the L, `make sweep-filter` (`runs/filter_sweep.py`, quad at tt, slow_cold and fast_hot on the extraction, each Cn re-sized for the drawn L at each point) gave:
+
+| C1, C2 (fF) | Compensation (GHz) | tt | slow_cold | fast_hot | tt at 60.5 GHz |
+|---|---|---|---|---|---|
+| 45.3, 19.91 | 75, 60 | 32.6 | 32.6 | 32.3 | 32.6 |
+| 45.3, 19.91 | 60.5, 60.5 | 31.9 | 34.4 | 32.1 | 31.9 |
+| 45.3, 19.91 | 65, 60 | 32.1 | 33.8 | 32.2 | 32.1 |
+| 45.3, 19.91 | 85, 60 | 33.2 | 31.3 | 32.5 | 33.2 |
+| 45.3, 19.91 | 75, 50 | 32.4 | 32.9 | 32.4 | 32.4 |
+| 45.3, 19.91 | 75, 70 | 32.8 | 32.2 | 32.3 | 32.8 |
+| 45.3, 19.91 | 80, 70 | 33.1 | 31.6 | 32.3 | 33.1 |
+| 45.3, 19.91 | 85, 70 | 33.4 | 31.0 | 32.4 | 33.4 |
+| 45.3, 19.91 | 95, 60 | 33.8 | 30.2 | 32.7 | 33.8 |
+| 45.3, 19.91 | 95, 70 | 33.9 | 29.9 | 32.6 | 34.0 |
+| 43, 19.91 | 75, 60 | 34.0 | 29.7 | 32.7 | 34.2 |
+| 45.3, 19 | 75, 60 | 31.2 | 32.1 | 35.9 | 31.3 |
+
+Each figure is the lowest IRR over 57, 60.5 and 64 GHz in dB. A higher stage 1 frequency trades slow_cold at 57 GHz for tt. At 75 and 60 GHz the 30 seeds of quad60 at tt gave 26.5 dB at worst, below the 27 dB of the specification, since the nominal IRR at tt was 32.6 dB. The filter takes 85 and 70 GHz, which lifts tt by 0.8 dB and keeps 1 dB above 30 dB at slow_cold.
+
+## Whole circuit
+
+The whole circuit with the extracted core and its inductors (`signoff sim signoff/cauquad.toml quad --corner tt,slow_cold,fast_hot,slow_hotpassives --samples 0 -j 2`, and quad60 at tt with `--samples 30 -j 2`) gives:
 
 | Corner | IRR at 57, 60.5, 64 GHz | lowest IRR | least swing |
 |---|---|---|---|
-| tt | 33.2, 32.6, 32.7 dB | 32.6 dB | 467 mVpp |
-| slow_cold | 32.5, 39.2, 64.8 dB | 32.5 dB | 353 mVpp |
-| fast_hot | 39.8, 36.5, 32.4 dB | 32.4 dB | 540 mVpp |
-| slow_hotpassives | 44.5, 36.8, 31.8 dB | 31.8 dB | 304 mVpp |
+| tt | 34.2, 33.4, 33.4 dB | 33.4 dB | 469 mVpp |
+| slow_cold | 31.0, 36.4, 46.8 dB | 31.0 dB | 355 mVpp |
+| fast_hot | 39.5, 36.4, 32.4 dB | 32.4 dB | 542 mVpp |
+| slow_hotpassives | 44.1, 36.8, 32.0 dB | 32.0 dB | 305 mVpp |
 
-The drawing before this one, with only its TopMetal2 bars in the netlist, gave 33.9, 31.6, 30.5 and 30.2 dB and 302.5 mVpp at slow_hotpassives.
+The worst of the 30 seeds at 60.5 GHz is 28.1 dB, with a phase error sigma of 1.32 degrees. The drawing before this one, with only its TopMetal2 bars in the netlist, gave 33.9, 31.6, 30.5 and 30.2 dB, 302.5 mVpp at slow_hotpassives and 27.3 dB over the seeds. `signoff run signoff/ppf_core.toml` gives core_irr of 33.4, 36.4, 36.4 and 36.8 dB at tt, slow_cold, fast_hot and slow_hotpassives, with 87.3 fF of wiring in the extraction.
 
 ## Three-stage core
 
-`ip/ppf3_core.spice` is drawn by the same script in the column order xc3a, xc1b, xc2b, xc1a, xc2a, xc3b, with the plates turned stage by stage as in the two-stage core: stage 1 and stage 3 take their inputs on the bottom plates and stage 2 on the top plates, so the stage 2 bars run over the row and the stage 1 and stage 3 bars beside it, the stage 3 ones furthest out. The core is 79.9 x 47.2 um. Its branches are 21.3, 24.9 and 20.7 pH (`make check-segments`), above the 10 pH bound; see the note on the three-stage branch inductance.
+`ip/ppf3_core.spice` is drawn by the same script in the column order xc3a, xc1b, xc2b, xc1a, xc2a, xc3b, with the plates turned stage by stage as in the two-stage core: stage 1 and stage 3 take their inputs on the bottom plates and stage 2 on the top plates, so the stage 2 bars run over the row and the stage 1 and stage 3 bars beside it, the stage 3 ones furthest out. The core is 79.9 x 47.2 um. Its branches are 21.3, 24.9 and 20.7 pH (`make check-segments`), above the 10 pH bound; see the note on the three-stage branch inductance. Each Cn is sized for its drawn L at 60.5 GHz, and `signoff run signoff/ppf3_core.toml` gives core_irr of 33.1, 33.5, 32.2 and 32.4 dB at tt, slow_cold, fast_hot and slow_hotpassives.
 
 ## Fault
 
-`tests/faults/long_segment.patch` widens the gap at the axis from 0.6 to 6.0 um, which lengthens every crossing: stage 1 reaches 12.9 pH, above the bound, and stage 2 9.15 pH against the 5.9 pH that its Cn was sized for. DRC and LVS still pass on that layout, and `make check-segments` fails and names the branches.
+`tests/faults/long_segment.patch` widens the gap at the axis from 0.6 to 6.0 um, which lengthens every crossing: stage 1 reaches 12.9 pH, above the bound, and stage 2 9.15 pH against the 5.8 pH that its Cn was sized for. DRC and LVS still pass on that layout, and `make check-segments` fails and names the branches.
