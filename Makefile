@@ -8,7 +8,7 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 clean
 
 all: quad60
 
@@ -52,6 +52,19 @@ check-segments: $(GDS)
 	@status=0; for core in $(CORES); do \
 	  echo "== $$core"; $(PYTHON) -m cauquad.interconnect check ip/$$core.spice build/gds/$$core.gds || status=1; \
 	done; exit $$status
+
+# the three-stage variant's configuration, kept outside signoff/, at the four corners, outside CI
+VARIANT3_BENCHES ?= quad quad60 kick model
+variant3: netlists
+	$(SIGNOFF) sim runs/cauquad3.toml $(VARIANT3_BENCHES) --corner tt,slow_cold,fast_hot,slow_hotpassives \
+	  --samples 0 -j 4 --out build/variant3
+
+# the three-stage variant on schematics against filter impedance, poles, buffer tail, follower
+# sinks and tank shunts (runs/size3.py), outside CI
+SIZE3_POINTS ?= 80,1,1,1 100,1,1,1 130,1,1,1 160,1,1,1 100,0.9,1,1 100,1.1,1,1 100,1,1,0.76 100,1,1.3,1 \
+  100,1,1,1,1.15 100,1,1,1,1.3 100,1,1.3,1,1.3
+size3:
+	$(PYTHON) runs/size3.py $(SIZE3_POINTS)
 
 # 30 fixed-seed mismatch samples of quad60, outside CI
 mismatch:
