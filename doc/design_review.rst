@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan. Findings 31 and 32 were met while building the model.
+Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan. Findings 31 and 32 were met while building the model. Findings 33 to 37 come from the review of the plan for the three-stage variant, the branch legs and the drawn buffer, by a reviewer who had only the specification, the plan and this record.
 
 Unless a row says otherwise, figures are from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, and every other block on its schematic; the run that makes each is named. The corner crossings are those of ``runs/crossing_corners.toml`` and ``signoff/corners`` (see the note on corner crossings).
 
@@ -21,17 +21,17 @@ Review of the plan
      - Cn = C/(1 - w0^2 L C) enlarges the outer capacitor. With 15 pH the ideal filter falls from 29 dB to 23 dB over band and RC span.
      - high
      - Cn = C/(1 + wk^2 L C) in ``ip/ppf_core.spice`` and ``cauquad/interconnect.py``
-     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) is not caught by ``function``: quad60 gives 30.3 dB at tt against 33.9 dB (the fault entry of ``signoff run``), because the drawn segments are short (4.3 and 9.6 pH). The miss is listed in ``signoff/pending``. The same fault is caught by ``irr_mismatch`` (entry ``fault_cn_sign_mismatch``: 25.4 dB worst of 30 seeds against 27).
+     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) takes quad60 at tt from 33.4 to 29.0 dB, so ``function`` catches it, and ``irr_mismatch`` catches it too (entry ``fault_cn_sign_mismatch``: 25.2 dB worst of 30 seeds against 27); both are fault entries of ``signoff run``. With the bars alone in L (4.3 and 9.6 pH) the same fault left quad60 at 30.3 dB and was a listed miss on ``function``.
    * - 2
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
-     - wk chosen by a sweep of the whole circuit over band and corners: 75 GHz for stage 1, 60 GHz for stage 2
-     - ``irr`` at every corner (``quad``): lowest 33.9, 31.6 and 30.5 dB at tt, slow_cold and fast_hot, and 30.2 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. ``make sweep`` repeats it in the model over band and the four corners (``doc/sweep.rst``, in the datasheet's section Model, yield and filter sweep): compensating both stages at their poles gives 29.3 dB at fast_hot against 29.8 dB at the chosen 75 and 60 GHz in the model, and the points that the model ranks higher give up 1.4 to 2.6 dB at tt and 60.5 GHz, where irr_mismatch binds.
+     - wk chosen by a sweep of the whole circuit over band and corners, on the drawn core with every branch's L: 85 GHz for stage 1, 70 GHz for stage 2
+     - ``irr`` at every corner (``quad``): lowest 33.4, 31.0 and 32.4 dB at tt, slow_cold and fast_hot, and 32.0 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. ``make sweep`` (``doc/sweep.rst``) was run in the model on the core drawn before, with the bars alone in L and compensation at 75 and 60 GHz, and has not been repeated.
    * - 3
      - An L allowance of 15 pH takes the whole corner margin.
      - high
      - L at most 10 pH an outer branch, aim 5 pH
-     - ``make check-segments`` prints each drawn segment's L (4.3 pH in stage 1, 9.6 pH in stage 2) and holds it to 10 pH and to its Cn; the ``core`` bench prints them per corner; ``irr`` on the extracted core. Stage 2 misses the 5 pH aim. The TopMetal1 tabs between bars and plates are not in the L (finding 21).
+     - ``make check-segments`` prints each drawn branch's L, bar, legs and vias (9.65 pH in stage 1 and 5.85 pH in stage 2 of the two-stage core) and holds it to 10 pH and to its Cn; ``irr`` on the extracted core. Stage 1 misses the 5 pH aim. The three-stage core misses the bound (finding 34).
    * - 4
      - A Q = 10 tank gives VCE near 2.0 V and band edges at 0.65 of the centre.
      - high
@@ -146,8 +146,8 @@ Integration and layout
    * - 21
      - The legs that join each segment bar to its plates (TopMetal1 tabs and Metal5 strips) are not part of the segment and add no L in the inserted netlist. By Grover's formula on the drawn shapes they add about 1 to 4 pH a branch in stage 1 and up to about 10 pH in stage 2 (the 10.2 um TopMetal1 leg alone is 4.6 pH), which would take stage 2 past the 10 pH bound.
      - medium
-     - none in the drawing; the margin is measured
-     - ``make segment-margin``: with 6 and 12 pH more in the stage 1 and stage 2 segments and every Cn as drawn, the lowest IRR is 31.9, 35.1, 30.7 and 30.25 dB at tt, slow_cold, fast_hot and slow_hotpassives. The legs stay listed in ``signoff/pending``.
+     - first none, with the margin measured by ``make segment-margin`` (30.25 dB lowest with 6 and 12 pH added); then the core redrawn with every leg in L (finding 34)
+     - ``make check-segments``; ``irr`` at every corner
    * - 22
      - The first-cut split put about 1 degree of phase sigma on the input stage's npn13G2, by difference. Run alone, the input stage gives 0.03 degrees.
      - low
@@ -156,8 +156,8 @@ Integration and layout
    * - 23
      - The planted fault with the specification's Cn sign moved quad60 at tt only from 33.9 to 30.3 dB and the lowest ``irr`` at tt to 30.2 dB (runs of a patched copy before the last buffer change), so neither ``function`` nor ``irr`` catches it.
      - medium
-     - a second entry of the same fault on ``irr_mismatch``; the design is not made weaker to catch it
-     - ``fault_cn_sign`` (listed miss) and ``fault_cn_sign_mismatch`` in ``signoff/cauquad.toml``
+     - a second entry of the same fault on ``irr_mismatch``; the design is not made weaker to catch it. With every branch's L in the redrawn core, ``function`` catches it too (29.0 dB at tt).
+     - ``fault_cn_sign`` and ``fault_cn_sign_mismatch`` in ``signoff/cauquad.toml``
 
 Review of the changed input stage
 ---------------------------------
@@ -236,3 +236,43 @@ The model's figures are from the model bench of ``signoff/cauquad.toml`` at each
      - none; the row holds with 0.0028 to spare
      - ``model_agreement`` at every corner (0.0027, 0.0012, 0.0072 and 0.0025); ``make harmonic``; the note on the model and the second harmonic
 
+
+Review of the three-stage variant and the drawn buffer
+------------------------------------------------------
+
+The figures of the two-stage product are from ``signoff run signoff/cauquad.toml`` and ``make mismatch`` with the redrawn core, whose every branch carries the L of its drawn path. Those of the three-stage variant are from ``make variant3`` (its configuration, ``runs/cauquad3.toml``, stands outside CI) and from ``make size3`` on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Nothing pays for the third stage's loss. At slow_hotpassives and 64 GHz the buffers are far from switching, so the loss reaches the output, about 220 mVpp against 300 by the reviewer's estimate.
+     - high
+     - size the variant before it is drawn, moving power between blocks within 40 mW
+     - not fixed. ``make size3``: the schematic three-stage variant gives 260 mVpp at slow_hotpassives, 312 mVpp with the tank shunts at 1.3 times, and 337 mVpp only with 43 mW. ``make variant3``: 181.6 mVpp with the first drawn core. The ``swing`` row of the variant is listed (``cauquad3`` in ``signoff/pending``, the note on three-stage sizing).
+   * - 34
+     - The legs that join each bar to its plates put the stage 2 branch near 12 pH against 10, and the inner branches' legs are in no netlist.
+     - high
+     - both cores redrawn from one script; every branch's path (bar, legs and vias) read from the GDS and inserted; each outer Cn sized for its excess over the inner branch of its stage; compensation frequencies taken again from ``make sweep-filter`` (85 and 70 GHz)
+     - ``make check-segments``: the two-stage branches carry 9.65 and 5.85 pH; the three-stage ones 21.3, 24.9 and 20.7 pH, listed (``ppf3_core_branch_inductance``). ``tests/test_interconnect.py`` holds a bar with two legs written by the test to the sum of its pieces and refuses a metal that the stack lacks. ``irr`` of the two-stage product: 33.4, 31.0, 32.4 and 32.0 dB at tt, slow_cold, fast_hot and slow_hotpassives.
+   * - 35
+     - Two full product configurations would double CI's CPU; the 30-seed psr run alone is two thirds of it.
+     - high
+     - set each bench's step and window by convergence runs before the second configuration enters CI
+     - not done: the three-stage configuration is kept outside ``signoff/`` (``bench_cost`` and ``cauquad3`` in ``signoff/pending``). The last landing's CI took 169 CPU-min (``time .ci/run`` on a clean clone).
+   * - 36
+     - The drawn buffer adds collector and base capacitance that detunes its tank, against a swing margin of 0.07 dB.
+     - high
+     - tank centred on the extracted capacitance, coil leads stated in ``ip/coil.spice``
+     - not built (``lo_buffer`` in ``signoff/pending``)
+   * - 37
+     - Extraction may merge the buffer's parallel npn13G2 instances into one device with one area draw.
+     - medium
+     - extraction keeps each npn13G2 instance
+     - not built (``lo_buffer`` in ``signoff/pending``)

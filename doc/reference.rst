@@ -39,7 +39,9 @@ The tail and the follower sinks have longer channels than the L = 0.5 um referen
 
    C_n = \frac{C}{1 + \omega_k^2 L C}
 
-so that the branch reactance equals that of C at the compensation frequency of the stage, 75 GHz for stage 1 and 60 GHz for stage 2. L is that of the drawn TopMetal2 bar, 4.34 pH in stage 1 and 9.57 pH in stage 2, so Cn1 = 43.4 fF and Cn2 = 19.4 fF. The compensation frequencies and the stage values were chosen by sweeps of the whole circuit over band and corners on the extracted core (``make sweep-filter``).
+so that the branch reactance equals that of C at the compensation frequency of the stage, 85 GHz for stage 1 and 70 GHz for stage 2. L is the excess of the outer branch's drawn path, bar, legs and vias, over the inner branch's, 9.65 pH in stage 1 and 5.85 pH in stage 2, so Cn1 = 40.3 fF and Cn2 = 19.5 fF. The compensation frequencies and the stage values were chosen by sweeps of the whole circuit over band and corners on the extracted core (``make sweep-filter``).
+
+**Three-stage filter core** (``ip/ppf3_core.spice``, drawn by the same script). The variant ``cauquad3`` (``ip/cauquad3.spice``) places it between the same lo_input and lo_buffers. It has three type-a stages of about 100 ohm with poles near 41, 59.5 and 88 GHz at nominal RC, in the same conventions, its stage-1 outputs named m0 to m3 and its stage-2 outputs n0 to n3. This first drawing carries 21 to 25 pH in its outer branches and misses the variant's swing and IRR rows (the note on three-stage sizing), so its configuration, ``runs/cauquad3.toml``, stands outside CI.
 
 **Output buffers** (``ip/lo_buffer.spice``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The loads are the 182 pH coil shunted by 113 ohm of rppd, about 93 ohm a side with the pair, for a loaded Q near 1.3, which bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
 
@@ -185,7 +187,7 @@ The buffer tails at slow_hotpassives, the follower sinks at slow_hotpassives_col
 Testbenches
 -----------
 
-Every bench is a plain ngspice deck in ``benches/``. ``benches/harness.spice`` places the top level between the LO source and two mixer quads. The source is 2 x 50 ohm from 0 V common mode, with 0.503 V peak open-circuit differential amplitude (-5 dBm available, ``lo_amp`` = 0.2515 V a side), whose amplitude rises over 100 ps with a raised cosine. Each output drives ``benches/mixer_load.spice``, a quad of sg13_lv NMOS (W = 8 um, L = 0.13 um, with junction areas) with its own transconductor and IF loads on a separate supply, so that the mixer current is not counted as IP power. VCC is ``{vdd}``, and the 100 uA reference is a DC current from VCC into ``iref``. The harness's behavioural sources are bench equipment: the supply and reference ramp (``t_power``), the supply ripple tones (``ripple``) and the kick (``kick``), each idle unless a bench sets it.
+Every bench is a plain ngspice deck in ``benches/``. ``benches/harness.spice`` places the top level between the LO source and two mixer quads. Both variants use the same decks: each configuration includes ``benches/top_cauquad.spice`` or ``benches/top_cauquad3.spice`` in its ``[spice] include``, which sets ``stages`` to 2 or 3, and the harness places ``cauquad`` or ``cauquad3`` by an ``.if`` on it. ngspice expands the subcircuits of both branches of an ``.if`` before it drops one, so the harness includes both filters' schematics; sign-off replaces the listed filter with its extracted netlist, and the other is never placed. The source is 2 x 50 ohm from 0 V common mode, with 0.503 V peak open-circuit differential amplitude (-5 dBm available, ``lo_amp`` = 0.2515 V a side), whose amplitude rises over 100 ps with a raised cosine. Each output drives ``benches/mixer_load.spice``, a quad of sg13_lv NMOS (W = 8 um, L = 0.13 um, with junction areas) with its own transconductor and IF loads on a separate supply, so that the mixer current is not counted as IP power. VCC is ``{vdd}``, and the 100 uA reference is a DC current from VCC into ``iref``. The harness's behavioural sources are bench equipment: the supply and reference ramp (``t_power``), the supply ripple tones (``ripple``) and the kick (``kick``), each idle unless a bench sets it.
 
 Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast_hot and slow_hotpassives, except the rows with 30 seeds (irr_mismatch, supply_rejection, supply_sideband), which are judged at tt:
 

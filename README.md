@@ -1,16 +1,18 @@
 # Cauquad
 
-Cauquad is a 60 GHz quadrature LO generator for the transmitter of a 57 to 64 GHz radio in IHP SG13G2. A differential LO at -5 dBm enters a limiting npn13G2 input stage, whose emitter followers drive a two-stage type-a RC polyphase filter in the form-II floorplan with L-compensation. Two damped, tuned npn13G2 buffers restore the level and drive the gates of the I and Q mixer switching quads. A bias block mirrors a 100 uA reference into every tail and base bias node.
+Cauquad is a 60 GHz quadrature LO generator for the transmitter of a 57 to 64 GHz radio in IHP SG13G2. A differential LO at -5 dBm enters a limiting npn13G2 input stage, whose emitter followers drive a type-a RC polyphase filter in the form-II floorplan with L-compensation. Two damped, tuned npn13G2 buffers restore the level and drive the gates of the I and Q mixer switching quads. A bias block mirrors a 100 uA reference into every tail and base bias node.
+
+The IP comes in two variants that share every block but the filter: `cauquad`, with the two-stage `ppf_core`, and `cauquad3`, with the three-stage `ppf3_core`, for margin over the corner span. Both are held to every row of the specification. The two-stage product is signed off in CI. The three-stage variant is drawn and extracted, but its first core misses its swing and IRR rows, and its configuration stands outside CI (see Results).
 
 ```
- lo_p/lo_n --> lo_input --> ppf_core --> lo_buffer (I) --> lo_i_p/lo_i_n --> mixer quad
- (100 ohm,     termination,  two stages,  '-> lo_buffer (Q) --> lo_q_p/lo_q_n --> mixer quad
+ lo_p/lo_n --> lo_input --> ppf_core  (cauquad)  --> lo_buffer (I) --> lo_i_p/lo_i_n --> mixer quad
+ (100 ohm,     termination,  or ppf3_core (cauquad3) '-> lo_buffer (Q) --> lo_q_p/lo_q_n --> mixer quad
   -5 dBm)      dc blocks,    form II,
                pair,         Cn outer          lo_bias: iref --> vtail, vb_in, vb_buf (RC filtered)
                followers     branches
 ```
 
-The main figure is the image rejection ratio (IRR), which must be at least 30 dB from 57 to 64 GHz at every corner with the filter core drawn and extracted. The core is drawn (`layout/ppf_core.py`) and extracted, and the inductance of each drawn crossing segment is inserted at its Cn.
+The main figure is the image rejection ratio (IRR), which must be at least 30 dB from 57 to 64 GHz at every corner with the filter core drawn and extracted. Both cores are drawn by one script (`layout/ppf_core.py`) and extracted, and the inductance of every branch's drawn path, bar, legs and vias, is inserted at its capacitor.
 
 ## Results
 
