@@ -6,7 +6,7 @@ GDS := build/gds/ppf_core.gds
 EXTRACTED := build/extracted/ppf_core.spice
 INSERTED := build/netlists/ppf_core_lc.spice
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots convergence clean
 
 all: quad60
 
@@ -123,6 +123,11 @@ buffer-mismatch:
 # the failing cases of the design review of the changed input stage, outside CI
 review-input:
 	$(PYTHON) tests/cases/review_lo_input/run.py
+
+# each whole-circuit bench at its time step and window against half the step and longer windows,
+# and psr against a 12 ns tone window, at every corner; writes build/convergence/report.md, outside CI
+convergence: netlists
+	$(PYTHON) runs/convergence.py
 
 # the datasheet's plots in doc/plots, committed; make mismatch and make yield must have run first
 plots: netlists

@@ -5,7 +5,9 @@
 * supplies and reference
 vcc supply 0 dc {vdd + dvcc} ac {vcc_ac}
 * t_power > 0 starts vcc and the reference at zero and ramps both up linearly over t_power
-bripple vcc supply v = ripple * (sin(2 * pi * 100e6 * time) + sin(2 * pi * 200e6 * time)) - (time < t_power ? (vdd + dvcc) * (1 - time / t_power) : 0)
+* ripple_phase = pi/2 gives cos(100 MHz) - cos(200 MHz), which leaves the slow bias nodes no offset
+.param ripple_phase=0
+bripple vcc supply v = ripple * (sin(2 * pi * 100e6 * time + ripple_phase) + sin(2 * pi * 200e6 * time - ripple_phase)) - (time < t_power ? (vdd + dvcc) * (1 - time / t_power) : 0)
 vmix vmix 0 dc {vdd}
 biref vcc ref i = 100u * (time < t_power ? time / t_power : 1)
 

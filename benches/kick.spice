@@ -2,6 +2,10 @@ cauquad ringing after a kick with the lo off
 * 8 fC into each filter output pair at 50 ps, then free decay to 2 ns
 * the operating point gives the buffer tail sinks' headroom with the lo off
 .param f_lo=60.5e9 lo_amp=0 t_ramp=100p lo_ac=0 dvcc=0 vcc_ac=0 ripple=0 t_power=0
+* step and window set by make convergence
+.param t_step=0.4p t_stop=2n
+.csparam t_step={t_step}
+.csparam t_stop={t_stop}
 .include harness.spice
 
 .control
@@ -13,7 +17,7 @@ print buffer_sink_i_v buffer_sink_q_v
 save v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n)
 alterparam kick = 4m
 reset
-tran 0.2p 2n
+tran $&t_step $&t_stop
 let i_out = v(lo_i_p) - v(lo_i_n)
 let q_out = v(lo_q_p) - v(lo_q_n)
 wrdata kick.txt i_out q_out

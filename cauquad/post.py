@@ -11,17 +11,40 @@ import sys
 from pathlib import Path
 
 from .interconnect import COMPENSATION, SEGMENT_PREFIX
-from .irr import WaveformError, extremes, irr_db, mean, phasor, read_wrdata, worst
+from .irr import WaveformError, extremes, irr_db, mean, phasor, read_wrdata, settled_window, sidebands, tones, worst
 
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
 SETTLE = 1.2e-9
+QUAD_SETTLE = 0.4e-9
 BAND = {"57": 57e9, "60p5": 60.5e9, "64": 64e9}
 FILE_TAG = {"57": "57e9", "60p5": "60.5e9", "64": "64e9"}
+# the tones are the first and second multiple of the spacing
+RIPPLE_SPACING = 100e6
 RIPPLE_TONES = (100e6, 200e6)
-TONE_SETTLE = 2e-9
+SIDEBAND_ORDERS = (-2, -1, 0, 1, 2)
+PSR_SETTLE = 0.3e-9
+TONE_SETTLE = 1.0e-9
 KICK_END = 54e-12
 KICK_WINDOW = 100e-12
-# a differential output below 1 nV is taken as the simulator's floor
-KICK_FLOOR = 1e-9
+# A differential output below 10 nV is taken as the simulator's floor. Below it the last
+# window's peak-to-peak follows the time step, so a decay that reaches it would not converge.
+KICK_FLOOR = 1e-8
+
+
+def settle_time(folder, default, name="t_settle"):
+    """Start of a window of the bench: the last value of name that the run's deck sets, or else default."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        return default
+    found = re.findall(rf"(?im)^\.param\b[^\n]*?\b{name}\s*=\s*([^\s}}]+)", deck.read_text(errors="replace"))
+    return spice_number(found[-1]) if found else default
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnum]?)s?", word.lower())
+    if not match:
+        raise WaveformError(f"{word} is not a number")
+    return float(match[1]) * SCALES[match[2]]
 
 
 def emit(name, value):
@@ -54,16 +77,17 @@ def core_is_extracted(folder):
 
 def quad60(folder, vdd):
     frequency = BAND["60p5"]
+    settle = settle_time(folder, QUAD_SETTLE)
     time, wave = read_wrdata(folder / "quad60.txt", ["i", "q", "supply", "follower_p", "follower_n"])
-    i_value = phasor(time, wave["i"], frequency, SETTLE)
-    q_value = phasor(time, wave["q"], frequency, SETTLE)
+    i_value = phasor(time, wave["i"], frequency, settle)
+    q_value = phasor(time, wave["q"], frequency, settle)
     emit("irr_db", irr_db(i_value, q_value))
     if core_is_extracted(folder):
         emit("irr_extracted_db", irr_db(i_value, q_value))
     emit("phase_error_deg", phase_error_deg(i_value, q_value))
     emit("amplitude_ratio", abs(q_value / i_value))
-    emit("power_mw", 1e3 * vdd * mean(time, wave["supply"], frequency, SETTLE))
-    least = min(extremes(time, wave[name], frequency, SETTLE)[0] for name in ("follower_p", "follower_n"))
+    emit("power_mw", 1e3 * vdd * mean(time, wave["supply"], frequency, settle))
+    least = min(extremes(time, wave[name], frequency, settle)[0] for name in ("follower_p", "follower_n"))
     emit("follower_min_ma", 1e3 * least)
     emit("amplitude_i_mv", 1e3 * abs(i_value))
     emit("amplitude_q_mv", 1e3 * abs(q_value))
@@ -78,16 +102,17 @@ def phase_error_deg(i_phasor, q_phasor):
 
 def quad(folder, vdd):
     irr, swing, vce = {}, {}, {}
+    settle = settle_time(folder, QUAD_SETTLE)
     for tag, frequency in BAND.items():
         names = ["i", "q", "vce_i_p", "vce_i_n", "vce_q_p", "vce_q_n"]
         time, wave = read_wrdata(folder / f"quad_{FILE_TAG[tag]}", names)
-        irr[tag] = irr_db(phasor(time, wave["i"], frequency, SETTLE), phasor(time, wave["q"], frequency, SETTLE))
+        irr[tag] = irr_db(phasor(time, wave["i"], frequency, settle), phasor(time, wave["q"], frequency, settle))
         emit(f"irr_{tag}_db", irr[tag])
         for output in ("i", "q"):
-            least, greatest = extremes(time, wave[output], frequency, SETTLE)
+            least, greatest = extremes(time, wave[output], frequency, settle)
             swing[f"{output}_{tag}"] = 1e3 * (greatest - least)
         for name in names[2:]:
-            vce[f"{name}_{tag}"] = extremes(time, wave[name], frequency, SETTLE)[1]
+            vce[f"{name}_{tag}"] = extremes(time, wave[name], frequency, settle)[1]
     emit("irr_min_db" if core_is_extracted(folder) else "irr_min_schematic_db", worst(irr)[1])
     emit("swing_min_mvpp", worst(swing)[1])
     emit("vce_peak_v", worst(vce, lowest=False)[1])
@@ -145,26 +170,47 @@ def printed(folder, name):
 def psr(folder, vdd):
     frequency = BAND["60p5"]
     names = ["i", "q", "vcc"]
-    time_low, low = read_wrdata(folder / "psr_lo_low.txt", names)
     time_high, high = read_wrdata(folder / "psr_lo_high.txt", names)
-    step = mean(time_high, high["vcc"], frequency, SETTLE) - mean(time_low, low["vcc"], frequency, SETTLE)
-    if not step > 1e-4:
-        raise WaveformError(f"the supply moved by {step:.3g} V between the two lo-on runs")
+    time_plus, plus = read_wrdata(folder / "psr_lo_plus.txt", names)
+    time_minus, minus = read_wrdata(folder / "psr_lo_minus.txt", names)
     rejection = {}
+
+    # slow ripple, against the mean of the two tone runs over the window of the high run
+    settle = settle_time(folder, PSR_SETTLE)
+    end = time_high[-1]
+
+    def low(wave, measure):
+        return 0.5 * (measure(time_plus, plus[wave], frequency, settle, stop=end)
+                      + measure(time_minus, minus[wave], frequency, settle, stop=end))
+
+    step = mean(time_high, high["vcc"], frequency, settle) - low("vcc", mean)
+    if not step > 1e-4:
+        raise WaveformError(f"the supply moved by {step:.3g} V between the lo-on runs")
     for output in ("i", "q"):
-        change = phasor(time_high, high[output], frequency, SETTLE) - phasor(time_low, low[output], frequency, SETTLE)
+        change = phasor(time_high, high[output], frequency, settle) - low(output, phasor)
         # each sideband at lo +- ripple carries half the phasor change per volt of ripple
         rejection[f"slow_{output}"] = -20 * math.log10(max(abs(change) / step / 2, 1e-12))
         emit(f"psr_slow_{output}_db", rejection[f"slow_{output}"])
-    time, tones = read_wrdata(folder / "psr_lo_tones.txt", names)
-    for ripple in RIPPLE_TONES:
-        level = abs(phasor(time, tones["vcc"], ripple, TONE_SETTLE, min_periods=1))
+
+    # tones, from half the difference of the two runs, which drops the drift after the lo onset
+    settle = settle_time(folder, TONE_SETTLE, "t_tone")
+    runs = ((time_plus, plus), (time_minus, minus))
+    stop = min(time_plus[-1], time_minus[-1])
+    start = settled_window(time_plus, frequency, settle, stop=stop)[0]
+    supply = [tones(time, wave["vcc"], RIPPLE_TONES, start, stop) for time, wave in runs]
+    fitted = {output: [sidebands(time, wave[output], frequency, RIPPLE_SPACING, SIDEBAND_ORDERS, settle, stop)
+                       for time, wave in runs] for output in ("i", "q")}
+    for order, ripple in enumerate(RIPPLE_TONES, 1):
+        level = abs(supply[0][ripple] - supply[1][ripple]) / 2
         if not level > 1e-4:
-            raise WaveformError(f"the supply carries {level:.3g} V at {ripple:.3g} Hz in the tone run")
+            raise WaveformError(f"the supply carries {level:.3g} V at {ripple:.3g} Hz in the tone runs")
+        if abs(supply[0][ripple] + supply[1][ripple]) > 0.01 * level:
+            raise WaveformError(f"the two tone runs do not carry opposite ripple at {ripple:.3g} Hz")
         for output in ("i", "q"):
-            sidebands = [abs(phasor(time, tones[output], frequency + sign * ripple, TONE_SETTLE)) for sign in (-1, 1)]
+            positive, negative = fitted[output]
+            largest = max(abs(positive[sign * order] - negative[sign * order]) / 2 for sign in (-1, 1))
             name = f"tone_{ripple / 1e6:.0f}mhz_{output}"
-            rejection[name] = -20 * math.log10(max(max(sidebands) / level, 1e-12))
+            rejection[name] = -20 * math.log10(max(largest / level, 1e-12))
             emit(f"psr_{name}_db", rejection[name])
     emit("psr_lo_db", worst(rejection)[1])
     for output in ("i", "q"):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from cauquad.irr import WaveformError, extremes, irr_db, irr_from_errors, mean, phasor, quadrature_error, read_wrdata, worst
+from cauquad.irr import (WaveformError, extremes, irr_db, irr_from_errors, mean, phasor, quadrature_error, read_wrdata,
+                         sidebands, tones, worst)
 
 FREQUENCY = 60.5e9
 
@@ -105,3 +106,46 @@ def test_mean_and_extremes_over_whole_periods():
     least, greatest = extremes(time, i_wave, FREQUENCY, settle)
     assert least == pytest.approx(-0.2, abs=2e-3)
     assert greatest == pytest.approx(0.2, abs=2e-3)
+
+
+def modulated(stop=2.3e-9):
+    """A 0.25 V carrier at 60.5 GHz with 1 mV at -100 MHz, 0.5 mV at +100 MHz and 0.2 mV at +200 MHz."""
+    time = np.linspace(0, stop, 40000)
+    omega, spacing = 2 * np.pi * FREQUENCY, 2 * np.pi * 100e6
+    value = (0.25 * np.cos(omega * time) + 1e-3 * np.cos((omega - spacing) * time + 0.7)
+             + 0.5e-3 * np.cos((omega + spacing) * time - 2.0) + 0.2e-3 * np.sin((omega + 2 * spacing) * time)
+             + 0.03 * np.cos(3 * omega * time))
+    return time, value
+
+
+def test_sidebands_apart_in_a_short_window():
+    time, value = modulated()
+    found = sidebands(time, value, FREQUENCY, 100e6, (-2, -1, 0, 1, 2), 0.3e-9)
+    assert abs(found[0]) == pytest.approx(0.25, rel=1e-4)
+    # the interpolation of the large carrier leaves a few uV beside the sidebands
+    assert abs(found[-1]) == pytest.approx(1e-3, rel=1e-2)
+    assert np.angle(found[-1]) == pytest.approx(0.7, abs=1e-2)
+    assert abs(found[1]) == pytest.approx(0.5e-3, rel=1e-2)
+    assert np.angle(found[1]) == pytest.approx(-2.0, abs=1e-2)
+    assert abs(found[2]) == pytest.approx(0.2e-3, rel=2e-2)
+    assert np.angle(found[2]) == pytest.approx(-np.pi / 2, abs=2e-2)
+    assert abs(found[-2]) < 5e-6
+
+
+def test_sidebands_refuse_a_window_too_short_or_outside_the_run():
+    time, value = modulated()
+    with pytest.raises(WaveformError, match="too short"):
+        sidebands(time, value, FREQUENCY, 100e6, (-2, -1, 0, 1, 2), 1.5e-9)
+    with pytest.raises(WaveformError, match="before the window"):
+        sidebands(time, value, FREQUENCY, 100e6, (-1, 0, 1), 0.3e-9, stop=3e-9)
+
+
+def test_tones_amplitude_and_phase():
+    time = np.linspace(0, 2.3e-9, 20000)
+    value = 1.5 + 5e-3 * np.cos(2 * np.pi * 100e6 * time) - 5e-3 * np.cos(2 * np.pi * 200e6 * time + 0.4)
+    found = tones(time, value, (100e6, 200e6), 0.3e-9, 2.3e-9)
+    assert found[0].real == pytest.approx(1.5, abs=1e-6)
+    assert found[100e6] == pytest.approx(5e-3, abs=1e-7)
+    assert found[200e6] == pytest.approx(-5e-3 * np.exp(0.4j), abs=1e-7)
+    with pytest.raises(WaveformError, match="does not hold"):
+        tones(time, value, (100e6,), 0.3e-9, 3e-9)

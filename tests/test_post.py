@@ -17,15 +17,34 @@ def sine(amplitude, degrees=0.0, offset=0.0):
     return lambda time: offset + amplitude * np.cos(2 * np.pi * FREQUENCY * time + np.radians(degrees))
 
 
-def psr_files(folder, direct="psr_direct_i_db = 6.5e+01\npsr_direct_q_db = 7.0e+01\n"):
-    # slow ripple: 10 mV on vcc moves I by 1 mV, so each sideband is 0.05 V/V, 26.02 dB below the ripple
-    write(folder / "psr_lo_low.txt", [sine(0.100), sine(0.100, 90), sine(0, offset=1.50)])
-    write(folder / "psr_lo_high.txt", [sine(0.101), sine(0.100, 90), sine(0, offset=1.51)])
-    # tones: 5 mV at 100 MHz puts 0.5 mV at lo + 100 MHz on Q, 20 dB below the ripple
+def psr_files(folder, direct="psr_direct_i_db = 6.5e+01\npsr_direct_q_db = 7.0e+01\n", minus_sign=-1):
     omega = 2 * np.pi * FREQUENCY
-    supply = lambda time: 1.5 + 5e-3 * np.sin(2 * np.pi * 100e6 * time) + 5e-3 * np.sin(2 * np.pi * 200e6 * time)
-    q_wave = lambda time: 0.1 * np.sin(omega * time) + 0.5e-3 * np.cos(omega * time + 2 * np.pi * 100e6 * time)
-    write(folder / "psr_lo_tones.txt", [sine(0.100), q_wave, supply], stop=12e-9, points=240000)
+    tone = 2 * np.pi * 100e6
+
+    # tones as cosines at 100 MHz less 200 MHz, 5 mV each, with each sign
+    def supply(sign):
+        return lambda time: 1.5 + sign * 5e-3 * (np.cos(tone * time) - np.cos(2 * tone * time))
+
+    # A drift after the lo onset and an even-order product at lo + 200 MHz are alike in both runs,
+    # so only half their difference holds the tones: 0.5 mV at lo - 100 MHz on Q is 20 dB below the
+    # ripple, and 0.25 mV at lo + 200 MHz on I is 26.02 dB below.
+    def q_wave(sign):
+        return lambda time: (0.1 * (1 + 2e-3 * np.exp(-time / 8e-9)) * np.sin(omega * time)
+                             + sign * 0.5e-3 * np.cos((omega - tone) * time + 0.3)
+                             + 0.4e-3 * np.cos((omega + 2 * tone) * time))
+
+    def i_wave(sign):
+        return lambda time: (0.1 * (1 + 2e-3 * np.exp(-time / 8e-9)) * np.cos(omega * time)
+                             + sign * 0.25e-3 * np.cos((omega + 2 * tone) * time - 1.1))
+
+    write(folder / "psr_lo_plus.txt", [i_wave(1), q_wave(1), supply(1)], stop=3.5e-9, points=42000)
+    write(folder / "psr_lo_minus.txt", [i_wave(minus_sign), q_wave(minus_sign), supply(minus_sign)], stop=3.5e-9, points=42000)
+    # slow ripple: 10 mV on vcc moves I by 1 mV against the tone runs, so each sideband is 0.05 V/V,
+    # 26.02 dB below the ripple
+    def high(amplitude, degrees):
+        return lambda time: (0.1 * (1 + 2e-3 * np.exp(-time / 8e-9)) + amplitude) * np.cos(omega * time + np.radians(degrees))
+
+    write(folder / "psr_lo_high.txt", [high(1e-3, 0), high(0, -90), sine(0, offset=1.51)], stop=0.5e-9, points=8000)
     (folder / "run.log").write_text(direct)
 
 
@@ -49,16 +68,56 @@ def test_psr_sidebands(tmp_path, capsys):
     post.psr(tmp_path, 1.5)
     figures = figures_of(capsys)
     assert figures["psr_slow_i_db"] == pytest.approx(26.02, abs=0.05)
-    assert figures["psr_tone_100mhz_q_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["psr_tone_100mhz_q_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["psr_tone_200mhz_i_db"] == pytest.approx(26.02, abs=0.05)
+    assert figures["psr_tone_100mhz_i_db"] > 60
     assert figures["psr_tone_200mhz_q_db"] > 60
-    assert figures["psr_lo_db"] == pytest.approx(20.0, abs=0.1)
-    assert figures["psr_min_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["psr_lo_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["psr_min_db"] == pytest.approx(20.0, abs=0.05)
 
 
 def test_psr_without_the_direct_figure_fails(tmp_path):
     psr_files(tmp_path, direct="psr_direct_i_db = 6.5e+01\n")
     with pytest.raises(WaveformError, match="psr_direct_q_db"):
         post.psr(tmp_path, 1.5)
+
+
+def test_psr_tone_runs_with_the_same_sign_fail(tmp_path):
+    psr_files(tmp_path, minus_sign=1)
+    with pytest.raises(WaveformError, match="tone runs"):
+        post.psr(tmp_path, 1.5)
+
+
+def test_psr_missing_or_short_run_fails(tmp_path):
+    psr_files(tmp_path)
+    (tmp_path / "psr_lo_minus.txt").unlink()
+    with pytest.raises(WaveformError, match="no such"):
+        post.psr(tmp_path, 1.5)
+    psr_files(tmp_path)
+    write(tmp_path / "psr_lo_high.txt", [sine(0.101), sine(0.100, 90), sine(0, offset=1.51)], stop=0.35e-9, points=8000)
+    with pytest.raises(WaveformError, match="whole periods"):
+        post.psr(tmp_path, 1.5)
+
+
+def test_psr_windows_from_the_deck(tmp_path, capsys):
+    # a tone window that starts at 3 ns leaves too little of the 3.5 ns runs to separate the sidebands
+    psr_files(tmp_path)
+    (tmp_path / "run.sp").write_text(".param t_step=0.2p t_settle=0.3n t_tone=1n\n.param t_tone=3n\n")
+    with pytest.raises(WaveformError, match="too short"):
+        post.psr(tmp_path, 1.5)
+    (tmp_path / "run.sp").write_text(".param t_step=0.2p t_settle=0.3n t_tone=1n\n.param t_tone=0.8n\n")
+    post.psr(tmp_path, 1.5)
+    assert figures_of(capsys)["psr_tone_100mhz_q_db"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_settle_time_takes_the_last_value(tmp_path):
+    assert post.settle_time(tmp_path, 1.2e-9) == 1.2e-9
+    (tmp_path / "run.sp").write_text("* bench\n.param t_step=0.25p t_settle=0.4n t_stop=0.8n\n.param t_settle=6e-10\n")
+    assert post.settle_time(tmp_path, 1.2e-9) == pytest.approx(6e-10)
+    assert post.settle_time(tmp_path, 1e-9, "t_stop") == pytest.approx(0.8e-9)
+    (tmp_path / "run.sp").write_text(".param t_settle=0.4ns\n.param t_settle=half\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        post.settle_time(tmp_path, 1.2e-9)
 
 
 def test_quad60_power_and_follower_current(tmp_path, capsys):
@@ -154,7 +213,7 @@ def ringing(amplitude, tau, offset=0.3):
 
 def test_kick_decay(tmp_path, capsys):
     # I decays by 1 Np in 100 ps, so from the first 100 ps to the last, 1.846 ns later, it falls
-    # by about 18.46 Np = 160.3 dB and lands on the floor: 0.4 V against 1 nV is 172 dB at most.
+    # by about 18.46 Np = 160.3 dB and lands on the floor: 0.4 V against 10 nV is 152 dB at most.
     # Q decays by 1 Np in 400 ps, 40.1 dB, and sets the figure.
     write(tmp_path / "kick.txt", [ringing(0.2, 100e-12), ringing(0.2, 400e-12)], points=40000)
     post.kick(tmp_path, 1.5)
@@ -168,7 +227,18 @@ def test_kick_on_the_floor_gives_a_finite_figure(tmp_path, capsys):
     post.kick(tmp_path, 1.5)
     figures = figures_of(capsys)
     assert np.isfinite(figures["ring_decay_db"])
-    assert figures["ring_decay_db"] == pytest.approx(20 * np.log10(figures["kick_i_mvpp"] / 1e3 / 1e-9), abs=0.01)
+    assert figures["ring_decay_db"] == pytest.approx(20 * np.log10(figures["kick_i_mvpp"] / 1e3 / 1e-8), abs=0.01)
+
+
+def test_kick_late_window_just_above_the_floor(tmp_path, capsys):
+    # I dies away by 1 Np in 50 ps, and a 30 nVpp tail from 1.6 ns on stays above the 10 nV floor
+    def tail(time):
+        return np.where(time > 54e-12, (0.2 * np.exp(-(time - 54e-12) / 50e-12)
+                                        + 15e-9 * (time > 1.6e-9)) * np.sin(2 * np.pi * FREQUENCY * time), 0)
+    write(tmp_path / "kick.txt", [tail, ringing(0.2, 5e-12)], points=40000)
+    post.kick(tmp_path, 1.5)
+    figures = figures_of(capsys)
+    assert figures["ring_decay_db"] == pytest.approx(20 * np.log10(figures["kick_i_mvpp"] / 1e3 / 30e-9), abs=0.2)
 
 
 def test_kick_growing_ringing_gives_a_negative_decay(tmp_path, capsys):

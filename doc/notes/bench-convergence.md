@@ -1,0 +1,96 @@
+# Time step and windows of the whole-circuit benches
+
+Each whole-circuit bench sets its transient step and its measuring windows with parameters of its own deck: `t_step`, `t_settle` (start of the window) and `t_stop` (end of the run), and for psr also `t_slow` and `t_tone`. `cauquad.post` reads the window of a run from the deck that signoff wrote (run.sp), so a run can move it with `--at`. The decks that benches/core.py and benches/model.py read keep `t_settle` at the 1.2 ns from which those scripts take their phasors.
+
+`make convergence` (runs/convergence.py, with runs/convergence.toml for the core and model decks run as plain decks) runs each bench at tt, slow_cold, fast_hot and slow_hotpassives with no mismatch, once at its setting and once as a finer run with half the step, each window starting 1.5 times as late and lasting twice as long. A setting holds where every printed figure is within 0.05 dB (figures in dB) or 1 % (other figures) of the finer run. psr is also run with its tone window from 12 to 24 ns. All figures here come from the schematic blocks with the extracted core and its inserted inductors (the models configuration), and the full tables are in build/convergence/report.md.
+
+## Settings
+
+CPU is user seconds of one `signoff sim signoff/cauquad.toml BENCH --corner tt --samples 0` (`signoff/ppf_core.toml` for core), on the parent commit and on this one, run one after the other on the same machine. For model it is the whole bench, block runs included, whose own transients are not set here.
+
+| Bench | Before: step, window | After: step, window | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|
+| quad60 | 0.2 ps, 1.2 to 2 ns | 0.1 ps, 0.4 to 0.8 ns | CPU_QUAD60 |
+| quad | 0.2 ps, 1.2 to 2 ns, three runs | 0.1 ps, 0.4 to 0.8 ns, three runs | CPU_QUAD |
+| psr | 0.2 ps; 2 + 2 ns (slow ripple, 1.2 to 2 ns), 12 ns (tones, 2 to 12 ns) | 0.2 ps; 0.5 ns (slow ripple, 0.3 to 0.5 ns), 2 x 3.5 ns (tones, 1 to 3.5 ns) | CPU_PSR |
+| kick | 0.2 ps, to 2 ns | 0.4 ps, to 2 ns | CPU_KICK |
+| noise | 0.2 ps, carrier 1.5 to 2 ns | 0.25 ps, carrier 0.4 to 0.8 ns | CPU_NOISE |
+| core | 0.2 ps, 1.2 to 2 ns | 0.1 ps, 1.2 to 1.4 ns | CPU_CORE |
+| model (whole-circuit deck) | 0.2 ps, 1.2 to 2 ns, three runs | 0.1 ps, 1.2 to 1.4 ns, three runs | CPU_MODEL |
+| s11 | AC | unchanged | CPU_S11 |
+
+The window start did not move any figure by more than 0.01 dB from 0.4 ns on (quad60 at slow_cold gives the same IRR within 0.01 dB from 0.4 to 0.8 ns and from 2 to 4 ns at 0.25 ps), so the steps carry the cost. The IRR and phase of quad60 follow the square of the step (slow_cold: -1.570, -1.594 and -1.619 degrees at 0.25, 0.2 and 0.125 ps), which is why the phasor benches went to 0.1 ps and still came out cheaper with the shorter window. Higher steps cost more Newton iterations a step, so 0.3 ps was no cheaper than 0.25 ps.
+
+## Convergence
+
+Each row is the figure's largest difference from the finer run over the four corners.
+
+| Bench | Figure | Corner | Setting | Finer run | Difference | Holds |
+|---|---|---|---|---|---|---|
+| quad60 | irr_db | slow_cold | 36.932 | 36.873 | 0.059 dB | no |
+| quad60 | phase_error_deg | slow_cold | -1.6252 | -1.636 | 0.66 % | yes |
+| quad60 | amplitude_i_mv, amplitude_q_mv | tt | 254.79 | 254.9 | 0.04 % | yes |
+| quad60 | power_mw, amplitude_ratio | every corner | | | below 0.03 % | yes |
+| quad60 | follower_min_ma | fast_hot | 0.31309 | 0.31405 | 0.31 % | yes |
+| quad | irr_57_db | fast_hot | 37.073 | 37.034 | 0.039 dB | yes |
+| quad | irr_60p5_db | slow_cold | 36.932 | 36.873 | 0.059 dB | no |
+| quad | irr_64_db | slow_cold | 47.267 | 47.069 | 0.198 dB | no |
+| quad | irr_min_db | slow_cold | 31.556 | 31.523 | 0.033 dB | yes |
+| quad | swing_min_mvpp | fast_hot | 539.18 | 539.5 | 0.06 % | yes |
+| quad | vce_peak_v | fast_hot | 1.3682 | 1.368 | 0.02 % | yes |
+| core (deck) | irr_db | slow_cold | 36.932 | 36.872 | 0.060 dB | no |
+| model (deck) | error_transistors_64 | slow_cold | 0.0086658 | 0.0088657 | 2.3 % | no |
+| model (deck) | error_transistors_filter_64 | slow_cold | 0.0091118 | 0.0092652 | 1.7 % | no |
+| model (deck) | the other ten errors | slow_cold | | | 0.68 % or less | yes |
+| kick | kick_i_mvpp, kick_q_mvpp | slow_hotpassives | 287.86 | 287.34 | 0.18 % | yes |
+| kick | ring_decay_db | tt | 150.45 | 150.44 | 0.01 dB | yes |
+| noise | floor_dbc_hz | tt | -149.62 | -149.65 | 0.03 dB | yes |
+| noise | carrier_pp | slow_hotpassives | 0.3325 | 0.33372 | 0.37 % | yes |
+| psr | psr_slow_i_db | fast_hot | 35.916 | 35.873 | 0.043 dB | yes |
+| psr | psr_slow_q_db | fast_hot | 35.086 | 35.034 | 0.052 dB | no |
+| psr | psr_tone_100mhz_i_db | fast_hot | 31.988 | 31.925 | 0.063 dB | no |
+| psr | psr_tone_100mhz_q_db | slow_hotpassives | 33.567 | 33.503 | 0.064 dB | no |
+| psr | psr_tone_200mhz_i_db | fast_hot | 30.707 | 30.677 | 0.030 dB | yes |
+| psr | psr_tone_200mhz_q_db, psr_lo_db, psr_min_db | fast_hot | 29.952 | 29.915 | 0.037 dB | yes |
+| psr, 12 ns tone window | psr_tone_200mhz_i_db | slow_hotpassives | 33.125 | 33.185 | 0.060 dB | no |
+| psr, 12 ns tone window | the other tone figures | fast_hot | 31.988 | 31.946 | 0.042 dB or less | yes |
+
+Fifteen figure and corner pairs miss the rule, all but one by 0.015 dB or less beyond it, and none at the corner where its row is tightest:
+
+- IRR at slow_cold, where the filter leaves 37 dB at 60.5 GHz and 47 dB at 64 GHz. There 0.01 degree of I/Q phase moves the IRR by about 0.05 dB, and the step moves the phase by about 1 degree per square picosecond. The rule would ask about 0.08 ps at 60.5 GHz and 0.05 ps at 64 GHz, which cost more than the benches did before. The parent's 0.2 ps misses the same rule by more (37.10 dB against 36.87 dB at 0.05 ps). A run at 0.09 ps still gave 0.053 dB, so the benches stay at 0.1 ps. The lowest IRR of quad, which the irr row judges, holds (0.033 dB).
+- The model deck's 64 GHz quadrature error at slow_cold, which is the same 0.01 degree against an error of 0.009.
+- psr, where the step moves every figure by 0.03 to 0.05 dB between 0.2 and 0.1 ps, and the 100 MHz tones lose another 0.03 dB to the window at three corners. psr_lo_db and psr_min_db hold.
+
+## Supply rejection bench
+
+The parent's psr took the tones over 2 to 12 ns of one run. Its carrier still drifts there: the lo onset shifts the bias behind the 1 kohm and 10 pF filters of vb_in and vb_buf and the dc blocks, and at tt the I envelope is 123 uV from its value at 20 to 24 ns at 2 ns and still 35 uV at 12 ns, against sidebands of about 120 uV. The drift leaks into the sideband bins, so the parent's tone figures were off by up to 1.9 dB. It is a fault of the bench, not of the circuit.
+
+The bench now runs three lo-on transients after the lo-off AC sweep:
+
+| Run | Supply | Length | Gives |
+|---|---|---|---|
+| psr_lo_high | vdd + 10 mV, no tones | t_slow, 0.5 ns | the slow ripple, against the mean of the two tone runs from 0.3 to 0.5 ns |
+| psr_lo_plus | vdd + 5 mV (cos 100 MHz - cos 200 MHz) | t_stop, 3.5 ns | the tones, with the next run |
+| psr_lo_minus | vdd - 5 mV (cos 100 MHz - cos 200 MHz) | t_stop, 3.5 ns | the tones, with the last run |
+
+Half the difference of the two tone runs is the response to the tones: the drift after the lo onset and the even-order products are alike in both runs and drop out. `cauquad.irr.sidebands` takes each lo period's phasor of both runs from t_tone (1 ns) to the end and fits the carrier and the sidebands at 100 and 200 MHz on either side by least squares, so the window needs no whole period of the tones. The tones start as cosines (`ripple_phase` of the harness), whose slope and integral are zero at the start, which leaves the slow bias nodes no offset, and which keep the ripple below 1 mV until 0.6 ns, so the mean of the two tone runs serves as the vdd run of the slow ripple. A single run per seed was not possible: the slow ripple needs a second operating point, and the tones need a second run at vdd to remove the drift. The two tone runs cannot be shortened to the slow-ripple window either, since the bias settling modulates the tone response (1.5 % at slow_hotpassives) for several ns.
+
+The figures keep their names and meaning, except that the 100 and 200 MHz sidebands are now the first-order response to each tone. Both tones on at once add a product of the other at +- 100 MHz, which moved the parent's 100 MHz figures by about 0.04 dB at tt. Figures of `signoff sim signoff/cauquad.toml psr --corner C --samples 0` on the parent commit (before), of this bench (after) and of this bench with its tone window from 12 to 24 ns (`make convergence`, psr_long):
+
+| Figure (dB) | tt before / after / 12 ns | slow_cold | fast_hot | slow_hotpassives |
+|---|---|---|---|---|
+| psr_slow_i_db | 36.568 / 36.561 / 36.561 | 37.077 / 37.068 / 37.068 | 35.911 / 35.916 / 35.916 | 37.009 / 36.983 / 36.983 |
+| psr_slow_q_db | 35.947 / 35.940 / 35.940 | 36.925 / 36.916 / 36.916 | 35.082 / 35.086 / 35.086 | 36.636 / 36.609 / 36.609 |
+| psr_tone_100mhz_i_db | 31.802 / 32.730 / 32.723 | 33.223 / 33.771 / 33.765 | 31.033 / 31.988 / 31.946 | 32.011 / 33.891 / 33.926 |
+| psr_tone_100mhz_q_db | 31.384 / 32.213 / 32.233 | 33.124 / 33.648 / 33.635 | 30.249 / 31.161 / 31.141 | 31.773 / 33.567 / 33.580 |
+| psr_tone_200mhz_i_db | 32.137 / 32.364 / 32.403 | 33.537 / 33.405 / 33.436 | 30.584 / 30.707 / 30.694 | 34.788 / 33.125 / 33.185 |
+| psr_tone_200mhz_q_db | 31.628 / 31.902 / 31.886 | 33.408 / 33.292 / 33.305 | 29.758 / 29.952 / 29.965 | 34.367 / 32.818 / 32.836 |
+| psr_lo_db, psr_min_db | 31.384 / 31.902 / 31.886 | 33.124 / 33.292 / 33.305 | 29.758 / 29.952 / 29.965 | 31.773 / 32.818 / 32.836 |
+
+The slow ripple moves by 0.03 dB or less. The tone figures move by up to 1.9 dB against the parent's and stay within 0.06 dB of the 12 ns window. fast_hot stays below 30 dB (29.95 dB).
+
+SEEDS
+
+## Kick
+
+The kick's late peak-to-peak after 2 ns sits at 2 to 3 nV and follows the step (162.7 dB at 0.2 ps, 163.1 dB at 0.1 ps, 162.1 dB at 0.4 ps at tt), so no setting converged on it. `cauquad.post` now takes 10 nV as the simulator's floor, and ring_decay_db is 148.9 to 151.4 dB at the four corners in place of 156.6 to 168.9 dB, against the row's 40 dB. A shorter run does not reach the floor (135 dB at 1 ns, 91 dB at 0.6 ns at tt), so the run stays at 2 ns.
