@@ -10,14 +10,16 @@ CPU is user seconds of one `signoff sim signoff/cauquad.toml BENCH --corner tt -
 
 | Bench | Before: step, window | After: step, window | CPU before (s) | CPU after (s) |
 |---|---|---|---|---|
-| quad60 | 0.2 ps, 1.2 to 2 ns | 0.1 ps, 0.4 to 0.8 ns | CPU_QUAD60 |
-| quad | 0.2 ps, 1.2 to 2 ns, three runs | 0.1 ps, 0.4 to 0.8 ns, three runs | CPU_QUAD |
-| psr | 0.2 ps; 2 + 2 ns (slow ripple, 1.2 to 2 ns), 12 ns (tones, 2 to 12 ns) | 0.2 ps; 0.5 ns (slow ripple, 0.3 to 0.5 ns), 2 x 3.5 ns (tones, 1 to 3.5 ns) | CPU_PSR |
-| kick | 0.2 ps, to 2 ns | 0.4 ps, to 2 ns | CPU_KICK |
-| noise | 0.2 ps, carrier 1.5 to 2 ns | 0.25 ps, carrier 0.4 to 0.8 ns | CPU_NOISE |
-| core | 0.2 ps, 1.2 to 2 ns | 0.1 ps, 1.2 to 1.4 ns | CPU_CORE |
-| model (whole-circuit deck) | 0.2 ps, 1.2 to 2 ns, three runs | 0.1 ps, 1.2 to 1.4 ns, three runs | CPU_MODEL |
-| s11 | AC | unchanged | CPU_S11 |
+| quad60 | 0.2 ps, 1.2 to 2 ns | 0.1 ps, 0.4 to 0.8 ns | 24.5 | 18.7 |
+| quad | 0.2 ps, 1.2 to 2 ns, three runs | 0.1 ps, 0.4 to 0.8 ns, three runs | 69.3 | 54.9 |
+| psr | 0.2 ps; 2 + 2 ns (slow ripple, 1.2 to 2 ns), 12 ns (tones, 2 to 12 ns) | 0.2 ps; 0.5 ns (slow ripple, 0.3 to 0.5 ns), 2 x 3.5 ns (tones, 1 to 3.5 ns) | 172.3 | 75.9 |
+| kick | 0.2 ps, to 2 ns | 0.4 ps, to 2 ns | 13.1 | 9.7 |
+| noise | 0.2 ps, carrier 1.5 to 2 ns | 0.25 ps, carrier 0.4 to 0.8 ns | 21.2 | 8.0 |
+| core | 0.2 ps, 1.2 to 2 ns | 0.1 ps, 1.2 to 1.4 ns | 22.4 | 31.1 |
+| model (whole-circuit deck) | 0.2 ps, 1.2 to 2 ns, three runs | 0.1 ps, 1.2 to 1.4 ns, three runs | 158.5 | 174.4 |
+| s11 | AC | unchanged | 1.8 | 1.8 |
+
+core and model cost more than before, because benches/core.py and benches/model.py start their phasors at 1.2 ns, so their decks run 1.4 ns at 0.1 ps. With those scripts starting at 0.4 ns, the decks could run 0.8 ns like quad60, at about the cost of quad60. All eight benches together take 375 s at tt against 483 s before, and psr takes 44 % of its former CPU.
 
 The window start did not move any figure by more than 0.01 dB from 0.4 ns on (quad60 at slow_cold gives the same IRR within 0.01 dB from 0.4 to 0.8 ns and from 2 to 4 ns at 0.25 ps), so the steps carry the cost. The IRR and phase of quad60 follow the square of the step (slow_cold: -1.570, -1.594 and -1.619 degrees at 0.25, 0.2 and 0.125 ps), which is why the phasor benches went to 0.1 ps and still came out cheaper with the shorter window. Higher steps cost more Newton iterations a step, so 0.3 ps was no cheaper than 0.25 ps.
 
@@ -89,7 +91,16 @@ The figures keep their names and meaning, except that the 100 and 200 MHz sideba
 
 The slow ripple moves by 0.03 dB or less. The tone figures move by up to 1.9 dB against the parent's and stay within 0.06 dB of the 12 ns window. fast_hot stays below 30 dB (29.95 dB).
 
-SEEDS
+Under mismatch, `signoff sim signoff/cauquad.toml psr --corner tt --samples 4` on both commits (seeds 1 to 4 of the row's 30) took 624.9 s and 268.8 s of CPU:
+
+| Seed | psr_slow_i_db | psr_slow_q_db | psr_tone_100mhz_q_db | psr_tone_200mhz_q_db | psr_min_db |
+|---|---|---|---|---|---|
+| 1 | 36.321 / 36.315 | 35.714 / 35.707 | 31.152 / 31.992 | 31.364 / 31.672 | 31.152 / 31.672 |
+| 2 | 36.596 / 36.589 | 36.052 / 36.045 | 31.423 / 32.305 | 31.666 / 31.963 | 31.423 / 31.963 |
+| 3 | 36.270 / 36.263 | 35.756 / 35.749 | 31.184 / 32.035 | 31.419 / 31.746 | 31.184 / 31.746 |
+| 4 | 36.673 / 36.666 | 36.006 / 36.000 | 31.412 / 32.281 | 31.663 / 32.001 | 31.412 / 32.001 |
+
+Each cell is before / after. The lo-off transfer (psr_direct, 63.3 to 78.7 dB) is the same AC sweep and does not move. The worst of the four moves from the 100 MHz tone to the 200 MHz tone.
 
 ## Kick
 
