@@ -21,7 +21,7 @@ CPU is user seconds of one `signoff sim signoff/cauquad.toml BENCH --corner tt -
 
 core and model cost more than before, because benches/core.py and benches/model.py start their phasors at 1.2 ns, so their decks run 1.4 ns at 0.1 ps. With those scripts starting at 0.4 ns, the decks could run 0.8 ns like quad60, at about the cost of quad60. All eight benches together take 375 s at tt against 483 s before, and psr takes 44 % of its former CPU.
 
-The window start did not move any figure by more than 0.01 dB from 0.4 ns on (quad60 at slow_cold gives the same IRR within 0.01 dB from 0.4 to 0.8 ns and from 2 to 4 ns at 0.25 ps), so the steps carry the cost. The IRR and phase of quad60 follow the square of the step (slow_cold: -1.570, -1.594 and -1.619 degrees at 0.25, 0.2 and 0.125 ps), which is why the phasor benches went to 0.1 ps and still came out cheaper with the shorter window. Higher steps cost more Newton iterations a step, so 0.3 ps was no cheaper than 0.25 ps.
+The window start moved no figure by more than 0.01 dB from 0.4 ns on: `signoff sim signoff/cauquad.toml quad60 --corner slow_cold --samples 0 --at t_step=2.5e-13` with `--at t_settle=... --at t_stop=...` gives an IRR of 37.23 dB within 0.01 dB for windows of 0.4 to 0.8, 1.2 to 2 and 2 to 4 ns. The step carries the cost. The I/Q phase error at slow_cold follows the square of the step (-1.570 degrees at 0.25 ps and -1.619 degrees at 0.125 ps from the same command, -1.594 degrees at 0.2 ps from the parent's quad60), which is why the phasor benches went to 0.1 ps and still came out cheaper with the shorter window. A larger step costs more Newton iterations a step, so at tt 0.3 ps was no cheaper than 0.25 ps.
 
 ## Convergence
 
@@ -65,7 +65,7 @@ Fifteen figure and corner pairs miss the rule, all but one by 0.015 dB or less b
 
 ## Supply rejection bench
 
-The parent's psr took the tones over 2 to 12 ns of one run. Its carrier still drifts there: the lo onset shifts the bias behind the 1 kohm and 10 pF filters of vb_in and vb_buf and the dc blocks, and at tt the I envelope is 123 uV from its value at 20 to 24 ns at 2 ns and still 35 uV at 12 ns, against sidebands of about 120 uV. The drift leaks into the sideband bins, so the parent's tone figures were off by up to 1.9 dB. It is a fault of the bench, not of the circuit.
+The parent's psr took the tones over 2 to 12 ns of one run. The carrier still drifts there, because the lo onset shifts the bias behind the 1 kohm and 10 pF filters of vb_in and vb_buf and behind the dc blocks, and the drift leaks into the sideband bins. Against the same bench with its tone window from 12 to 24 ns the parent's tone figures were off by up to 1.9 dB (table below). It is a fault of the bench, not of the circuit.
 
 The bench now runs three lo-on transients after the lo-off AC sweep:
 
@@ -75,7 +75,7 @@ The bench now runs three lo-on transients after the lo-off AC sweep:
 | psr_lo_plus | vdd + 5 mV (cos 100 MHz - cos 200 MHz) | t_stop, 3.5 ns | the tones, with the next run |
 | psr_lo_minus | vdd - 5 mV (cos 100 MHz - cos 200 MHz) | t_stop, 3.5 ns | the tones, with the last run |
 
-Half the difference of the two tone runs is the response to the tones: the drift after the lo onset and the even-order products are alike in both runs and drop out. `cauquad.irr.sidebands` takes each lo period's phasor of both runs from t_tone (1 ns) to the end and fits the carrier and the sidebands at 100 and 200 MHz on either side by least squares, so the window needs no whole period of the tones. The tones start as cosines (`ripple_phase` of the harness), whose slope and integral are zero at the start, which leaves the slow bias nodes no offset, and which keep the ripple below 1 mV until 0.6 ns, so the mean of the two tone runs serves as the vdd run of the slow ripple. A single run per seed was not possible: the slow ripple needs a second operating point, and the tones need a second run at vdd to remove the drift. The two tone runs cannot be shortened to the slow-ripple window either, since the bias settling modulates the tone response (1.5 % at slow_hotpassives) for several ns.
+Half the difference of the two tone runs is the response to the tones: the drift after the lo onset and the even-order products are alike in both runs and drop out. `cauquad.irr.sidebands` takes each lo period's phasor of both runs from t_tone (1 ns) to the end and fits the carrier and the sidebands at 100 and 200 MHz on either side by least squares, so the window needs no whole period of the tones. The tones start as cosines (`ripple_phase` of the harness), whose slope and integral are zero at the start, which leaves the slow bias nodes no offset, and which keep the ripple below 1 mV until 0.6 ns, so the mean of the two tone runs serves as the vdd run of the slow ripple. A single run per seed was not possible: the slow ripple needs a second operating point, and the tones need a second run at vdd to remove the drift. Shorter tone runs lose more to the window: at slow_hotpassives the settling bias still modulates the tone response for several ns.
 
 The figures keep their names and meaning, except that the 100 and 200 MHz sidebands are now the first-order response to each tone. Both tones on at once add a product of the other at +- 100 MHz, which moved the parent's 100 MHz figures by about 0.04 dB at tt. Figures of `signoff sim signoff/cauquad.toml psr --corner C --samples 0` on the parent commit (before), of this bench (after) and of this bench with its tone window from 12 to 24 ns (`make convergence`, psr_long):
 
@@ -104,4 +104,4 @@ Each cell is before / after. The lo-off transfer (psr_direct, 63.3 to 78.7 dB) i
 
 ## Kick
 
-The kick's late peak-to-peak after 2 ns sits at 2 to 3 nV and follows the step (162.7 dB at 0.2 ps, 163.1 dB at 0.1 ps, 162.1 dB at 0.4 ps at tt), so no setting converged on it. `cauquad.post` now takes 10 nV as the simulator's floor, and ring_decay_db is 148.9 to 151.4 dB at the four corners in place of 156.6 to 168.9 dB, against the row's 40 dB. A shorter run does not reach the floor (135 dB at 1 ns, 91 dB at 0.6 ns at tt), so the run stays at 2 ns.
+With the former floor of 1 nV, the kick's late peak-to-peak after 2 ns sat at 2 to 3 nV and followed the step (ring_decay_db of 163.1, 162.7 and 162.1 dB at 0.1, 0.2 and 0.4 ps at tt, from `signoff sim signoff/cauquad.toml kick --corner tt --samples 0 --at t_step=...`), so no setting converged on it. `cauquad.post` now takes 10 nV as the simulator's floor, and ring_decay_db is 148.9 to 151.4 dB at the four corners in place of 156.6 to 168.9 dB, against the row's 40 dB. A shorter run does not reach the floor (135 dB at 1 ns and 91 dB at 0.6 ns at tt with `--at t_stop=...`), so the run stays at 2 ns.
