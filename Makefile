@@ -8,7 +8,7 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 convergence clean
 
 all: quad60
 
@@ -144,6 +144,11 @@ buffer-mismatch:
 # the failing cases of the design review of the changed input stage, outside CI
 review-input:
 	$(PYTHON) tests/cases/review_lo_input/run.py
+
+# each whole-circuit bench at its time step and window against half the step and longer windows,
+# and psr against a 12 ns tone window, at every corner; writes build/convergence/report.md, outside CI
+convergence: netlists
+	$(PYTHON) runs/convergence.py
 
 # the datasheet's plots in doc/plots, committed; make mismatch and make yield must have run first
 plots: netlists
