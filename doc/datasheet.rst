@@ -64,6 +64,9 @@ The mixer quads have their own transconductors and IF loads on a separate supply
 Results
 -------
 
+The core has since been redrawn with the inductance of every branch's path (bar, legs and vias) in its inserted netlist, compensated at 85 and 70 GHz, and the benches' steps and windows set by ``make convergence``. The tables and plots of this datasheet come from the runs made before that change, with the bars alone in L, and have not been repeated. The README's table of results holds the present figures from ``signoff run``, and the section Three-stage variant below those of the second variant.
+
+
 The rows are held at four corners. These are tt (1.5 V, 27 C), slow_cold (ss, HBT wcs, passives bcs, 1.43 V, -20 C), fast_hot (ff, HBT bcs, passives wcs, 1.58 V, 85 C) and the crossing slow_hotpassives (ss, HBT wcs, passives wcs, 1.43 V, 85 C), which the sign-off keeps as a corner of its own because the swing binds there. The rows with 30 fixed mismatch seeds, and power, are judged at tt alone.
 
 Every figure comes from one of two sources. A figure marked "extracted core" is from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, with lo_input, lo_buffer and lo_bias on their schematics with estimated wire loads. A figure marked "model" is from the Python model of the filter between the input stage and the buffers, whose parameters come from block runs of that same circuit at the same corner. No figure in this datasheet comes from a schematic filter core.
@@ -393,3 +396,44 @@ Filter sweep
 .. include:: sweep.rst
 
 In the model the chosen point ranks well below the best by its worst corner, which is fast_hot or slow_hotpassives at 64 GHz (29.8 dB in the model, 30.5 and 30.2 dB on transistors). A second pole near 87 to 90 GHz raises the band edges at those corners by about 2 dB, but takes 1.4 to 2.6 dB from tt at 60.5 GHz, where the 30 mismatch seeds of irr_mismatch are judged with 0.3 dB to spare. The transistors show the same trade for the second-ranked point (C2 = 19.21 fF, compensation at 75 and 50 GHz), in ``make sweep-filter FILTER_POINTS="45.3,19.9,75,60 45.3,19.21,75,50"`` on the extracted core: the lowest IRR over tt, slow_cold and fast_hot rises from 30.4 to 31.8 dB, and tt at 60.5 GHz falls from 33.9 to 32.6 dB. The chosen point keeps the margin where the mismatch row binds. Compensating each stage at its own pole, the specification's choice, gives up another 0.5 dB at fast_hot.
+
+Three-stage variant
+-------------------
+
+``cauquad3`` places the three-stage core ``ppf3_core`` between the same lo_input, lo_buffers and lo_bias. Its configuration, ``runs/cauquad3.toml``, holds it to every row of the specification and to the project's rows ``irr_three_stage`` (lowest IRR at least 40 dB) and ``irr_mismatch_three_stage`` (worst of 30 seeds at least 32 dB), but it stands outside CI while it misses them. The figures below are from ``make variant3`` with the first drawn core, whose outer branches carry 21 to 25 pH, and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hotpassives
+     - Limit
+   * - lowest IRR at 57, 60.5 and 64 GHz (dB)
+     - 32.9
+     - 33.3
+     - 31.5
+     - 31.5
+     - >= 30, and >= 40 for the variant
+   * - least swing (mVpp)
+     - 285.4
+     - 217.2
+     - 332.1
+     - 182.4
+     - >= 300
+   * - buffer peak VCE (V)
+     - 1.26
+     - 1.20
+     - 1.32
+     - 1.20
+     - <= 1.6
+   * - Q/I amplitude ratio at 60.5 GHz
+     - 1.040
+     - 1.042
+     - 1.037
+     - 1.040
+     -
+
+At tt the same run gives 39.3 mW, a kick decay of 150.8 dB, a model agreement of 0.0024 and a model amplitude error of 0.041 against the project's 0.03. The schematic of the same filter, without wire L, gives 260 mVpp at slow_hotpassives and 40.8 dB lowest IRR (``make size3``, the note on three-stage sizing).

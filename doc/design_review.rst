@@ -26,7 +26,7 @@ Review of the plan
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
      - wk chosen by a sweep of the whole circuit over band and corners, on the drawn core with every branch's L: 85 GHz for stage 1, 70 GHz for stage 2
-     - ``irr`` at every corner (``quad``): lowest 33.4, 31.0 and 32.4 dB at tt, slow_cold and fast_hot, and 32.0 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. ``make sweep`` (``doc/sweep.rst``) was run in the model on the core drawn before, with the bars alone in L and compensation at 75 and 60 GHz, and has not been repeated.
+     - ``irr`` at every corner (``quad``): lowest 33.4, 30.9 and 32.6 dB at tt, slow_cold and fast_hot, and 32.1 dB at slow_hotpassives. ``make sweep-filter`` repeats the sweep on the drawn core. ``make sweep`` (``doc/sweep.rst``) was run in the model on the core drawn before, with the bars alone in L and compensation at 75 and 60 GHz, and has not been repeated.
    * - 3
      - An L allowance of 15 pH takes the whole corner margin.
      - high
@@ -255,17 +255,17 @@ The figures of the two-stage product are from ``signoff run signoff/cauquad.toml
      - Nothing pays for the third stage's loss. At slow_hotpassives and 64 GHz the buffers are far from switching, so the loss reaches the output, about 220 mVpp against 300 by the reviewer's estimate.
      - high
      - size the variant before it is drawn, moving power between blocks within 40 mW
-     - not fixed. ``make size3``: the schematic three-stage variant gives 260 mVpp at slow_hotpassives, 312 mVpp with the tank shunts at 1.3 times, and 337 mVpp only with 43 mW. ``make variant3``: 181.6 mVpp with the first drawn core. The ``swing`` row of the variant is listed (``cauquad3`` in ``signoff/pending``, the note on three-stage sizing).
+     - not fixed. ``make size3``: the schematic three-stage variant gives 260 mVpp at slow_hotpassives, 312 mVpp with the tank shunts at 1.3 times, and 337 mVpp only with 43 mW. ``make variant3``: 182.4 mVpp with the first drawn core. The ``swing`` row of the variant is listed (``cauquad3`` in ``signoff/pending``, the note on three-stage sizing).
    * - 34
      - The legs that join each bar to its plates put the stage 2 branch near 12 pH against 10, and the inner branches' legs are in no netlist.
      - high
      - both cores redrawn from one script; every branch's path (bar, legs and vias) read from the GDS and inserted; each outer Cn sized for its excess over the inner branch of its stage; compensation frequencies taken again from ``make sweep-filter`` (85 and 70 GHz)
-     - ``make check-segments``: the two-stage branches carry 9.65 and 5.85 pH; the three-stage ones 21.3, 24.9 and 20.7 pH, listed (``ppf3_core_branch_inductance``). ``tests/test_interconnect.py`` holds a bar with two legs written by the test to the sum of its pieces and refuses a metal that the stack lacks. ``irr`` of the two-stage product: 33.4, 31.0, 32.4 and 32.0 dB at tt, slow_cold, fast_hot and slow_hotpassives.
+     - ``make check-segments``: the two-stage branches carry 9.65 and 5.85 pH; the three-stage ones 21.3, 24.9 and 20.7 pH, listed (``ppf3_core_branch_inductance``). ``tests/test_interconnect.py`` holds a bar with two legs written by the test to the sum of its pieces and refuses a metal that the stack lacks. ``irr`` of the two-stage product: 33.4, 30.9, 32.6 and 32.1 dB at tt, slow_cold, fast_hot and slow_hotpassives.
    * - 35
      - Two full product configurations would double CI's CPU; the 30-seed psr run alone is two thirds of it.
      - high
      - set each bench's step and window by convergence runs before the second configuration enters CI
-     - not done: the three-stage configuration is kept outside ``signoff/`` (``bench_cost`` and ``cauquad3`` in ``signoff/pending``). The last landing's CI took 169 CPU-min (``time .ci/run`` on a clean clone).
+     - in part: ``make convergence`` sets every whole-circuit bench's step and window (the note on bench convergence), and ``time .ci/run`` on a clean clone gives 84 CPU-min and 19.0 min against 169 CPU-min and 35.6 min for the landing before, on the same machine under the same kind of load. psr still takes three transients a seed, at 44 % of its former CPU, so the three-stage configuration is kept outside ``signoff/`` (``bench_cost`` and ``cauquad3`` in ``signoff/pending``).
    * - 36
      - The drawn buffer adds collector and base capacitance that detunes its tank, against a swing margin of 0.07 dB.
      - high
