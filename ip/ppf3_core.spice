@@ -13,7 +13,8 @@ xr1d m3 in_n gnd rsil w=1u l=13.26u
 * the driven input takes the bottom plate, so the filter node sees only the small top plate
 xc1b m1 in_p cap_cmim w=3.7u l=6.845u
 xc1d m3 in_n cap_cmim w=3.7u l=6.845u
-* outer branches: placeholder
+* outer branches: Cn1 = C1/(1 + wk^2 L C1) = 34.7 fF, wk = 2 pi 60.5 GHz, for the 21.3 pH of the drawn
+* path, over the 10 pH bound (listed)
 xc1a m0 in_n cap_cmim w=3.0u l=7.52u
 xc1c m2 in_p cap_cmim w=3.0u l=7.52u
 
@@ -25,7 +26,7 @@ xr2d n3 m3 gnd rsil w=1u l=13.26u
 * C2 = 26.8 fF; the filter nodes m take the top plates, which the bars over the row reach
 xc2b m0 n1 cap_cmim w=3.7u l=4.7u
 xc2d m2 n3 cap_cmim w=3.7u l=4.7u
-* outer branches: placeholder
+* outer branches: Cn2 = 24.4 fF for the 24.9 pH of the drawn path at 60.5 GHz
 xc2a m3 n0 cap_cmim w=2.0u l=7.87u
 xc2c m1 n2 cap_cmim w=2.0u l=7.87u
 
@@ -37,7 +38,7 @@ xr3d q_n n3 gnd rsil w=1u l=13.26u
 * C3 = 18.1 fF; the outputs take the top plates, alike for I and Q
 xc3b q_p n0 cap_cmim w=3.7u l=3.16u
 xc3d q_n n2 cap_cmim w=3.7u l=3.16u
-* outer branches: placeholder
+* outer branches: Cn3 = 17.2 fF for the 20.7 pH of the drawn path at 60.5 GHz
 xc3a i_p n3 cap_cmim w=3.7u l=2.995u
 xc3c i_n n1 cap_cmim w=3.7u l=2.995u
 
