@@ -12,7 +12,7 @@ from cauquad.irr import WaveformError, irr_db, phasor, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "core.spice"
 HARNESS = ROOT / "benches" / "harness.spice"
-BLOCKS = ["lo_input", "lo_bias", "lo_buffer", "coil"]
+BLOCKS = ["lo_input", "lo_bias", "lo_buffer", "lo_tank", "coil"]
 CORES = ("ppf_core", "ppf3_core")
 FREQUENCY = 60.5e9
 SETTLE = 1.2e-9

@@ -1,4 +1,5 @@
 .subckt lo_buffer vcc gnd in_p in_n vb_buf vtail out_p out_n
+* the tanks are not in the cell: vcc only runs past the output pads, where each top's tank lands
 
 * input coupling
 * 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square, chosen as the least that kept 300 mVpp
@@ -39,22 +40,4 @@ xtail_isolation tail sink gnd rsil w=15u l=11.6u
 * the note on supply sidebands at the fast corners), and it carries 9 % less at fast_hot,
 * where the swing has room: 564 um in 56 fingers of 10 um, W x L = 564 um2
 xtail sink vtail gnd gnd sg13_lv_nmos w=563.8u l=1u ng=56 ad=95.85p as=98.47p pd=583.1u ps=598.1u
-
-* tank loads
-* resonant at 60.5 GHz with the mixer gates, the pair and the wiring, about 38 fF a side
-xlp vcc out_p coil
-xln vcc out_n coil
-* About 93 ohm a side with the coil and the pair, for a loaded Q near 1.3. The I/Q phase moves by
-* w R dC with the draw of the mixer gates and of the pair's collectors, so R is kept low and the current high.
-* 113 ohm, chosen with the coupling above for 300 mVpp at slow_hotpassives: 260 ohm/sq over 0.39 squares
-* plus two 5.8 ohm heads at w = 6 um
-xrp vcc out_p gnd rppd w=6u l=2.34u
-xrn vcc out_n gnd rppd w=6u l=2.34u
-
-* estimated wire loads
-xwbp base_p gnd cparasitic c=1f
-xwbn base_n gnd cparasitic c=1f
-xwop out_p gnd cparasitic c=2f
-xwon out_n gnd cparasitic c=2f
-xwt tail gnd cparasitic c=1f
 .ends lo_buffer

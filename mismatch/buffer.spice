@@ -18,6 +18,8 @@ vsense_p feed_p in_p dc 0
 vsense_n feed_n in_n dc 0
 
 xdut vcc 0 in_p in_n vb_buf vtail out_p out_n lo_buffer
+xtank_p vcc 0 out_p lo_tank
+xtank_n vcc 0 out_n lo_tank
 xmix out_p out_n vmix 0 mixer_load
 
 .control
