@@ -8,14 +8,15 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 convergence clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep convergence clean
 
 all: quad60
 
 quad60: netlists
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 0
 
-test: pytest netlists signoff
+# the drawn cells' netlists first, since the tests read the extracted buffer
+test: netlists pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -65,6 +66,12 @@ SIZE3_POINTS ?= 80,1,1,1 100,1,1,1 130,1,1,1 160,1,1,1 100,0.9,1,1 100,1.1,1,1 1
   100,1,1,1,1.15 100,1,1,1,1.3 100,1,1.3,1,1.3
 size3:
 	$(PYTHON) runs/size3.py $(SIZE3_POINTS)
+
+# the product's tank against coil and shunt, swing at the corners and the 30 seeds at tt
+# (runs/tank_sweep.py), outside CI
+TANK_POINTS ?= 182,113
+tank-sweep: netlists
+	$(PYTHON) runs/tank_sweep.py $(TANK_POINTS)
 
 # 30 fixed-seed mismatch samples of quad60, outside CI
 mismatch:

@@ -32,9 +32,9 @@ KICK_WINDOW = 100e-12
 KICK_FLOOR = 1e-8
 
 
-def settle_time(folder, default, name="t_settle"):
-    """Start of a window of the bench: the last value of name that the run's deck sets, or else default."""
-    deck = folder / "run.sp"
+def settle_time(folder, default, name="t_settle", deck="run.sp"):
+    """Start of a window of the bench: the last value of name that its deck in folder sets, or else default."""
+    deck = folder / deck
     if not deck.is_file():
         return default
     found = re.findall(rf"(?im)^\.param\b[^\n]*?\b{name}\s*=\s*([^\s}}]+)", deck.read_text(errors="replace"))

@@ -7,7 +7,7 @@ whose follower sinks and buffer tails are scaled in width. It then runs quad at 
 corners and quad60 at tt on the three-stage top level (runs/size3.toml).
 
 Usage: python3 runs/size3.py IMPEDANCE,POLES,TAIL,FOLLOWERS[,SHUNT] [...], in ohm and
-factors (1 for each factor is the block as it stands; SHUNT scales the buffer tank shunts).
+factors (1 for each factor is the block as it stands; SHUNT scales the tank shunts).
 """
 
 import math
@@ -82,10 +82,10 @@ def scaled(path, instances, factor):
 
 
 def shunt_copy(text, factor):
-    """The buffer's tank shunts at factor times their rppd length, which scales the body resistance."""
+    """The tank's shunt at factor times its rppd length, which scales the body resistance."""
     if factor == 1:
         return text
-    return re.sub(r"(?m)^(xr[pn] \S+ \S+ gnd rppd w=\S+ l=)([0-9.]+)u",
+    return re.sub(r"(?m)^(xshunt \S+ \S+ gnd rppd w=\S+ l=)([0-9.]+)u",
                   lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.3f}u", text)
 
 
@@ -102,10 +102,10 @@ def main(points):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "ppf3_core.spice").write_text(filter_netlist(impedance, pole_scale))
         (folder / "lo_input.spice").write_text(scaled(ROOT / "ip" / "lo_input.spice", ("xsink_p", "xsink_n"), followers))
-        buffer = scaled(ROOT / "ip" / "lo_buffer.spice", ("xtail",), tail)
-        (folder / "lo_buffer.spice").write_text(shunt_copy(buffer, shunt))
+        (folder / "lo_buffer.spice").write_text(scaled(ROOT / "ip" / "lo_buffer.spice", ("xtail",), tail))
+        (folder / "lo_tank.spice").write_text(shunt_copy((ROOT / "ip" / "lo_tank.spice").read_text(), shunt))
         defines = ["-D", f"core3={folder / 'ppf3_core.spice'}", "-D", f"input={folder / 'lo_input.spice'}",
-                   "-D", f"buffer={folder / 'lo_buffer.spice'}"]
+                   "-D", f"buffer={folder / 'lo_buffer.spice'}", "-D", f"tank={folder / 'lo_tank.spice'}"]
         for bench, corners in (("quad", CORNERS), ("quad60", "tt")):
             run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", "0", "-j", "2",
                                   "--out", str(folder / bench)] + defines, cwd=ROOT, capture_output=True, text=True)
