@@ -28,7 +28,7 @@ signoff:
 	done
 
 # each drawn filter core, its extraction and the extraction with the branch inductors
-gds: $(GDS)
+gds: $(GDS) build/gds/lo_buffer.gds
 
 build/gds/%.gds: layout/ppf_core.py ip/%.spice
 	$(PYTHON) layout/ppf_core.py ip/$*.spice $@
@@ -39,7 +39,17 @@ build/extracted/%.spice: build/gds/%.gds ip/%.spice signoff/%.toml
 build/netlists/%_lc.spice: build/gds/%.gds build/extracted/%.spice cauquad/interconnect.py
 	$(PYTHON) -m cauquad.interconnect insert ip/$*.spice build/gds/$*.gds build/extracted/$*.spice $@
 
-netlists: $(INSERTED)
+# the drawn buffer, its extraction, and that extraction with each MOS's fingers merged
+build/gds/lo_buffer.gds: layout/lo_buffer.py ip/lo_buffer.spice
+	$(PYTHON) layout/lo_buffer.py ip/lo_buffer.spice $@
+
+build/extracted/lo_buffer.spice: build/gds/lo_buffer.gds ip/lo_buffer.spice signoff/lo_buffer.toml
+	$(SIGNOFF) extract signoff/lo_buffer.toml lo_buffer
+
+build/netlists/lo_buffer.spice: build/extracted/lo_buffer.spice cauquad/extraction.py
+	$(PYTHON) -m cauquad.extraction merge $< $@
+
+netlists: $(INSERTED) build/netlists/lo_buffer.spice
 
 # the extraction of each core is kept beside its inserted netlist
 .PRECIOUS: build/gds/%.gds build/extracted/%.spice

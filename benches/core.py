@@ -11,14 +11,17 @@ from cauquad.interconnect import LayoutError, insert_branches, read_branches  # 
 from cauquad.irr import WaveformError, irr_db, phasor, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "core.spice"
-BLOCKS = ["lo_input", "lo_bias", "lo_buffer", "lo_tank", "coil"]
+BLOCKS = ["lo_input", "lo_bias", "lo_tank", "coil"]
+BUFFER = ROOT / "build" / "netlists" / "lo_buffer.spice"
 CORES = ("ppf_core", "ppf3_core")
 FREQUENCY = 60.5e9
 SETTLE = 1.2e-9
 
 
 def deck(folder, header, core, inserted):
-    includes = [header, inserted] + [ROOT / "ip" / f"{block}.spice" for block in BLOCKS]
+    if not BUFFER.is_file():
+        raise WaveformError(f"{BUFFER}: no drawn buffer; run make netlists")
+    includes = [header, inserted, BUFFER] + [ROOT / "ip" / f"{block}.spice" for block in BLOCKS]
     return write_deck(folder, "core.sp", DECK, includes, [core])
 
 

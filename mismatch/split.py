@@ -2,7 +2,8 @@
 
 Each family gets copies of the netlists in build/split/FAMILY/, where every kit device outside
 the family carries mm_ok=0, and one signoff sim run of quad60 over the same 30 seeds. The filter
-core is the drawn one, extracted with its segment inductors (make netlists).
+core is the drawn one, extracted with its segment inductors, and the buffer the drawn one,
+extracted (make netlists).
 
 Usage: python3 mismatch/split.py [FAMILY ...]
 """
@@ -17,7 +18,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "mismatch/split.toml"
 SAMPLES = 30
-DEVICES = {"npn13G2": "npn", "sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos", "rsil": "rsil", "rppd": "rppd", "cap_cmim": "cap_cmim"}
+# by the model names in lower case, as the extraction writes them
+DEVICES = {"npn13g2": "npn", "sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos", "rsil": "rsil", "rppd": "rppd", "cap_cmim": "cap_cmim"}
 
 # each family keeps the mismatch of the devices for which it returns true
 FAMILIES = {
@@ -45,7 +47,7 @@ def masked(text, keep):
         elif words and words[0].lower() == ".ends":
             block = None
         elif words and words[0][0].lower() == "x" and not line.lstrip().startswith("*"):
-            kinds = [DEVICES[word] for word in words[1:] if word in DEVICES]
+            kinds = [DEVICES[word.lower()] for word in words[1:] if word.lower() in DEVICES]
             if kinds and not keep(kinds[0], block, words[0].lower()):
                 line = re.sub(r"\s*mm_ok=\S+", "", line) + " mm_ok=0"
         lines.append(line)
@@ -55,10 +57,11 @@ def masked(text, keep):
 def write_copies(family):
     keep = FAMILIES[family]
     folder = ROOT / "build" / "split" / family
-    core = ROOT / "build" / "netlists" / "ppf_core_lc.spice"
-    if not core.is_file():
-        raise RuntimeError(f"{core}: no such netlist; run make netlists first")
-    for source in sorted((ROOT / "ip").glob("*.spice")) + sorted((ROOT / "benches").glob("*.spice")) + [core]:
+    drawn = [ROOT / "build" / "netlists" / "ppf_core_lc.spice", ROOT / "build" / "netlists" / "lo_buffer.spice"]
+    for netlist in drawn:
+        if not netlist.is_file():
+            raise RuntimeError(f"{netlist}: no such netlist; run make netlists first")
+    for source in sorted((ROOT / "ip").glob("*.spice")) + sorted((ROOT / "benches").glob("*.spice")) + drawn:
         target = folder / source.parent.name / source.name
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(masked(source.read_text(), keep))

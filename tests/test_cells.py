@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "harness.spice"
 TOPS = {"cauquad": ROOT / "ip" / "cauquad.spice", "cauquad3": ROOT / "ip" / "cauquad3.spice"}
 EXTRACTED_BUFFER = ROOT / "build" / "extracted" / "lo_buffer.spice"
+MERGED_BUFFER = ROOT / "build" / "netlists" / "lo_buffer.spice"
 BUFFER_OUTPUTS = ("lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n")
 
 
@@ -71,10 +72,11 @@ def test_the_buffer_holds_no_tank_of_its_own():
     assert "coil" not in models and not any(model.startswith("lo_tank") for model in models)
 
 
-def test_the_extracted_buffer_keeps_every_npn13g2_instance():
+@pytest.mark.parametrize("netlist", [EXTRACTED_BUFFER, MERGED_BUFFER], ids=["extracted", "merged"])
+def test_the_extracted_buffer_keeps_every_npn13g2_instance(netlist):
     # a merged pair would take one area draw in place of two
-    assert EXTRACTED_BUFFER.is_file(), f"{EXTRACTED_BUFFER} is missing; make netlists builds it"
-    assert npn_count(EXTRACTED_BUFFER) == npn_count(ROOT / "ip" / "lo_buffer.spice") == 4
+    assert netlist.is_file(), f"{netlist} is missing; make netlists builds it"
+    assert npn_count(netlist) == npn_count(ROOT / "ip" / "lo_buffer.spice") == 4
 
 
 def test_the_npn13g2_count_sees_a_merged_pair(tmp_path):
