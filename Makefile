@@ -8,7 +8,7 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 convergence clean
+.PHONY: all quad60 test pytest signoff gds buffer-gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 convergence clean
 
 all: quad60
 
@@ -38,14 +38,23 @@ build/extracted/%.spice: build/gds/%.gds ip/%.spice signoff/%.toml
 build/netlists/%_lc.spice: build/gds/%.gds build/extracted/%.spice cauquad/interconnect.py
 	$(PYTHON) -m cauquad.interconnect insert ip/$*.spice build/gds/$*.gds build/extracted/$*.spice $@
 
+# the drawn output buffer without its tanks, and its extraction
+buffer-gds: build/gds/lo_buffer.gds
+
+build/gds/lo_buffer.gds: layout/lo_buffer.py ip/lo_buffer.spice
+	$(PYTHON) layout/lo_buffer.py ip/lo_buffer.spice $@
+
+build/extracted/lo_buffer.spice: build/gds/lo_buffer.gds ip/lo_buffer.spice signoff/lo_buffer.toml
+	$(SIGNOFF) extract signoff/lo_buffer.toml lo_buffer
+
 netlists: $(INSERTED)
 
 # the extraction of each core is kept beside its inserted netlist
 .PRECIOUS: build/gds/%.gds build/extracted/%.spice
 
-# the pictures of the drawn cores in the reference manual, generated files that are committed
-layout-png: $(GDS)
-	@for core in $(CORES); do $(PYTHON) layout/plot.py $$core || exit 1; done
+# the pictures of the drawn cells in the reference manual, generated files that are committed
+layout-png: $(GDS) build/gds/lo_buffer.gds
+	@for cell in $(CORES) lo_buffer; do $(PYTHON) layout/plot.py $$cell || exit 1; done
 
 # each branch's drawn inductance against its bound and the Cn sizes of the schematic
 check-segments: $(GDS)

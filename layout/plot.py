@@ -1,9 +1,9 @@
-"""Writes doc/CORE_layout.png, a picture of a drawn filter core, from build/gds/CORE.gds.
+"""Writes doc/CELL_layout.png, a picture of a drawn filter core or output buffer, from build/gds/CELL.gds.
 
 The PNG is a generated file, committed for the reference manual; make layout-png remakes it.
 Layers are drawn in the kit's layer order with plain colours, without the kit's layer properties.
 
-Usage: python3 layout/plot.py {ppf_core|ppf3_core}
+Usage: python3 layout/plot.py {ppf_core|ppf3_core|lo_buffer}
 """
 
 import sys
@@ -13,7 +13,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CORES = ("ppf_core", "ppf3_core")
+CELLS = ("ppf_core", "ppf3_core", "lo_buffer")
+# picture sizes in pixels, wide for the cores and upright for the buffer
+SIZES = {"lo_buffer": (640, 740)}
 # (layer, datatype): (name, fill colour, frame colour, dither pattern)
 LAYERS = {
     (24, 0): ("RES/rsil marker", 0x808080, 0x808080, 1),
@@ -30,7 +32,7 @@ LAYERS = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in CORES:
+    if len(argv) != 2 or argv[1] not in CELLS:
         raise SystemExit(__doc__.strip().splitlines()[-1])
     gds = ROOT / "build" / "gds" / f"{argv[1]}.gds"
     png = ROOT / "doc" / f"{argv[1]}_layout.png"
@@ -52,7 +54,7 @@ def main(argv):
     view.set_config("text-visible", "true")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 900, 600)
+    view.save_image(str(png), *SIZES.get(argv[1], (900, 600)))
     print(f"wrote {png}")
     return 0
 
