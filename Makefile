@@ -44,7 +44,7 @@ build/gds/lo_buffer.gds: layout/lo_buffer.py ip/lo_buffer.spice
 	$(PYTHON) layout/lo_buffer.py ip/lo_buffer.spice $@
 
 build/extracted/lo_buffer.spice: build/gds/lo_buffer.gds ip/lo_buffer.spice signoff/lo_buffer.toml
-	$(SIGNOFF) extract signoff/lo_buffer.toml lo_buffer
+	$(SIGNOFF) extract signoff/lo_buffer.toml lo_buffer -D merged=
 
 build/netlists/lo_buffer.spice: build/extracted/lo_buffer.spice cauquad/extraction.py
 	$(PYTHON) -m cauquad.extraction merge $< $@
