@@ -8,7 +8,7 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep convergence clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep fingers buffer-capacitance convergence clean
 
 all: quad60
 
@@ -79,9 +79,20 @@ size3:
 
 # the product's tank against coil and shunt, swing at the corners and the 30 seeds at tt
 # (runs/tank_sweep.py), outside CI
-TANK_POINTS ?= 182,113
+TANK_POINTS ?= 172,113 172,125 172,135 172,145 165,135
 tank-sweep: netlists
 	$(PYTHON) runs/tank_sweep.py $(TANK_POINTS)
+
+# each net's capacitance in the drawn buffer's extraction, outside CI
+buffer-capacitance: build/extracted/lo_buffer.spice
+	$(PYTHON) -m cauquad.extraction capacitance $<
+
+# quad at tt with the drawn buffer's extraction as Magic gives it, every MOS finger a device, and
+# as merged, with the CPU of each, outside CI
+fingers: netlists
+	/usr/bin/time -f "every finger a device: %U s of CPU" $(SIGNOFF) sim $(CONFIG) quad --corner tt --samples 0 \
+	  -D buffer=build/extracted/lo_buffer.spice --out build/fingers/apart
+	/usr/bin/time -f "fingers merged: %U s of CPU" $(SIGNOFF) sim $(CONFIG) quad --corner tt --samples 0 --out build/fingers/merged
 
 # 30 fixed-seed mismatch samples of quad60, outside CI
 mismatch:

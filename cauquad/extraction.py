@@ -6,7 +6,11 @@ device with ng fingers, their widths and junction areas and perimeters summed, t
 finger's drain and source taken from its nets. Every other line, npn13G2 instances included, is
 kept as it is, so that each bipolar keeps its own mismatch draw.
 
+The capacitance command prints, for each net of an extraction, its capacitance to ground, its
+total and its largest couplings.
+
 Usage: python3 -m cauquad.extraction merge EXTRACTED OUTPUT
+       python3 -m cauquad.extraction capacitance EXTRACTED
 """
 
 import re
@@ -81,9 +85,49 @@ def merge(text):
     return "\n".join(result) + "\n"
 
 
+def capacitances(text, ground="gnd"):
+    """({net: to ground}, {(net, net): coupling}) in farads from the capacitor lines of an extraction."""
+    to_ground, couplings = {}, {}
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise ExtractionError(f"{words[0]}: expected two nets and a value")
+        first, second, value = words[1], words[2], number(words[3])
+        if ground in (first, second):
+            net = second if first == ground else first
+            to_ground[net] = to_ground.get(net, 0.0) + value
+        elif first != second:
+            pair = tuple(sorted((first, second)))
+            couplings[pair] = couplings.get(pair, 0.0) + value
+    return to_ground, couplings
+
+
+def capacitance_table(text, largest=4):
+    to_ground, couplings = capacitances(text)
+    nets = sorted(set(to_ground) | {net for pair in couplings for net in pair})
+    rows = ["| Net | To ground (fF) | Total (fF) | Largest couplings (fF) |", "|---|---|---|---|"]
+    for net in nets:
+        own = sorted(((value, pair[1] if pair[0] == net else pair[0]) for pair, value in couplings.items() if net in pair),
+                     reverse=True)
+        total = to_ground.get(net, 0.0) + sum(value for value, _ in own)
+        listed = ", ".join(f"{other} {value * 1e15:.2f}" for value, other in own[:largest])
+        rows.append(f"| {net} | {to_ground.get(net, 0.0) * 1e15:.2f} | {total * 1e15:.2f} | {listed} |")
+    return "\n".join(rows) + "\n"
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "capacitance":
+        source = Path(argv[2])
+        try:
+            print(capacitance_table(source.read_text()), end="")
+        except (OSError, ExtractionError) as error:
+            print(f"error: {source}: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 4 or argv[1] != "merge":
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print("\n".join(__doc__.strip().splitlines()[-2:]), file=sys.stderr)
         return 2
     source, target = Path(argv[2]), Path(argv[3])
     if not source.is_file():

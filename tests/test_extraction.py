@@ -44,3 +44,32 @@ def test_a_finger_without_its_areas_fails():
 def test_a_garbled_width_fails():
     with pytest.raises(ExtractionError, match="cannot read"):
         merge(FINGERS.replace("w=10u l=1u pre", "w=ten l=1u pre", 1))
+
+
+CAPACITORS = """* three nets
+.subckt cell a b gnd
+C0 a gnd 2e-15
+C1 gnd a 1f
+C2 a b 0.5f
+C3 b a 2.5e-16
+.ends cell
+"""
+
+
+def test_capacitance_adds_both_orders_of_each_pair():
+    from cauquad.extraction import capacitances
+    to_ground, couplings = capacitances(CAPACITORS)
+    assert to_ground["a"] == pytest.approx(3e-15) and "b" not in to_ground
+    assert couplings == {("a", "b"): pytest.approx(0.75e-15)}
+
+
+def test_capacitance_table_totals_each_net():
+    from cauquad.extraction import capacitance_table
+    rows = capacitance_table(CAPACITORS).splitlines()
+    assert "| a | 3.00 | 3.75 | b 0.75 |" in rows and "| b | 0.00 | 0.75 | a 0.75 |" in rows
+
+
+def test_a_capacitor_without_its_value_fails():
+    from cauquad.extraction import capacitances
+    with pytest.raises(ExtractionError):
+        capacitances("C0 a gnd\n")
