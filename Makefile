@@ -79,7 +79,7 @@ size3:
 
 # the product's tank against coil and shunt, swing at the corners and the 30 seeds at tt
 # (runs/tank_sweep.py), outside CI
-TANK_POINTS ?= 172,113 172,125 172,135 172,145 165,135
+TANK_POINTS ?= 182,113 172,113 172,125 172,135 172,145 165,135
 tank-sweep: netlists
 	$(PYTHON) runs/tank_sweep.py $(TANK_POINTS)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan. Findings 31 and 32 were met while building the model. Findings 33 to 37 come from the review of the plan for the three-stage variant, the branch legs and the drawn buffer, by a reviewer who had only the specification, the plan and this record.
+Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan. Findings 31 and 32 were met while building the model. Findings 33 to 37 come from the review of the plan for the three-stage variant, the branch legs and the drawn buffer, by a reviewer who had only the specification, the plan and this record. Findings 38 to 49 come from the review of the first three-stage landing, with its inserted netlists solved between ideal ports, and of the revised plan for the drawn buffer and the redrawn three-stage core.
 
 Unless a row says otherwise, figures are from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, and every other block on its schematic; the run that makes each is named. The corner crossings are those of ``runs/crossing_corners.toml`` and ``signoff/corners`` (see the note on corner crossings).
 
@@ -269,10 +269,83 @@ The figures of the two-stage product are from ``signoff run signoff/cauquad.toml
    * - 36
      - The drawn buffer adds collector and base capacitance that detunes its tank, against a swing margin of 0.07 dB.
      - high
-     - tank centred on the extracted capacitance, coil leads stated in ``ip/coil.spice``
-     - not built (``lo_buffer`` in ``signoff/pending``)
+     - the tank moved into the top level (``lo_tank``) and centred on the extracted capacitance, 172 pH; the shunt raised to 135 ohm for the swing; the coil's leads from the cell's TopMetal2 pads stated in ``ip/coil.spice``; the output pads mirror images
+     - ``buffer_swing`` of ``signoff/lo_buffer.toml``: 306.9 mVpp at slow_hotpassives; ``swing`` of the product: 306.9 mVpp. With the schematic's tank the drawn buffer gave 263.9 mVpp (the note on swing with the drawn buffer, ``make tank-sweep``). The reference manual's section Output buffer sets the extracted capacitance of every net against the estimates it replaced (``make buffer-capacitance``). The planted fault ``fault_buffer_long_outputs`` (about 10 fF more on each output) takes ``buffer_swing`` to 244.3 mVpp.
    * - 37
      - Extraction may merge the buffer's parallel npn13G2 instances into one device with one area draw.
      - medium
-     - extraction keeps each npn13G2 instance
-     - not built (``lo_buffer`` in ``signoff/pending``)
+     - extraction keeps each npn13G2 instance; only the MOS tail's fingers are merged, into one device of 56 fingers as in the schematic
+     - ``tests/test_cells.py`` holds both Magic's extraction and the merged netlist to the schematic's four npn13G2 instances, and sees a merged pair written by the test; ``tests/test_extraction.py`` keeps every npn13G2 line through the merge
+
+Review of the first three-stage landing
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The one row of capacitors for three stages cannot hold the L bound, and its I outputs pass over other phases' nodes: couplings that only I carries leave I and Q 4.2 % apart, 30.8 dB over band and RC span as extracted against 43.9 dB without them.
+     - high
+     - the floorplan rule replaced by bounds: each stage's crossings within its own columns, I and Q outputs by image paths, no output net over another phase's node
+     - not fixed: the three-stage core is not redrawn yet (``ppf3_core_branch_inductance`` and ``review_three_stage`` in ``signoff/pending``)
+   * - 39
+     - The first three-stage core's parasitic capacitance costs 3.3 dB of drive, where the two-stage core loses 1.6 dB.
+     - high
+     - a compact floorplan, and a parasitic split that names the capacitances to move
+     - not fixed (``review_three_stage``)
+   * - 40
+     - The tank shunts, the lever found for the variant's swing, sat in the shared lo_buffer, so the two-stage product would pay for them in mismatch and a drawn buffer would fix one Q for both.
+     - high
+     - the tanks (coil and shunt) placed in each top level as ``lo_tank``, so one drawn lo_buffer serves both variants
+     - ``ip/lo_buffer.spice`` holds no coil or shunt; both tops place ``lo_tank`` on each buffer output. ``tests/test_cells.py`` holds that both tops place the same lo_buffer on each side and one tank on each output. The variant's own tank cell comes with the three-stage round.
+   * - 41
+     - The variant's own 32 dB mismatch row is tight at today's spread: the median worst of 30 seeds is 31.5 dB.
+     - medium
+     - the variant's tank chosen with ``make yield`` and the 30 seeds beside its swing
+     - not fixed (``review_three_stage``). The same estimate holds for the two-stage product, whose ``irr_mismatch`` now misses (finding 36 and the note on mismatch with the drawn buffer).
+   * - 42
+     - Both extracted cores hold floating metal at the lower head of each resistor, about 2.2 fF to ground each.
+     - low
+     - tie or remove each piece
+     - not fixed for the cores (``review_three_stage``). The drawn buffer holds no floating metal; its extraction's only loose nodes are the bodies of its rsil and rppd resistors, which Magic gives as nets of their own.
+   * - 43
+     - The variant is kept outside CI for its misses, though the CPU of CI leaves room for it.
+     - medium
+     - cauquad3 into ``signoff/`` with its misses listed
+     - not fixed (``cauquad3``)
+   * - 44
+     - The two-stage core is compensated at 85 and 70 GHz, and the model sweep that weighs that against the stage poles was run on the former core.
+     - low
+     - ``make sweep`` on the redrawn core, and the datasheet's lowest IRR at the stage poles beside the chosen
+     - not fixed (``review_three_stage``)
+   * - 45
+     - The harness includes both tops, so two tank cells of one name would collide, and ngspice keeps the first definition with only a warning.
+     - high
+     - each variant's tank a cell of its own name and file
+     - ``tests/test_cells.py`` holds that no subcircuit is defined twice across the harness's includes and the blocks. Both tops place ``lo_tank`` until the variant's own tank comes with the three-stage round. Run logs still warn of one redefinition, ``coil``, because sign-off copies the shared coil into every cell that uses it (lo_input and lo_tank); the copies are the same file.
+   * - 46
+     - The variant's swing aim and its mismatch rows cannot both close on the tank if the core loses as much drive as the two-stage core.
+     - high
+     - the swing from the core first, then the tank chosen by the binding mismatch row
+     - not fixed (``review_three_stage``)
+   * - 47
+     - The drawn buffer can take the product's 0.18 dB of swing margin, and the routes between drawn cells are in no netlist.
+     - medium
+     - estimated wire loads for every route between cells in the tops, I and Q mirror images; the product's own tank the first lever
+     - the tops carry 1 fF on each route between cells (input stage to core, core to buffers, buffers to the mixer). The drawn buffer took the swing at slow_hotpassives to 263.9 mVpp, and the product's tank (172 pH, 135 ohm) brought it back to 306.9 mVpp; priced on ``irr_mismatch``, which misses at every tank of ``make tank-sweep`` (the notes on swing and on mismatch with the drawn buffer).
+   * - 48
+     - Stacking the stages with a resistor row between capacitor rows puts the links between stages into the branches, and the resistors' straps carry L that nothing inserts.
+     - medium
+     - the bound on every branch's whole path, straps included
+     - not fixed (``review_three_stage``)
+   * - 49
+     - ``fault_q_tail_half`` patched the top with a copy of the old buffer, tank included, which would put two tanks on the Q outputs.
+     - medium
+     - the fault's copy of the Q buffer equal to the drawn buffer but for the tail at half width, with no tank
+     - FAULTROW

@@ -43,7 +43,11 @@ so that the branch reactance equals that of C at the compensation frequency of t
 
 **Three-stage filter core** (``ip/ppf3_core.spice``, drawn by the same script). The variant ``cauquad3`` (``ip/cauquad3.spice``) places it between the same lo_input and lo_buffers. It has three type-a stages of about 100 ohm with poles near 41, 59.5 and 88 GHz at nominal RC, in the same conventions, its stage-1 outputs named m0 to m3 and its stage-2 outputs n0 to n3. This first drawing carries 21 to 25 pH in its outer branches and misses the variant's swing and IRR rows (the note on three-stage sizing), so its configuration, ``runs/cauquad3.toml``, stands outside CI.
 
-**Output buffers** (``ip/lo_buffer.spice``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The loads are the 182 pH coil shunted by 113 ohm of rppd, about 93 ohm a side with the pair, for a loaded Q near 1.3, which bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
+**Output buffers** (``ip/lo_buffer.spice``, drawn by ``layout/lo_buffer.py``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The cell holds no load: its collectors end on TopMetal2 pads, and ``vcc`` only runs past them as a TopMetal2 strip.
+
+**Tanks** (``ip/lo_tank.spice``, ports ``vcc gnd out``). Each top level places one tank from ``vcc`` to each buffer output, four in all, so that the one drawn buffer serves both variants and each variant can set its own loaded Q. A tank is a 172 pH coil (``ip/coil.spice``, Q = 10 at 60.5 GHz, lumped, its L covering its leads from the buffer's pads) shunted by 135 ohm of rppd, about 105 ohm a side with the pair, for a loaded Q near 1.5. The coil is centred on the drawn buffer's extracted collector capacitance with the mixer gates and the route to them, and the shunt is the least that keeps 300 mVpp at slow_hotpassives (the note on swing with the drawn buffer). The tank bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
+
+**Routes between cells.** Until the top level is drawn, each route between cells carries an estimated wire load of 1 fF in the top level, about 12 um of 2 um TopMetal1 at 0.086 fF/um by the kit's extraction rules: the input stage's outputs to the core, the core's outputs to the buffers, and the buffers' outputs to the mixer quads. The I and Q routes are mirror images and carry equal loads.
 
 Layout of the filter cores
 --------------------------
@@ -125,6 +129,92 @@ The three-stage core misses the 10 pH bound: with three crossings whose ends all
    :width: 80%
 
    The three-stage core, from the same script.
+
+
+Layout of the output buffer
+---------------------------
+
+``layout/lo_buffer.py`` reads every device size from ``ip/lo_buffer.spice`` and writes ``build/gds/lo_buffer.gds``, 43.1 x 50.5 um. The four npn13G2 are the kit's cell from ``sg13g2_pr.gds``, each with its substrate-tie ring contacted and tied to ``gnd``. They stand in one common-centroid row down the cell's vertical axis, qpa, qna, qnb and qpb from the top, turned so that every p-side net (``in_p``, ``base_p``, the collector ``out_n`` of the p devices and its neutralization capacitor) stays left of the axis and every n-side net right of it. In an ABBA row the two p devices are three pitches apart and the two n devices one, so the halves are not exact mirror images; each net runs the height of the row once instead, so that both sides carry nearly equal wiring. A Metal4 strip of the tail runs up the axis between the trunks and screens each base from the opposite collector. The neutralization capacitors stand beside the row, the coupling capacitors and base bias resistors below it with the inputs on TopMetal1 stubs at the edge that faces the filter, and the output pads (2.5 um TopMetal2) above it, with the ``vcc`` strip 3.25 um above them for the coils' other ends. The tail isolation rsil sits centred above the pads, and the tail NMOS is two PCell instances of 28 fingers, one on each side. Every port is labelled in the top cell; the extraction keeps the schematic's names of the inner nets, such as ``tail`` and ``sink``, which the benches probe.
+
+``signoff/lo_buffer.toml`` checks DRC, LVS and the extraction of the cell, and runs the command bench ``buffer`` (``benches/buffer.py``), which places the extracted buffer as both of the top level's buffers between the transistor input stage with the extracted, inductor-inserted two-stage core and the mixer quads, the tanks at the level above, and prints the least swing at 57 and 64 GHz. Magic gives each gate finger of the tail as a device of its own. ``make netlists`` merges them into one device of 56 fingers (``cauquad/extraction.py``, each finger's junction area and perimeter kept on its own net) and keeps every npn13G2 instance, and every configuration simulates that netlist as the cell's extraction (``extracted``), which sign-off holds to the schematic. The merged tail gives the same swing to 0.02 mVpp at tt, at 28 s of CPU for quad against 63 s with every finger a device (``make fingers``). The extraction's only nets without a port are the bodies of the rsil and the two rppd.
+
+Extracted capacitance of each net (``make buffer-capacitance``) against the estimated wire loads that the schematic carried before the cell was drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate in the schematic (fF)
+     - Extracted to ground (fF)
+     - Extracted total (fF)
+     - Largest couplings (fF)
+   * - ``in_p``, ``in_n``
+     - none (1 fF of route now in the top level)
+     - 0.68, 0.68
+     - 1.32, 1.32
+     - own base 0.43, each other 0.13
+   * - ``base_p``, ``base_n``
+     - 1
+     - 3.37, 3.32
+     - 6.25, 5.92
+     - tail 1.25 and 0.97, own collector 0.72 and 0.70, each other 0.16
+   * - ``out_p``, ``out_n``
+     - 2
+     - 2.54, 2.62
+     - 4.75, 5.05
+     - tail 1.05 and 1.32, own base 0.72 and 0.70, each other 0.15
+   * - ``tail``
+     - 1
+     - 5.17
+     - 11.39
+     - the four above, 1.0 to 1.3 each
+   * - ``sink``
+     - none
+     - 27.45
+     - 51.24
+     - ``vtail`` 21.3
+
+The figures of the product with the schematic buffer (the landing before, ``signoff run signoff/cauquad.toml``) and with both buffers drawn and the tank of 172 pH and 135 ohm (``make tank-sweep``, ``make mismatch``, the ``psr``, ``kick`` and ``quad60`` benches of ``signoff/cauquad.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic buffer, 182 pH and 113 ohm
+     - Drawn buffer, 172 pH and 135 ohm
+   * - least swing, tt / slow_cold / fast_hot / slow_hotpassives (mVpp)
+     - 470.4 / 355.8 / 543.1 / 306.4
+     - 481.4 / 364.3 / 552.2 / 306.9
+   * - lowest IRR, same corners (dB)
+     - 33.4 / 30.9 / 32.6 / 32.1
+     - 33.1 / 31.1 / 32.9 / 32.3
+   * - worst of 30 seeds at tt (dB)
+     - 28.1
+     - 24.95 (listed)
+   * - phase sigma, amplitude sigma, systematic phase at tt
+     - 1.32 deg, 0.81 %, +2.40 deg
+     - 1.37 deg, 0.71 %, +2.49 deg
+   * - power at tt (mW)
+     - 39.4
+     - 39.4
+   * - ringing decay, same corners (dB)
+     - 150.4 / 148.8 / 151.2 / 149.0
+     - 150.1 / 148.5 / 151.0 / 148.6
+   * - peak VCE, same corners (V)
+     - 1.30 / 1.24 / 1.37 / 1.23
+     - 1.31 / 1.24 / 1.38 / 1.24
+   * - supply rejection, worst of 30 seeds at tt (dB)
+     - 31.1
+     - 31.07
+   * - buffer input capacitance sigma, in_p / in_n (``make buffer-mismatch``, fF)
+     - 0.93 / 1.20
+     - 0.65 / 0.97
+
+SPLITROWS
+.. figure:: lo_buffer_layout.png
+   :width: 50%
+
+   The output buffer: the pair's row down the axis, coupling capacitors below, output pads and the vcc strip above, the tail's two halves at the sides. Generated by ``make layout-png`` from the built GDS.
 
 Bias
 ----

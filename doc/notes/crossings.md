@@ -70,3 +70,17 @@ The bias reaches the operating point that every other bench starts from, and so 
                          # and signoff sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner <the five>
     make ramp            # signoff sim runs/extra.toml ramp --corner tt,slow_cold,fast_hot
     make ramp-bias       # signoff sim runs/extra.toml ramp_bias --corner tt,slow_cold,fast_hot,slow_hotpassives
+
+## With both buffers drawn
+
+`make crossings` on the product with both buffers drawn and extracted and the tank of 172 pH and 135 ohm (the note on swing with the drawn buffer):
+
+| Crossing | lowest IRR, 57 to 64 GHz | IRR at 60.5 GHz | core bench | least swing | VCE peak | least follower current | psr_min_db | ring_decay_db | s11 |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hotpassives | 32.25 dB | 37.27 dB | 37.27 dB | 306.9 mVpp | 1.24 V | 1.35 mA | 32.97 dB | 148.6 dB | -14.1 dB |
+| slow_hotpassives_cold | 33.02 dB | 33.20 dB | 33.20 dB | 492.5 mVpp | 1.25 V | 0.83 mA | 27.81 dB | 149.8 dB | -13.6 dB |
+| fast_coldpassives | 29.81 dB | 34.91 dB | 34.91 dB | 693.9 mVpp | 1.42 V | 0.19 mA | 28.81 dB | 151.2 dB | -11.4 dB |
+| fast_hot_low | 32.86 dB | 37.44 dB | 37.44 dB | 545.1 mVpp | 1.23 V | 0.27 mA | 29.17 dB | 151.0 dB | -13.8 dB |
+| slow_cold_high | 31.06 dB | 36.45 dB | 36.45 dB | 370.1 mVpp | 1.39 V | 1.74 mA | 36.03 dB | 148.5 dB | -11.6 dB |
+
+The lowest IRR at fast_coldpassives fell to 29.81 dB, below 30, where the core as drawn before with the schematic buffer gave 30.49 dB. The RC product there is at the low end of its span; how much of the 0.7 dB comes from the redrawn core, the drawn buffer and the 135 ohm tank has not been split. It is listed in `signoff/pending` (``crossing_irr``). Supply rejection stays below 30 dB at the same three crossings as before, and the headroom bench gives the buffer tails 0.240 V at slow_hotpassives, the follower sinks 0.235 V and the lo_bias PMOS feed 0.146 V at slow_hotpassives_cold. Power at the crossings runs from 34.2 to 45.9 mW (quad60).
