@@ -220,8 +220,8 @@ def interpolate(values):
 # the top level, read as it is placed
 
 def top_level(path=TOP):
-    """(name, ports, [(instance, nodes, model)]) of the top level's subcircuit, the one in its file
-    that no other subcircuit there places."""
+    """(name, ports, [(instance, nodes, model, parameters)]) of the top level's subcircuit, the one in
+    its file that no other subcircuit there places; parameters are the instance's name=value words."""
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path}: no such top level")
@@ -237,7 +237,8 @@ def top_level(path=TOP):
             name = None
         elif name is not None and words[0][0].lower() == "x":
             positional = [word.lower() for word in words if "=" not in word]
-            found[name][1].append((positional[0], positional[1:-1], positional[-1]))
+            parameters = tuple(word for word in words if "=" in word)
+            found[name][1].append((positional[0], positional[1:-1], positional[-1], parameters))
     placed = {entry[2] for _, instances in found.values() for entry in instances}
     tops = [candidate for candidate in found if candidate not in placed]
     if len(tops) != 1 or name is not None:
@@ -246,17 +247,21 @@ def top_level(path=TOP):
 
 
 def placement(path=TOP):
-    """Which instance of the top level is the filter, the input stage, each buffer and the bias.
+    """Which instance of the top level is the filter, the input stage, each buffer, each tank, each
+    wire load and the bias.
 
     The filter is the instance of ppf_core or ppf3_core. The other roles follow from the nets:
-    the input stage drives the filter's inputs and each buffer takes a pair of its outputs.
+    the input stage drives the filter's inputs, each buffer takes a pair of its outputs and drives
+    two outputs of the top level, and the bias takes the reference. Every other instance loads a
+    net of one block: on a buffer's output, a tank unless it is a wire load (cparasitic); on the
+    filter's outputs, a wire load of the buffers; on its inputs, one of the input stage.
     """
     _, ports, instances = top_level(path)
     filters = [entry for entry in instances if entry[2] in FILTERS]
     if len(filters) != 1:
         raise BlockError(f"{path}: {len(filters)} instances of {' or '.join(FILTERS)}, expected one")
     nets = dict(zip(CORE_PORTS, filters[0][1]))
-    roles = {"filter": filters[0]}
+    roles, others = {"filter": filters[0]}, []
     for entry in instances:
         if entry is filters[0]:
             continue
@@ -267,35 +272,72 @@ def placement(path=TOP):
             roles["buffer_i"] = entry
         elif {nets["q_p"], nets["q_n"]} <= nodes:
             roles["buffer_q"] = entry
-        else:
+        elif "iref" in nodes:
             roles.setdefault("bias", []).append(entry)
+        else:
+            others.append(entry)
     for role in ("input", "buffer_i", "buffer_q", "bias"):
         if role not in roles:
             raise BlockError(f"{path}: no {role.replace('_', ' ')} next to the filter")
-    return ports, nets, roles
+    if len(roles["bias"]) != 1:
+        names = ", ".join(entry[0] for entry in roles["bias"])
+        raise BlockError(f"{path}: {len(roles['bias'])} instances on iref ({names}), expected the bias alone")
+    roles["bias"] = roles["bias"][0]
 
-
-def instance_line(entry):
-    name, nodes, model = entry
-    return f"{name} {' '.join(nodes)} {model}"
-
-
-def placed_blocks(folder, top=TOP):
-    """The subcircuits placed_input and placed_buffers, which hold the top level's own instances of
-    the bias with the input stage and with both buffers, written to placed.spice in folder."""
-    ports, nets, roles = placement(top)
-    bias = [instance_line(entry) for entry in roles["bias"]]
+    # each buffer's outputs, and what loads each block's nets
     outputs = {side: [node for node in roles[f"buffer_{side}"][1] if node in ports and node.startswith("lo_")]
                for side in FILTER_OUTPUTS}
     for side, found in outputs.items():
         if len(found) != 2:
-            raise BlockError(f"{top}: buffer {side} drives {found}, not two outputs of the top level")
+            raise BlockError(f"{path}: buffer {side} drives {found}, not two outputs of the top level")
+    output_nets = outputs["i"] + outputs["q"]
+    buffer_nets = set(output_nets) | {nets[name] for name in ("i_p", "i_n", "q_p", "q_n")}
+    input_nets = {nets["in_p"], nets["in_n"]}
+    roles.update(outputs={side: tuple(found) for side, found in outputs.items()},
+                 tanks={net: [] for net in output_nets}, buffer_loads=[], input_loads=[])
+    for entry in others:
+        nodes = set(entry[1])
+        if nodes & buffer_nets and nodes & input_nets:
+            raise BlockError(f"{path}: {entry[0]} joins the input stage's outputs to the buffers' nets")
+        if nodes & buffer_nets:
+            if entry[2] == "cparasitic" or not nodes & set(output_nets):
+                roles["buffer_loads"].append(entry)
+            else:
+                for net in nodes & set(output_nets):
+                    roles["tanks"][net].append(entry)
+        elif nodes & input_nets:
+            roles["input_loads"].append(entry)
+        else:
+            raise BlockError(f"{path}: {entry[0]} ({entry[2]}) is on no net of the input stage or the buffers")
+    bare = [net for net, tanks in roles["tanks"].items() if not tanks]
+    if bare:
+        raise BlockError(f"{path}: no tank on the buffer output{'s' if len(bare) > 1 else ''} {', '.join(bare)}")
+    return ports, nets, roles
+
+
+def instance_line(entry):
+    name, nodes, model, parameters = entry
+    return " ".join([name, *nodes, model, *parameters])
+
+
+def placed_blocks(folder, top=TOP):
+    """The subcircuits placed_input and placed_buffers, written to placed.spice in folder.
+
+    Each holds the top level's own instances: the bias, and the input stage with the wire loads
+    on its outputs, or both buffers with their tanks and the wire loads on their inputs and outputs.
+    """
+    _, nets, roles = placement(top)
+    outputs = roles["outputs"]
+    tanks = list({entry[0]: entry for found in roles["tanks"].values() for entry in found}.values())
     inputs = ["vcc", "gnd", "iref", "lo_p", "lo_n", nets["in_p"], nets["in_n"]]
-    buffers = ["vcc", "gnd", "iref"] + [nets[name] for name in ("i_p", "i_n", "q_p", "q_n")] + outputs["i"] + outputs["q"]
+    buffers = ["vcc", "gnd", "iref"] + [nets[name] for name in ("i_p", "i_n", "q_p", "q_n")]
+    buffers += list(outputs["i"] + outputs["q"])
+    input_block = [roles["bias"], roles["input"]] + roles["input_loads"]
+    buffer_block = [roles["bias"], roles["buffer_i"], roles["buffer_q"]] + tanks + roles["buffer_loads"]
     lines = [f"* blocks of {Path(top).name} as placed there, written by cauquad/blocks.py",
-             f".subckt placed_input {' '.join(inputs)}"] + bias + [instance_line(roles["input"]), ".ends placed_input",
-             f".subckt placed_buffers {' '.join(buffers)}"] + bias
-    lines += [instance_line(roles["buffer_i"]), instance_line(roles["buffer_q"]), ".ends placed_buffers"]
+             f".subckt placed_input {' '.join(inputs)}"] + [instance_line(entry) for entry in input_block]
+    lines += [".ends placed_input", f".subckt placed_buffers {' '.join(buffers)}"]
+    lines += [instance_line(entry) for entry in buffer_block] + [".ends placed_buffers"]
     path = Path(folder) / "placed.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -23,8 +23,48 @@ def test_roles_follow_the_nets_of_the_top_level():
     _, nets, roles = placement(TOP)
     assert roles["filter"][0] == "xppf" and roles["input"][0] == "xinput"
     assert roles["buffer_i"][0] == "xbuf_i" and roles["buffer_q"][0] == "xbuf_q"
-    assert [entry[0] for entry in roles["bias"]] == ["xbias"]
+    assert roles["bias"][0] == "xbias" and roles["bias"][2] == "lo_bias"
     assert nets["i_p"] == "ppf_i_p" and nets["q_n"] == "ppf_q_n"
+
+
+@pytest.mark.parametrize("name", ["cauquad", "cauquad3"])
+def test_a_tank_is_found_on_each_buffer_output(name):
+    _, _, roles = placement(ROOT / "ip" / f"{name}.spice")
+    assert roles["outputs"] == {"i": ("lo_i_p", "lo_i_n"), "q": ("lo_q_p", "lo_q_n")}
+    assert {net: [(entry[0], entry[2]) for entry in found] for net, found in roles["tanks"].items()} == {
+        net: [(f"xtank_{net[3:]}", "lo_tank")] for net in ("lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n")}
+
+
+def test_each_wire_load_goes_with_the_block_whose_net_it_loads(tmp_path):
+    _, _, roles = placement(TOP)
+    assert [entry[0] for entry in roles["input_loads"]] == ["xwire_drive_p", "xwire_drive_n"]
+    assert sorted(entry[0] for entry in roles["buffer_loads"]) == sorted(
+        f"xwire_{net}" for net in ("ppf_i_p", "ppf_i_n", "ppf_q_p", "ppf_q_n", "lo_i_p", "lo_i_n", "lo_q_p", "lo_q_n"))
+    text = placed_blocks(tmp_path, TOP).read_text()
+    input_block = text[text.index(".subckt placed_input"):text.index(".ends placed_input")]
+    buffer_block = text[text.index(".subckt placed_buffers"):text.index(".ends placed_buffers")]
+    assert "xwire_drive_p drive_p gnd cparasitic c=1f" in input_block and "xwire_ppf" not in input_block
+    assert "xwire_lo_q_n lo_q_n gnd cparasitic c=1f" in buffer_block and "xwire_ppf_i_p" in buffer_block
+    assert "xwire_drive" not in buffer_block and "xtank" not in input_block
+    assert "xtank_q_p vcc gnd lo_q_p lo_tank" in buffer_block
+    assert input_block.count("xbias ") == 1 and buffer_block.count("xbias ") == 1
+
+
+def test_a_top_level_without_tanks_fails(tmp_path):
+    top = tmp_path / "cauquad.spice"
+    top.write_text("\n".join(line for line in TOP.read_text().splitlines() if "lo_tank" not in line) + "\n")
+    with pytest.raises(BlockError, match="no tank on the buffer outputs lo_i_p, lo_i_n, lo_q_p, lo_q_n"):
+        placement(top)
+    top.write_text("\n".join(line for line in TOP.read_text().splitlines() if not line.startswith("xtank_q_n")) + "\n")
+    with pytest.raises(BlockError, match="no tank on the buffer output lo_q_n$"):
+        placed_blocks(tmp_path, top)
+
+
+def test_an_instance_on_no_block_net_fails(tmp_path):
+    top = tmp_path / "cauquad.spice"
+    top.write_text(TOP.read_text().replace("* tanks", "xwire_vtail vtail gnd cparasitic c=1f\n* tanks"))
+    with pytest.raises(BlockError, match="xwire_vtail .cparasitic. is on no net"):
+        placement(top)
 
 
 def test_a_buffer_placed_from_another_subcircuit_is_still_found(tmp_path):
