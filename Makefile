@@ -8,7 +8,7 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 convergence clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 convergence q-copy-full-width clean
 
 all: quad60
 
@@ -154,6 +154,16 @@ convergence: netlists
 plots: netlists
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/plots
 	$(PYTHON) runs/plots.py
+
+# fault_q_tail_half's Q buffer copy at full width, which must keep model_amplitude_error, in a patched copy of the project; outside CI
+Q_COPY := build/q_copy
+q-copy-full-width: netlists build/extracted/lo_buffer.spice
+	rm -rf $(Q_COPY) build/q_copy_full_width && mkdir -p $(Q_COPY)/build
+	tar -c --exclude=./.git --exclude=./build --exclude=./spec . | tar -x -C $(Q_COPY)
+	cp -a build/gds build/extracted build/netlists $(Q_COPY)/build/
+	cd $(Q_COPY) && patch -p1 -s < tests/faults/q_tail_half.patch && $(MAKE) -s build/netlists/lo_buffer_q.spice Q_TAIL=1
+	cd $(Q_COPY) && $(SIGNOFF) sim signoff/cauquad.toml model --corner $(YIELD_CORNERS) --samples 0 -j 2 \
+	  --out ../q_copy_full_width
 
 clean:
 	rm -rf build spec
