@@ -8,14 +8,15 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 convergence q-copy-full-width clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep convergence q-copy-full-width clean
 
 all: quad60
 
 quad60: netlists
 	$(SIGNOFF) sim $(CONFIG) quad60 --corner tt --samples 0
 
-test: pytest netlists signoff
+# the drawn cells' netlists first, since the tests read the extracted buffer
+test: netlists pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +28,7 @@ signoff:
 	done
 
 # each drawn filter core, its extraction and the extraction with the branch inductors
-gds: $(GDS)
+gds: $(GDS) build/gds/lo_buffer.gds
 
 build/gds/%.gds: layout/ppf_core.py ip/%.spice
 	$(PYTHON) layout/ppf_core.py ip/$*.spice $@
@@ -38,7 +39,17 @@ build/extracted/%.spice: build/gds/%.gds ip/%.spice signoff/%.toml
 build/netlists/%_lc.spice: build/gds/%.gds build/extracted/%.spice cauquad/interconnect.py
 	$(PYTHON) -m cauquad.interconnect insert ip/$*.spice build/gds/$*.gds build/extracted/$*.spice $@
 
-netlists: $(INSERTED)
+# the drawn buffer, its extraction, and that extraction with each MOS's fingers merged
+build/gds/lo_buffer.gds: layout/lo_buffer.py ip/lo_buffer.spice
+	$(PYTHON) layout/lo_buffer.py ip/lo_buffer.spice $@
+
+build/extracted/lo_buffer.spice: build/gds/lo_buffer.gds ip/lo_buffer.spice signoff/lo_buffer.toml
+	$(SIGNOFF) extract signoff/lo_buffer.toml lo_buffer
+
+build/netlists/lo_buffer.spice: build/extracted/lo_buffer.spice cauquad/extraction.py
+	$(PYTHON) -m cauquad.extraction merge $< $@
+
+netlists: $(INSERTED) build/netlists/lo_buffer.spice
 
 # the extraction of each core is kept beside its inserted netlist
 .PRECIOUS: build/gds/%.gds build/extracted/%.spice
@@ -65,6 +76,12 @@ SIZE3_POINTS ?= 80,1,1,1 100,1,1,1 130,1,1,1 160,1,1,1 100,0.9,1,1 100,1.1,1,1 1
   100,1,1,1,1.15 100,1,1,1,1.3 100,1,1.3,1,1.3
 size3:
 	$(PYTHON) runs/size3.py $(SIZE3_POINTS)
+
+# the product's tank against coil and shunt, swing at the corners and the 30 seeds at tt
+# (runs/tank_sweep.py), outside CI
+TANK_POINTS ?= 182,113
+tank-sweep: netlists
+	$(PYTHON) runs/tank_sweep.py $(TANK_POINTS)
 
 # 30 fixed-seed mismatch samples of quad60, outside CI
 mismatch:
