@@ -174,7 +174,7 @@ plots: netlists
 
 # fault_q_tail_half's Q buffer copy at full width, which must keep model_amplitude_error, in a patched copy of the project; outside CI
 Q_COPY := build/q_copy
-q-copy-full-width: netlists build/extracted/lo_buffer.spice
+q-copy-full-width: netlists
 	rm -rf $(Q_COPY) build/q_copy_full_width && mkdir -p $(Q_COPY)/build
 	tar -c --exclude=./.git --exclude=./build --exclude=./spec . | tar -x -C $(Q_COPY)
 	cp -a build/gds build/extracted build/netlists $(Q_COPY)/build/

@@ -279,7 +279,8 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - the same patch
      - ``irr_mismatch``: 25.4 dB worst of 30 seeds
    * - ``fault_q_tail_half``
-     - ``q_tail_half.patch``: the Q buffer placed from a copy of lo_buffer with half the tail width
+     - ``q_tail_half.patch``: the Q buffer placed from a copy of the drawn buffer, made at build time from its
+       extraction, with half the tail width and no tank of its own (the note on the Q tail fault)
      - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error near 0.3
    * - ``fault_long_segment`` (``signoff/ppf_core.toml``)
      - ``long_segment.patch``: one crossing segment drawn past its Cn

@@ -2,9 +2,10 @@
 
     python3 tests/faults/q_copy.py BUFFER OUTPUT SHARE
 
-BUFFER holds the subcircuit lo_buffer, drawn and extracted or a schematic. The tail is the
-MOS that the port vtail gates; its fingers, w, ad, as, pd and ps are scaled by SHARE, and
-every other line is copied as it is. fault_q_tail_half takes SHARE 0.5, make q-copy-full-width 1.
+BUFFER holds the subcircuit lo_buffer: the drawn buffer's extraction with each MOS's fingers
+merged (build/netlists/lo_buffer.spice), or a schematic. The tail is the one MOS that the port
+vtail gates; its fingers, w, ad, as, pd and ps are scaled by SHARE, and every other line is
+copied as it is. fault_q_tail_half takes SHARE 0.5, make q-copy-full-width 1.
 """
 
 import re
