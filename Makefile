@@ -54,9 +54,9 @@ netlists: $(INSERTED) build/netlists/lo_buffer.spice
 # the extraction of each core is kept beside its inserted netlist
 .PRECIOUS: build/gds/%.gds build/extracted/%.spice
 
-# the pictures of the drawn cores in the reference manual, generated files that are committed
-layout-png: $(GDS)
-	@for core in $(CORES); do $(PYTHON) layout/plot.py $$core || exit 1; done
+# the pictures of the drawn cells in the reference manual, generated files that are committed
+layout-png: $(GDS) build/gds/lo_buffer.gds
+	@for cell in $(CORES) lo_buffer; do $(PYTHON) layout/plot.py $$cell || exit 1; done
 
 # each branch's drawn inductance against its bound and the Cn sizes of the schematic
 check-segments: $(GDS)
