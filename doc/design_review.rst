@@ -21,7 +21,7 @@ Review of the plan
      - Cn = C/(1 - w0^2 L C) enlarges the outer capacitor. With 15 pH the ideal filter falls from 29 dB to 23 dB over band and RC span.
      - high
      - Cn = C/(1 + wk^2 L C) in ``ip/ppf_core.spice`` and ``cauquad/interconnect.py``
-     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) takes quad60 at tt from 33.4 to 29.0 dB, so ``function`` catches it, and ``irr_mismatch`` catches it too (entry ``fault_cn_sign_mismatch``: 25.2 dB worst of 30 seeds against 27); both are fault entries of ``signoff run``. With the bars alone in L (4.3 and 9.6 pH) the same fault left quad60 at 30.3 dB and was a listed miss on ``function``.
+     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) takes quad60 at tt from 33.4 to 29.0 dB, so ``function`` catches it (29.02 dB with both buffers drawn). The entry ``fault_cn_sign_mismatch`` on ``irr_mismatch`` is listed, because that row misses without the fault since the buffers were drawn. With the bars alone in L (4.3 and 9.6 pH) the same fault left quad60 at 30.3 dB and was a listed miss on ``function``.
    * - 2
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
@@ -35,18 +35,18 @@ Review of the plan
    * - 4
      - A Q = 10 tank gives VCE near 2.0 V and band edges at 0.65 of the centre.
      - high
-     - coil shunted by rppd: now 113 ohm, loaded Q near 1.3
+     - coil shunted by rppd, now in the top level's tank: 172 pH and 135 ohm, loaded Q near 1.5
      - ``breakdown`` at every corner (1.37 V worst, fast_hot) and at the crossings (1.41 V, fast_coldpassives); ``swing`` at every corner.
    * - 5
      - Two npn13G2 tails on one vtail give an I/Q amplitude sigma of 14 % and a worst of 30 near 16 dB.
      - high
      - NMOS tails with W x L = 200 um2, buffer pairs of repeated instances
-     - ``irr_mismatch``: amplitude sigma 0.75 %, worst of 30 seeds 27.3 dB.
+     - ``irr_mismatch``: amplitude sigma 0.71 %, worst of 30 seeds 24.95 dB with both buffers drawn, missed and listed (finding 36 and the note on mismatch with the drawn buffer).
    * - 6
      - Buffer base capacitance spread alone gives a worst of 30 near 29 dB.
      - medium
      - coupling capacitor in series with the base, repeated instances, neutralization in place of a cascode (no headroom for one)
-     - ``make buffer-mismatch``: input capacitance sigma 0.93 fF (in_p) and 1.20 fF (in_n) against the budget of 1 fF, listed, since the 52 fF coupling passes more of the base's draw, with three attempts recorded in the note on the buffer input capacitance spread; both buffers as placed give 0.49 and 0.76 fF from their Q-to-I differences (``make yield``); ``irr_mismatch`` is met.
+     - ``make buffer-mismatch`` on the drawn, extracted buffer: input capacitance sigma 0.65 fF (in_p) and 0.97 fF (in_n), within the budget of 1 fF a node; the schematic buffer gave 0.93 and 1.20 fF, with three attempts recorded in the note on the buffer input capacitance spread. ``irr_mismatch`` misses (finding 36).
    * - 7
      - With R = 75 ohm the filter input is 20 to 25 ohm a side and a 4 mA follower cuts off.
      - medium
@@ -94,7 +94,7 @@ Review of the first cut
      - Systematic phase error +2.94 degrees, phase sigma 2.28 degrees, amplitude sigma 1.7 %: worst of 30 seeds 24.1 dB.
      - high
      - 5 mA buffer tails with a lower tank resistance, the filter redrawn and retuned on its extraction
-     - ``irr_mismatch`` on the extracted core: worst 27.3 dB, phase sigma 1.44 degrees (budget 1.2, listed), amplitude sigma 0.75 %, systematic +2.24 degrees. ``make split`` repeats the family split (the note on the mismatch split).
+     - ``irr_mismatch`` with the extracted core and both buffers drawn: worst 24.95 dB, missed and listed, phase sigma 1.37 degrees (budget 1.2, listed), amplitude sigma 0.71 %, systematic +2.49 degrees. ``make split`` repeats the family split (the note on the mismatch split): the buffers' npn13G2 1.10 degrees, the mixer quads' MOS 0.50 degrees.
    * - 14
      - The over-neutralized buffers had no stability row.
      - medium
@@ -348,4 +348,4 @@ Review of the first three-stage landing
      - ``fault_q_tail_half`` patched the top with a copy of the old buffer, tank included, which would put two tanks on the Q outputs.
      - medium
      - the fault's copy of the Q buffer equal to the drawn buffer but for the tail at half width, with no tank
-     - FAULTROW
+     - ``fault_q_tail_half`` makes its Q buffer at build time from the drawn buffer's merged extraction, renamed, with the tail at half width (``tests/faults/q_copy.py``, with its tests), and places it with no tank of its own; ``model_amplitude_error`` catches it with 0.23 to 0.37 at the four corners (``signoff run``). The same copy at full width gives the product's figures to every printed digit, 0.0022 to 0.0060 (``make q-copy-full-width``, the note on the Q tail fault).

@@ -210,7 +210,8 @@ The figures of the product with the schematic buffer (the landing before, ``sign
      - 0.93 / 1.20
      - 0.65 / 0.97
 
-SPLITROWS
+The split by device family (``make split``, the note on the mismatch split) gives the drawn buffers' npn13G2 1.10 degrees of phase sigma against 1.11 with the schematic buffer, and the mixer quads' MOS 0.50 against 0.43 degrees.
+
 .. figure:: lo_buffer_layout.png
    :width: 50%
 
@@ -221,7 +222,7 @@ Bias
 
 ``lo_bias`` takes the 100 uA reference into a single-finger sg13_lv_nmos diode (w = 8.2 um, L = 0.5 um), which reaches ``vtail`` through a 20 kohm and 10 pF filter. A cascoded NMOS copy feeds a PMOS mirror (W = 960 um, L = 1 um sources, in weak inversion), which sources about 280 uA into each of two VBE-multiplier shunts (an npn13G2 with an rppd offset resistor from collector to base and a partly fixed, partly VBE-derived offset current). Each sets its base bias output about 0.41 V above a VBE, and each output has its own 1 kohm and 10 pF filter. The shunt is a single-transistor local loop with no amplifier, and the whole block follows ``iref`` with no self-biased loop, so no start-up row applies. It is slow to settle: the reference charges vtail and the follower sinks' gates through their 20 kohm filters, and the bias comes within 1 % of its operating point 10.5 to 15.1 us after the supply (``make ramp-bias``).
 
-The least drain-source voltage of every sink and tail, and the least source-drain voltage of the PMOS feed, over the last 0.8 ns of a run with the LO on (``make headroom`` for the corners, ``make crossings`` for the crossings):
+The least drain-source voltage of every sink and tail, and the least source-drain voltage of the PMOS feed, over the last 0.8 ns of a run with the LO on, with both buffers drawn (``make headroom`` for the corners, ``make crossings`` for the crossings):
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +235,7 @@ The least drain-source voltage of every sink and tail, and the least source-drai
    * - tt
      - 0.306 V
      - 0.409 V
-     - 0.283 V
+     - 0.282 V
      - 0.285 V
    * - slow_cold
      - 0.255 V
@@ -244,7 +245,7 @@ The least drain-source voltage of every sink and tail, and the least source-drai
    * - fast_hot
      - 0.355 V
      - 0.567 V
-     - 0.308 V
+     - 0.307 V
      - 0.405 V
    * - slow_hotpassives
      - 0.281 V
@@ -309,7 +310,7 @@ Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast
      - the model's block runs, then transients of the whole circuit at 57, 60.5 and 64 GHz (command ``benches/model.py`` with ``benches/model.spice``)
      - error_model_57 and the like, error_transistors_57 and the like at the outputs and error_transistors_filter_57 at the filter outputs, agreement_max, amplitude_error_max, phase_error_max_deg, irr_min_db, noise_floor_dbc_hz, rsil_shift, cmim_shift
 
-``signoff/ppf_core.toml`` runs the command bench ``core`` (``benches/core.py`` with ``benches/core.spice``): it takes the extracted core, inserts the segment inductors, drives it from the transistor lo_input, loads it with the two transistor lo_buffers and mixer quads, and prints ``irr_db`` at 60.5 GHz and the L of each segment.
+``signoff/lo_buffer.toml`` runs the command bench ``buffer`` (``benches/buffer.py`` with ``benches/buffer.spice``), described in the section Layout of the output buffer, and prints ``swing_min_mvpp`` over I and Q at 57 and 64 GHz. ``signoff/ppf_core.toml`` runs the command bench ``core`` (``benches/core.py`` with ``benches/core.spice``): it takes the extracted core, inserts the segment inductors, drives it from the transistor lo_input, loads it with the two transistor lo_buffers and mixer quads, and prints ``irr_db`` at 60.5 GHz and the L of each segment.
 
 Runs outside CI, each a make target that writes under ``build/``:
 
@@ -340,8 +341,16 @@ Runs outside CI, each a make target that writes under ``build/``:
      - ``mismatch/split.py``: quad60's 30-seed spread split by device family
    * - ``make sensitivity``
      - ``mismatch/sensitivity.py``: quad60's I/Q phase against 1 fF at the filter and buffer outputs
+   * - ``make tank-sweep``
+     - ``runs/tank_sweep.py``: quad at the four corners and quad60 over the 30 seeds at tt for each coil and shunt of the tanks
+   * - ``make fingers``
+     - quad at tt with the buffer's extraction as Magic gives it and as merged, with the CPU of each
+   * - ``make buffer-capacitance``
+     - each net's capacitance to ground, total and largest couplings in the buffer's extraction
+   * - ``make q-copy-full-width``
+     - the model bench at the four corners with the Q buffer from the copy of ``fault_q_tail_half`` at full width
    * - ``make buffer-mismatch``
-     - lo_buffer alone over the 30 seeds
+     - lo_buffer alone, extracted, over the 30 seeds
    * - ``make review-input``
      - the failing cases of the design review of the changed input stage
    * - ``make layout-png``
@@ -364,14 +373,17 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - Caught by
    * - ``fault_cn_sign``
      - ``cn_sign.patch``: Cn of both stages with the specification's sign at each stage pole
-     - ``function`` is meant to, but quad60 stays at 30.3 dB at tt, a listed miss
+     - ``function``: quad60 falls to 29.02 dB at tt
    * - ``fault_cn_sign_mismatch``
      - the same patch
-     - ``irr_mismatch``: 25.4 dB worst of 30 seeds
+     - meant for ``irr_mismatch``, which misses without the fault too (24.95 dB), so the entry cannot catch it; listed
    * - ``fault_q_tail_half``
      - ``q_tail_half.patch``: the Q buffer placed from a copy of the drawn buffer, made at build time from its
        extraction, with half the tail width and no tank of its own (the note on the Q tail fault)
-     - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error near 0.3
+     - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error of 0.23 to 0.37 at the four corners
+   * - ``fault_buffer_long_outputs`` (``signoff/lo_buffer.toml``)
+     - ``buffer_long_outputs.patch``: the buffer's output pads drawn 176 um further up, about 10 fF more on each output, which DRC and LVS pass
+     - ``buffer_swing``: 244.3 mVpp at slow_hotpassives
    * - ``fault_long_segment`` (``signoff/ppf_core.toml``)
      - ``long_segment.patch``: one crossing segment drawn past its Cn
      - ``make check-segments`` names the segment

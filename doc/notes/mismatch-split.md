@@ -75,3 +75,16 @@ The drive raised in lo_input (the note on drive corner tracking), and the buffer
 | all | 1.44 | 0.75 | +2.16 | 27.3 |
 
 The all row repeats the 30-seed run of `make mismatch`. The buffers' npn13G2 (1.11 degrees) and the mixer quads' MOS (0.43 degrees) still set the phase spread, as before; the input stage, the bias and the filter's passives add almost nothing. The phase sigma of 1.44 degrees is over the budget of 1.2 degrees and is listed; the amplitude sigma of 0.75 % is within 1.5 %.
+
+## With both buffers drawn
+
+`make split FAMILIES="all npn_buffers npn_input mos_mixer"` with both buffers drawn and extracted (the split's copies take the merged extraction from `make netlists`, with mm_ok=0 on every device outside the family) and the tank of 172 pH and 135 ohm:
+
+| Mismatch on | Phase sigma (deg) | Amplitude sigma (%) | Mean phase error (deg) | Worst IRR (dB) |
+|---|---|---|---|---|
+| npn_buffers | 1.10 | 0.68 | +2.54 | 27.6 |
+| npn_input | 0.02 | 0.04 | +2.49 | 32.9 |
+| mos_mixer | 0.50 | 0.15 | +2.75 | 29.6 |
+| all | 1.37 | 0.70 | +2.50 | 25.0 |
+
+The drawn buffers' npn13G2 give the same phase spread as the schematic ones (1.10 against 1.11 degrees), and the mixer quads' share grew from 0.43 to 0.50 degrees with the higher loaded Q of the 135 ohm tank. The other families were not rerun. Before the configuration took the two-stage top level, the split's configuration lacked the harness's `stages` parameter; it now includes `benches/top_cauquad.spice` from the copies.
