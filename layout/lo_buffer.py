@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ppf_core import load_kit
+from ppf_core import SchematicError, load_kit, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "ip" / "lo_buffer.spice"
@@ -57,14 +57,6 @@ ISOLATION_Y = 16.6
 SINK_X = 10.6
 TIE = 0.6
 TIE_GAP = 0.6
-
-
-def snap(value):
-    return math.copysign(round(abs(value) / GRID) * GRID, value)
-
-
-class SchematicError(ValueError):
-    pass
 
 
 def parse_size(text):
