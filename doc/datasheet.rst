@@ -232,12 +232,24 @@ The drawn cells alone are judged by their own configurations. ``signoff run sign
 IRR and swing over the band
 ---------------------------
 
-{plots_text}
+Both plots come from the model bench at tt, slow_cold and fast_hot (``make plots``), which leaves the model's parameters and the waveforms of the whole circuit at 57, 60.5 and 64 GHz in one run folder a corner. The lines are the model over its grid of 15 frequencies, and the points are the transistors with the extracted core and both buffers drawn. Both are taken at the buffer outputs.
+
+.. figure:: plots/irr_band.png
+
+   IRR against LO frequency, with the specification's 30 dB. The irr row is judged on the transistors; the model's agreement in combined quadrature error is 0.009 or better at every corner (results table).
+
+.. figure:: plots/swing_band.png
+
+   The lesser of the I and Q differential swings against LO frequency, with the specification's 300 mVpp. Each point is twice the fundamental amplitude of a transistor waveform, which differs from the peak-to-peak of the swing row by a few mVpp. The model's swing stands above that of the transistors at the same frequencies, the most at fast_hot.
 
 Mismatch
 --------
 
 Over the 30 fixed seeds at tt and 60.5 GHz (``make mismatch``, extracted), the IRR spans 24.95 to 45.5 dB. The worst seed (2) misses the specification's 27 dB, and the next worst (30) gives 28.53 dB. The phase error has a sigma of 1.37 degrees about a systematic +2.49 degrees, against the architecture's budget of 1.2 degrees, and the Q/I amplitude a sigma of 0.71 %. The split by device family (``make split``) puts 1.10 degrees on the buffers' npn13G2 and 0.50 degrees on the mixer quads' MOS. lo_buffer alone over the same seeds (``make buffer-mismatch``, extracted) gives an input capacitance sigma of 0.65 fF at ``in_p`` and 0.97 fF at ``in_n``, within the architecture's 1 fF a node, a gain sigma of 1.18 % and a phase sigma of 1.20 degrees.
+
+.. figure:: plots/irr_mismatch.png
+
+   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch``, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's phase spread is narrower than the seeds' (1.06 against 1.37 degrees), so its tail under 27 dB is thinner.
 
 LO level margins
 ----------------

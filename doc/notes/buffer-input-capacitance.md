@@ -16,3 +16,7 @@ Each attempt is the same run, `signoff sim mismatch/buffer.toml buffer --corner 
 A smaller coupling capacitor passes less of the draw, but 52 fF is already the least that keeps 300 mVpp at slow_hotpassives. The neutralization does not move the input spread. One instance a side meets the budget, because the pair's capacitance falls by half while its draw falls only by the root of two, but the gain spread more than doubles, which the I/Q amplitude cannot afford.
 
 The lone-buffer figure carries the draw of its own lo_bias, which in the circuit moves both buffers alike. Both buffers as placed, from their Q-to-I differences over the root of two, give 0.49 and 0.76 fF at tt (`make yield`, `doc/yield.rst`), which is the part that bears on the I/Q balance. The budget stays listed on the lone-buffer figure.
+
+## The drawn buffer
+
+`make buffer-mismatch` on the drawn and extracted buffer (its configuration takes the cell's layout, simulated from the extraction with the tail's fingers merged) gives an input capacitance sigma of 0.65 fF at in_p and 0.97 fF at in_n, within the 1 fF a node, a gain sigma of 1.18 % and a phase sigma of 1.20 degrees over the 30 seeds at tt. The extracted cell lists its devices in another order than the schematic, so the same seeds draw other areas for the same devices, and the base nets now carry their extracted wiring (3.4 fF to ground each) in place of the 1 fF estimate. Which of the two moved the figure below the budget has not been split. The budget has left the pending list.
