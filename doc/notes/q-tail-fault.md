@@ -19,4 +19,4 @@ The model bench at each corner, with the drawn buffer built by `make netlists` a
 | fast_hot | 0.0090 | 0.0048 | 0.0048 | 0.368 |
 | slow_hotpassives | 0.0035 | 0.0060 | 0.0060 | 0.277 |
 
-`model_amplitude_error` is at most 0.03 and `model_agreement` at most 0.01. The product's figures come from `signoff sim signoff/cauquad.toml model --corner CORNER --samples 0`, one corner at a time. The full-width figures come from `make q-copy-full-width`, which applies the patch to a copy of the project in build/q_copy, makes the copy with `Q_TAIL=1`, and runs the model bench at the four corners into build/q_copy_full_width. The half-width figures come from the fault entry of `signoff run signoff/cauquad.toml --only faults`, which catches the fault at every corner.
+`model_amplitude_error` is at most 0.03 and `model_agreement` at most 0.01. The product's figures come from `signoff sim signoff/cauquad.toml model --corner CORNER --samples 0`, one corner at a time. The full-width figures come from `make q-copy-full-width`, which applies the patch to a copy of the project in build/q_copy, makes the copy with `Q_TAIL=1`, and runs the model bench at the four corners into build/q_copy_full_width. The half-width figures come from the fault entry of `signoff run signoff/cauquad.toml --only faults`, which catches the fault at every corner. With the half-width tail the model's agreement also misses at tt (0.0108) and fast_hot (0.0173), since the starved buffer compresses.
