@@ -362,7 +362,7 @@ Headroom and power-up
 
 The least drain-source voltage of the sinks and tails with the LO on is tabled in the reference manual (section Bias), from ``make headroom`` at the locked corners and ``make crossings``. With the drawn buffers it stays under the architecture's 0.25 V for the PMOS feed of lo_bias (0.187 V at slow_cold, 0.146 V at slow_hotpassives_cold), the buffer tails at slow_hotpassives (0.240 V) and the follower sinks at slow_hotpassives_cold (0.235 V).
 
-With the LO off, the bias comes within 1 % of its operating point 9.1 to 15.1 us after a 20 ns supply ramp at tt, slow_cold, fast_hot and slow_hotpassives (``make ramp-bias``), and the supply current at 30 us equals that of the operating point to 0.03 %. The IP is therefore ready about 15 us after the supply comes up. {ramp_text}
+With the LO off, the bias comes within 1 % of its operating point 9.1 to 15.1 us after a 20 ns supply ramp at tt, slow_cold, fast_hot and slow_hotpassives (``make ramp-bias``), and the supply current at 30 us equals that of the operating point to 0.03 %. The IP is therefore ready about 15 us after the supply comes up. With the LO already running during the ramp, the circuit neither latches nor oscillates over the first 1.5 us, and the outputs keep their quadrature (31.2 dB or more) at 7.6 to 14.8 mV of amplitude, a few percent of their level, while the bias is still coming up (``make ramp`` at the three locked corners, with both buffers drawn).
 
 Checks that do not apply
 ------------------------

@@ -39,7 +39,7 @@ With the buffer drawn, the tank of the schematic (182 pH, 113 ohm) left 263.9 mV
 
 The three-stage variant misses swing (182.0 mVpp at slow_hotpassives) and its own 40 dB IRR row (31.7 dB), because its first core's long branches leave I and Q 4 % apart; its configuration, `runs/cauquad3.toml`, stays outside CI until its core is redrawn.
 
-Under mismatch (`make mismatch`): phase error sigma 1.37 degrees (budget 1.2, listed), Q/I amplitude sigma 0.71 %, systematic phase error +2.49 degrees at tt. The supply rejection rows judge 30 seeds at tt and are met; with no mismatch the psr bench gives 29.34 dB at fast_hot (`signoff sim signoff/cauquad.toml psr --corner fast_hot --samples 0`), which stays listed. The datasheet (`doc/datasheet.rst`) gives the LO level, crossing, headroom, power-up and yield records from `make levels`, `make crossings`, `make headroom`, `make ramp-bias` and `make yield` on the product as it now stands; `make ramp` RAMP_STATE, and the filter sweep (`make sweep`) is the one recorded on the core drawn before and the schematic buffer.
+Under mismatch (`make mismatch`): phase error sigma 1.37 degrees (budget 1.2, listed), Q/I amplitude sigma 0.71 %, systematic phase error +2.49 degrees at tt. The supply rejection rows judge 30 seeds at tt and are met; with no mismatch the psr bench gives 29.34 dB at fast_hot (`signoff sim signoff/cauquad.toml psr --corner fast_hot --samples 0`), which stays listed. The datasheet (`doc/datasheet.rst`) gives the LO level, crossing, headroom, power-up and yield records from `make levels`, `make crossings`, `make headroom`, `make ramp`, `make ramp-bias` and `make yield` on the product as it now stands, with both buffers drawn; only the filter sweep (`make sweep`) is the one recorded on the core drawn before and the schematic buffer.
 
 CI on a clean clone with an empty HOME (`time .ci/run`, this 8-core machine, four configurations, while three other simulations ran): 13.4 min and 57.5 CPU-min (user), against 19.0 min and 84 CPU-min for the landing before under similar load. The drawn buffer is simulated from its extraction with the tail's 56 fingers merged into one device, which gives the same swing to 0.02 mVpp at 28 s of CPU for quad at tt, where every finger a device takes 63 s (`make fingers`).
 

@@ -84,3 +84,5 @@ The bias reaches the operating point that every other bench starts from, and so 
 | slow_cold_high | 31.06 dB | 36.45 dB | 36.45 dB | 370.1 mVpp | 1.39 V | 1.74 mA | 36.03 dB | 148.5 dB | -11.6 dB |
 
 The lowest IRR at fast_coldpassives fell to 29.81 dB, below 30, where the core as drawn before with the schematic buffer gave 30.49 dB. The RC product there is at the low end of its span; how much of the 0.7 dB comes from the redrawn core, the drawn buffer and the 135 ohm tank has not been split. It is listed in `signoff/pending` (``crossing_irr``). Supply rejection stays below 30 dB at the same three crossings as before, and the headroom bench gives the buffer tails 0.240 V at slow_hotpassives, the follower sinks 0.235 V and the lo_bias PMOS feed 0.146 V at slow_hotpassives_cold. Power at the crossings runs from 34.2 to 45.9 mW (quad60).
+
+`make ramp` with both buffers drawn: 1.5 us after the 20 ns supply ramp, with the LO running from the start, the outputs carry 9.1 and 9.3 mV at tt, 7.6 and 7.7 mV at slow_cold and 14.6 and 14.8 mV at fast_hot (I and Q), with an IRR of 31.2, 35.0 and 40.9 dB, and vtail at 0.31, 0.37 and 0.25 V on its way to 0.45, 0.51 and 0.39 V. Nothing latches or oscillates. `make ramp-bias` gives the bias within 1 % of its operating point 9.1 to 15.1 us after the ramp at the four corners.
