@@ -451,7 +451,7 @@ The filter may have any number of stages. Each node's stage is its distance from
 Block decks
 ~~~~~~~~~~~
 
-Every block run is a plain ngspice deck in ``benches/model/``. ``cauquad/blocks.py`` replaces the marked include lines (``header.spice``, ``cells.spice``, ``top.spice`` and ``placed.spice``) by the run's header, cells netlist, top level and the top level's own instances of the blocks, sets the ``.param`` values of the run, and runs each deck in a folder of its own under the run folder. The transient step and window of every block run are set once, in ``benches/model/window.spice``.
+Every block run is a plain ngspice deck in ``benches/model/``. ``cauquad/blocks.py`` replaces the marked include lines (``header.spice``, ``cells.spice``, ``top.spice`` and ``placed.spice``) by the run's header, cells netlist, top level and the top level's own instances of the blocks, sets the ``.param`` values of the run, and runs each deck in a folder of its own under the run folder. The transient step and window of every block run are set once, in ``benches/model/window.spice``. The top level's instances are sorted by the nets they touch: the filter is the instance of ``ppf_core`` or ``ppf3_core``, the input stage drives its inputs, each buffer takes a pair of its outputs, the bias is the one instance on ``iref``, each tank hangs on a buffer output, and each estimated route load goes with the block whose net it loads. The buffer runs thus hold both drawn buffers with their four tanks and route loads, as the top level places them; a buffer output without a tank fails the run.
 
 .. list-table::
    :header-rows: 1
