@@ -35,7 +35,7 @@ Review of the plan
    * - 4
      - A Q = 10 tank gives VCE near 2.0 V and band edges at 0.65 of the centre.
      - high
-     - coil shunted by rppd, now in the top level's tank: 172 pH and 135 ohm, loaded Q near 1.5
+     - coil shunted by rppd, now in the top level's tank: 172 pH and 135 ohm, loaded Q near 1.6
      - ``breakdown`` at every corner (1.37 V worst, fast_hot) and at the crossings (1.41 V, fast_coldpassives); ``swing`` at every corner.
    * - 5
      - Two npn13G2 tails on one vtail give an I/Q amplitude sigma of 14 % and a worst of 30 near 16 dB.

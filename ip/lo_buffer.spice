@@ -2,8 +2,8 @@
 * the tanks are not in the cell: vcc only runs past the output pads, where each top's tank lands
 
 * input coupling
-* 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square, chosen as the least that kept 300 mVpp
-* at slow_hotpassives with 8 ohm of tail isolation; with 6 ohm the swing there is 302.5 mVpp
+* 52 fF at 1.5 fF/um2 plus 40 aF/um of edge: 5.835 um square, chosen on the schematic buffer as the
+* least that kept 300 mVpp at slow_hotpassives; drawn, the tank's shunt sets that margin
 * in series with about 25 fF of base, it passes 0.45 of the base spread to the filter
 xcp in_p base_p cap_cmim w=5.835u l=5.835u
 xcn in_n base_n cap_cmim w=5.835u l=5.835u
