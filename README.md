@@ -41,7 +41,7 @@ The three-stage variant misses swing (182.0 mVpp at slow_hotpassives) and its ow
 
 Under mismatch (`make mismatch`): phase error sigma 1.37 degrees (budget 1.2, listed), Q/I amplitude sigma 0.71 %, systematic phase error +2.49 degrees at tt. The supply rejection rows judge 30 seeds at tt and are met; with no mismatch the psr bench gives 29.34 dB at fast_hot (`signoff sim signoff/cauquad.toml psr --corner fast_hot --samples 0`), which stays listed. The datasheet (`doc/datasheet.rst`) gives the LO level, crossing, headroom, power-up and yield records from `make levels`, `make crossings`, `make headroom`, `make ramp`, `make ramp-bias` and `make yield` on the product as it now stands, with both buffers drawn; only the filter sweep (`make sweep`) is the one recorded on the core drawn before and the schematic buffer.
 
-CI on a clean clone with an empty HOME (`time .ci/run`, this 8-core machine, four configurations, while three other simulations ran): 13.4 min and 57.5 CPU-min (user), against 19.0 min and 84 CPU-min for the landing before under similar load. The drawn buffer is simulated from its extraction with the tail's 56 fingers merged into one device, which gives the same swing to 0.02 mVpp at 28 s of CPU for quad at tt, where every finger a device takes 63 s (`make fingers`).
+CI on a clean clone with an empty HOME (`time .ci/run`, this 8-core machine, four configurations): 10.9 min and 54.3 CPU-min (user) with nothing else running, and 13.4 min and 57.5 CPU-min while three other simulations ran, against 19.0 min and 84 CPU-min for the landing before under load. The drawn buffer is simulated from its extraction with the tail's 56 fingers merged into one device, which gives the same swing to 0.02 mVpp at 28 s of CPU for quad at tt, where every finger a device takes 63 s (`make fingers`).
 
 `signoff/pending` lists every row, fault and budget that is not met or not built, with its figure and reason, and CI prints it.
 
