@@ -2,8 +2,8 @@
 * the tuned load of one lo_buffer output, placed by the top level between vcc and the output pad
 
 * coil
-* 172 pH, centred on the drawn buffer's extracted collector capacitance (make tank-sweep): with the
-* mixer gates, the pair, its wiring and the route to the mixer, about 40 fF
+* 172 pH, centred on the drawn buffer's extracted collector capacitance by make tank-sweep, where it
+* gave more swing at slow_hotpassives than 182 pH; it resonates at 60.5 GHz with 40 fF
 xcoil vcc out coil l=172p
 
 * shunt

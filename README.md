@@ -35,7 +35,7 @@ The table gives the two-stage product from `signoff run signoff/cauquad.toml` as
 
 The drawn cells alone: `signoff run signoff/lo_buffer.toml` finds no DRC error and an LVS match, and `buffer_swing` gives 481.4, 364.3, 552.3 and 306.9 mVpp at tt, slow_cold, fast_hot and slow_hotpassives (the extracted buffer as both buffers, source: extracted buffer and core). `signoff run signoff/ppf_core.toml` and `signoff/ppf3_core.toml`: no DRC error, an LVS match, and `core_irr` of 33.1, 36.6, 37.2 and 37.3 dB for the two-stage core and 33.3, 33.6, 32.5 and 32.6 dB for the three-stage core. The two-stage core's outer branches carry 9.65 and 5.85 pH, bar, legs and vias; the three-stage core's 21.3, 24.9 and 20.7 pH, over the 10 pH bound (`make check-segments`).
 
-With the buffer drawn, the schematic buffer's tank (182 pH, 113 ohm) left 263.9 mVpp at slow_hotpassives, because the extraction puts about 3.4 fF on each base and 1 to 1.3 fF from each base and collector to the tail. The tank, now in the top level, was centred on the extracted capacitance at 172 pH and its shunt raised to 135 ohm, which gives 306.9 mVpp (`make tank-sweep`, the note on swing with the drawn buffer). The 30-seed IRR row misses at every tank of the sweep: one seed gives 24.95 dB, where the schematic buffer's worst was 28.1 dB, with the phase spread (1.37 degrees) and systematic error (+2.49 degrees) nearly as before (`make mismatch`, the note on mismatch with the drawn buffer). It is listed with its attempts.
+With the buffer drawn, the schematic buffer's tank (182 pH, 113 ohm) left 263.9 mVpp at slow_hotpassives; the extraction puts about 3.4 fF to ground on each base, where the schematic estimated 1 fF, and 1 to 1.3 fF from each base and collector to the tail (`make buffer-capacitance`). The tank, now in the top level, was centred on the extracted capacitance at 172 pH and its shunt raised to 135 ohm, which gives 306.9 mVpp (`make tank-sweep`, the note on swing with the drawn buffer). The 30-seed IRR row misses at every tank of the sweep: one seed gives 24.95 dB, where the schematic buffer's worst was 28.1 dB, with the phase spread (1.37 degrees) and systematic error (+2.49 degrees) nearly as before (`make mismatch`, the note on mismatch with the drawn buffer). It is listed with its attempts.
 
 The three-stage variant misses swing (182.0 mVpp at slow_hotpassives) and its own 40 dB IRR row (31.7 dB), because its first core's long branches leave I and Q 4 % apart; its configuration, `runs/cauquad3.toml`, stays outside CI until its core is redrawn.
 

@@ -19,4 +19,4 @@ The lone-buffer figure carries the draw of its own lo_bias, which in the circuit
 
 ## The drawn buffer
 
-`make buffer-mismatch` on the drawn and extracted buffer (its configuration takes the cell's layout, simulated from the extraction with the tail's fingers merged) gives an input capacitance sigma of 0.65 fF at in_p and 0.97 fF at in_n, within the 1 fF a node, a gain sigma of 1.18 % and a phase sigma of 1.20 degrees over the 30 seeds at tt. The extracted cell lists its devices in another order than the schematic, so the same seeds draw other areas for the same devices, and the base nets now carry their extracted wiring (3.4 fF to ground each) in place of the 1 fF estimate. Which of the two moved the figure below the budget has not been split. The budget has left the pending list.
+`make buffer-mismatch` on the drawn and extracted buffer (its configuration takes the cell's layout, simulated from the extraction with the tail's fingers merged) gives an input capacitance sigma of 0.65 fF at in_p and 0.97 fF at in_n, within the 1 fF a node, a gain sigma of 1.18 % and a phase sigma of 1.20 degrees over the 30 seeds at tt. The extracted cell lists its devices in another order than the schematic, which may give the same devices other draws under the same seeds (not checked), and the base nets now carry their extracted wiring (3.4 fF to ground each) in place of the 1 fF estimate. Which of the two moved the figure below the budget has not been split. The budget has left the pending list.

@@ -4,7 +4,7 @@ With lo_buffer drawn and extracted, and the tank that the schematic buffer had (
 
 ## Cause
 
-The extraction puts about 3.4 fF to ground on each base, against the 1 fF that the schematic estimated, and 1.0 to 1.3 fF between each base and collector and the common tail strip (`make buffer-capacitance`, table in the reference manual, section Output buffer). A fF at a base costs more than one at a filter output, because the base sits behind the 52 fF coupling capacitor, which divides the drive with the base capacitance. Each collector carries about 2.6 fF to ground and 1.0 to 1.3 fF to the tail, against 2 fF estimated, which also moves the tank's centre down.
+The extraction puts about 3.4 fF to ground on each base, against the 1 fF that the schematic estimated, and 1.0 to 1.3 fF between each base and collector and the common tail strip (`make buffer-capacitance`, table in the reference manual, section Output buffer). The base sits behind the 52 fF coupling capacitor, which divides the drive with the base capacitance. How the loss divides among the nets was not measured by a kept run. Each collector carries about 2.6 fF to ground and 1.0 to 1.3 fF to the tail, against 2 fF estimated, which also moves the tank's centre down.
 
 ## Fix
 

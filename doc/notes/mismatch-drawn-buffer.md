@@ -12,7 +12,7 @@ With both buffers drawn and extracted, the worst IRR of the 30 fixed seeds at tt
 | worst seed | 28.1 dB | 24.95 dB (seed 2, +6.47 deg) |
 | second worst | | 28.53 dB (seed 30, +4.28 deg) |
 
-The spread itself hardly moved, and 29 of the 30 seeds stay at 28.5 dB or more. The row was already lost before the buffer was drawn: with the schematic buffer stripped of its own wire loads, the tanks and the 1 fF route loads already in the top level and the 182 pH and 113 ohm tank, `signoff run signoff/cauquad.toml` gave 26.16 dB (seed 24, two seeds under 27 dB) and 309.0 mVpp at slow_hotpassives. One seed, seed 2, sits 2.9 sigma above the systematic error; it was the worst seed of the first cut too (+7.06 deg). The kit draws each npn13G2 instance's area on its own, and the extracted buffer lists its devices in another order than the schematic, so the same seed now puts other draws on the pair. With equal amplitudes a seed misses 27 dB once its phase error passes 5.1 deg, 1.9 sigma above the systematic +2.49 deg, and a set of 30 normal draws holds such a seed about half the time (1 - 0.973^30); the review's estimate for this spread put the median worst of 30 at 27.1 dB (design review, finding on the variant's mismatch row). The row was met before by the draw of the seeds, with no margin to speak of.
+The spread itself hardly moved, and 29 of the 30 seeds stay at 28.5 dB or more. The row was already lost before the buffer was drawn: with the schematic buffer stripped of its own wire loads, the tanks and the 1 fF route loads already in the top level and the 182 pH and 113 ohm tank, `signoff run signoff/cauquad.toml` gave 26.16 dB (seed 24, two seeds under 27 dB) and 309.0 mVpp at slow_hotpassives. One seed, seed 2, sits 2.9 sigma above the systematic error; it was the worst seed of the first cut too (+7.06 deg). The kit draws each npn13G2 instance's area on its own, and the extracted buffer lists its devices in another order than the schematic; whether the same seed therefore puts other draws on the pair has not been checked. With equal amplitudes a seed misses 27 dB once its phase error passes 5.1 deg, 1.9 sigma above the systematic +2.49 deg, and a set of 30 normal draws holds such a seed about half the time (1 - 0.973^30); the review's estimate for this spread put the median worst of 30 at 27.1 dB (design review, finding on the variant's mismatch row). The row was met before by the draw of the seeds, with no margin to speak of.
 
 ## Attempts
 
