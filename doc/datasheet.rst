@@ -309,7 +309,7 @@ LO level margins
      - 1.39 V
      - -0.01 mA
 
-IRR and the swing hold their limits at both levels and every corner; at -7 dBm the swing at slow_cold keeps 306.7 mVpp. At -3 dBm the followers cut off for part of the period at fast_hot, where the least follower current reaches zero, without harm to IRR or swing. At -3 dBm and slow_cold the power is 40.6 mW; the power row is stated at tt and -5 dBm.
+IRR and the swing hold their limits at both levels at the three locked corners; at -7 dBm the swing falls under 300 mVpp at slow_hotpassives (267.7 mVpp, least of I and Q from 57 to 64 GHz, from ``signoff sim signoff/cauquad.toml quad --corner slow_hotpassives --samples 0 --at lo_amp=0.1998``), and keeps 306.7 mVpp at slow_cold. At -3 dBm the followers cut off for part of the period at fast_hot, where the least follower current reaches zero, without harm to IRR or swing. At -3 dBm and slow_cold the power is 40.6 mW; the power row is stated at tt and -5 dBm.
 
 Corner crossings
 ----------------

@@ -14,10 +14,10 @@ The specification drives the input at -5 dBm (``lo_amp`` = 0.2515 V a side, open
 
 The -5 dBm figures at tt are from `make mismatch` (its nominal run) and quad in CI.
 
-- IRR holds 30 dB at both levels and every corner; the least margin is 0.05 dB at fast_hot and 64 GHz at -7 dBm.
+- IRR holds 30 dB at both levels at the three locked corners; the least margin is 0.05 dB at fast_hot and 64 GHz at -7 dBm.
 - At -7 dBm the swing at slow_cold is 296 mVpp, 4 mVpp short of the 300 mVpp that the row asks at -5 dBm.
 - At -3 dBm the followers cut off for part of the period at fast_hot (the least emitter current of a follower's six instances is -0.01 mA, a leakage). The IRR and the swing still hold there, because the compressed buffers restore the level, but the drive has no margin left at that corner (see the design review, finding 25).
 
 ## With both buffers drawn
 
-`make levels` on the product with both buffers drawn and the tank of 172 pH and 135 ohm: at -7 dBm the least swing is 429.9, 306.7 and 513.5 mVpp at tt, slow_cold and fast_hot, and the lowest IRR 33.3, 31.2 and 32.2 dB; at -3 dBm 517.4, 415.8 and 577.0 mVpp and 32.6, 31.0 and 33.8 dB, with a peak VCE of 1.39 V at fast_hot. Every level now holds the swing and IRR limits at the three corners, since the higher shunt lifted the gain; the followers still cut off for part of the period at fast_hot and -3 dBm (least follower current -0.01 mA). The datasheet's section LO level margins gives the whole table.
+`make levels` on the product with both buffers drawn and the tank of 172 pH and 135 ohm: at -7 dBm the least swing is 429.9, 306.7 and 513.5 mVpp at tt, slow_cold and fast_hot, and the lowest IRR 33.3, 31.2 and 32.2 dB; at -3 dBm 517.4, 415.8 and 577.0 mVpp and 32.6, 31.0 and 33.8 dB, with a peak VCE of 1.39 V at fast_hot. Every level now holds the swing and IRR limits at the three locked corners, since the higher shunt lifted the gain. At -7 dBm the swing falls under 300 mVpp at slow_hotpassives, which `make levels` does not run: 267.7 mVpp (`signoff sim signoff/cauquad.toml quad --corner slow_hotpassives --samples 0 --at lo_amp=0.1998`). At -3 dBm the followers still cut off for part of the period at fast_hot (least follower current -0.01 mA). The datasheet's section LO level margins gives the whole table.
