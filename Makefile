@@ -8,7 +8,7 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep fingers buffer-capacitance convergence q-copy-full-width clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep load-sweep fingers buffer-capacitance convergence q-copy-full-width clean
 
 all: quad60
 
@@ -67,7 +67,7 @@ check-segments: $(GDS)
 # the three-stage variant's configuration, kept outside signoff/, at the four corners, outside CI
 VARIANT3_BENCHES ?= quad quad60 kick model
 variant3: netlists
-	$(SIGNOFF) sim runs/cauquad3.toml $(VARIANT3_BENCHES) --corner tt,slow_cold,fast_hot,slow_hotpassives \
+	$(SIGNOFF) sim runs/cauquad3.toml $(VARIANT3_BENCHES) --corner tt,slow_cold,fast_hot,slow_hotpassives,slow_hot \
 	  --samples 0 -j 4 --out build/variant3
 
 # the three-stage variant on schematics against filter impedance, poles, buffer tail, follower
@@ -82,6 +82,13 @@ size3:
 TANK_POINTS ?= 182,113 172,113 172,125 172,135 172,145 165,135
 tank-sweep: netlists
 	$(PYTHON) runs/tank_sweep.py $(TANK_POINTS)
+
+# the tank's coil and shunt and the input stage's peaking coil and loads (COIL,SHUNT,MATERIAL,PEAK[,LOAD]),
+# at the corners and slow_hot, with the 30 seeds at tt (runs/load_sweep.py), outside CI
+LOAD_POINTS ?= 172,135,rppd,0 172,135,rsil,0 172,165,rppd,0 215,486,rsil,0 250,324,rsil,90,60 225,445,rsil,60 \
+  225,445,rsil,30
+load-sweep: netlists
+	$(PYTHON) runs/load_sweep.py $(LOAD_POINTS)
 
 # each net's capacitance in the drawn buffer's extraction, outside CI
 buffer-capacitance: build/extracted/lo_buffer.spice
@@ -100,7 +107,7 @@ mismatch:
 
 # band-wide IRR yield of the model, 10,000 samples at each corner, against the 30 seeds of
 # make mismatch; writes doc/yield.rst, outside CI
-YIELD_CORNERS := tt,slow_cold,fast_hot,slow_hotpassives
+YIELD_CORNERS := tt,slow_cold,fast_hot,slow_hotpassives,slow_hot
 yield: netlists
 	$(SIGNOFF) sim runs/extra.toml yield --corner $(YIELD_CORNERS) --samples 0 -j 2 --out build/yield
 	$(PYTHON) runs/yield_report.py
@@ -123,7 +130,7 @@ levels: netlists
 
 # the short benches at the corner crossings of runs/crossing_corners.toml, outside CI; the second
 # command ends in an error because supply rejection misses at three crossings, so it runs last
-CROSSINGS := slow_hotpassives,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high
+CROSSINGS := slow_hotpassives,slow_hot,slow_hot_high,slow_hotpassives_cold,fast_coldpassives,fast_hot_low,slow_cold_high
 crossings: netlists
 	$(SIGNOFF) sim runs/ppf_core_crossings.toml core --corner $(CROSSINGS) --out build/crossings_core
 	$(SIGNOFF) sim runs/crossings.toml quad quad60 psr kick s11 headroom --corner $(CROSSINGS) \
@@ -135,7 +142,7 @@ ramp: netlists
 
 # power-up of the bias with the lo off, to 30 us, outside CI
 ramp-bias: netlists
-	$(SIGNOFF) sim runs/extra.toml ramp_bias --corner tt,slow_cold,fast_hot,slow_hotpassives --out build/ramp_bias
+	$(SIGNOFF) sim runs/extra.toml ramp_bias --corner tt,slow_cold,fast_hot,slow_hotpassives,slow_hot --out build/ramp_bias
 
 # least drain-source voltage of every sink and tail with the lo on, outside CI
 headroom: netlists
@@ -174,9 +181,11 @@ review-input:
 	$(PYTHON) tests/cases/review_lo_input/run.py
 
 # each whole-circuit bench at its time step and window against half the step and longer windows,
-# and psr against a 12 ns tone window, at every corner; writes build/convergence/report.md, outside CI
+# and psr against a 12 ns tone window, at every corner or at CONVERGENCE_CORNERS; writes
+# build/convergence/report.md, outside CI
+CONVERGENCE_CORNERS ?= tt,slow_cold,fast_hot,slow_hotpassives,slow_hot
 convergence: netlists
-	$(PYTHON) runs/convergence.py
+	$(PYTHON) runs/convergence.py --corner $(CONVERGENCE_CORNERS)
 
 # the datasheet's plots in doc/plots, committed; make mismatch and make yield must have run first
 plots: netlists

@@ -29,7 +29,7 @@ Ports
 Signal path
 -----------
 
-**Input stage** (``ip/lo_input.spice``). The LO enters through a 2 x 50 ohm rsil termination whose centre tap goes to a 1 pF cap_cmim only, so a source at any common mode is accepted. Cap_cmim DC blocks of 0.6 pF lead to the bases of a limiting npn13G2 pair (two Nx = 1 instances a side), which are biased from ``vb_in`` through 3 kohm rppd. The pair has 86 ohm rppd collector loads, whose spread does not follow the rsil corner, and a 4.3 mA sg13_lv_nmos tail (L = 2 um) behind 7.4 ohm. Two emitter followers (six Nx = 1 instances a side, 5.8 mA each) drive the filter. Each follower sink (L = 1.5 um) hangs behind a tank of a 182 pH coil (``ip/coil.spice``) and a 37.5 fF shunt, which resonates at 61 GHz, so the 250 fF or more of the sink's drain does not load the filter drive, and the coil takes no dc headroom from the sink. The sink gates are fed from ``vtail`` through 20 kohm and held by 40 pF, so the supply ripple that their drains carry through their gate-drain capacitance reaches neither their gates in full nor ``vtail``.
+**Input stage** (``ip/lo_input.spice``). The LO enters through a 2 x 50 ohm rsil termination whose centre tap goes to a 1 pF cap_cmim only, so a source at any common mode is accepted. Cap_cmim DC blocks of 0.6 pF lead to the bases of a limiting npn13G2 pair (two Nx = 1 instances a side), which are biased from ``vb_in`` through 3 kohm rppd. The pair has 86 ohm rppd collector loads, whose spread does not follow the rsil corner, each with a 30 pH coil in series (shunt peaking against the pole of the collector node, which sets most of the drive's fall from 57 to 64 GHz), and a 4.3 mA sg13_lv_nmos tail (L = 2 um) behind 7.4 ohm. Two emitter followers (six Nx = 1 instances a side, 5.8 mA each) drive the filter. Each follower sink (L = 1.5 um) hangs behind a tank of a 182 pH coil (``ip/coil.spice``) and a 37.5 fF shunt, which resonates at 61 GHz, so the 250 fF or more of the sink's drain does not load the filter drive, and the coil takes no dc headroom from the sink. The sink gates are fed from ``vtail`` through 20 kohm and held by 40 pF, so the supply ripple that their drains carry through their gate-drain capacitance reaches neither their gates in full nor ``vtail``.
 
 The tail and the follower sinks have longer channels than the L = 0.5 um reference of ``lo_bias``. Against it they carry 13 to 16 % more current at slow transistors and cold, and 10 to 13 % less at fast transistors and hot, which narrows the spread of the drive over the corners (see the note on drive corner tracking).
 
@@ -45,7 +45,7 @@ so that the branch reactance equals that of C at the compensation frequency of t
 
 **Output buffers** (``ip/lo_buffer.spice``, drawn by ``layout/lo_buffer.py``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The cell holds no load: its collectors end on TopMetal2 pads, and ``vcc`` only runs past them as a TopMetal2 strip.
 
-**Tanks** (``ip/lo_tank.spice``, ports ``vcc gnd out``). Each top level places one tank from ``vcc`` to each buffer output, four in all, so that the one drawn buffer serves both variants and each variant can set its own loaded Q. A tank is a 172 pH coil (``ip/coil.spice``, Q = 10 at 60.5 GHz, lumped, its L covering its leads from the buffer's pads) shunted by 135 ohm of rppd, about 107 ohm a side with the coil's loss and the pair, for a loaded Q near 1.6. The coil is centred on the drawn buffer's extracted collector capacitance with the mixer gates and the route to them, and the shunt is the least that keeps 300 mVpp at slow_hotpassives (the note on swing with the drawn buffer). The tank bounds the collector swing below breakdown, flattens the gain over the band and holds the I/Q phase against the capacitance draw of the mixer gates.
+**Tanks** (``ip/lo_tank.spice``, ports ``vcc gnd out``). Each top level places one tank from ``vcc`` to each buffer output, four in all, so that the one drawn buffer serves both variants and each variant can set its own loaded Q. A tank is a 225 pH coil (``ip/coil.spice``, Q = 10 at 60.5 GHz, lumped, its L covering its leads from the buffer's pads) shunted by 445 ohm of rsil. The coil tunes the output node, with the mixer gates and the route to them, below the band, near 53 GHz, where the I/Q phase follows a mismatch of the collector and mixer gate capacitance far less than at resonance, and the supply sidebands at tt stand 4.4 dB lower than with the tank at resonance (``make load-sweep``, the note on swing with slow transistors hot). The shunt's +3100 ppm/K follows the 1/T of the pair's transconductance, so the gain holds with slow transistors at 85 C, and its value is set for 300 mVpp at slow_hot with the input stage's peaking (``make load-sweep``). The tank bounds the collector swing below breakdown and, with the peaking, flattens the gain over the band.
 
 **Routes between cells.** Until the top level is drawn, each route between cells carries an estimated wire load of 1 fF in the top level, about 12 um of 2 um TopMetal1 at 0.086 fF/um by the kit's extraction rules: the input stage's outputs to the core, the core's outputs to the buffers, and the buffers' outputs to the mixer quads. The I and Q routes are mirror images and carry equal loads.
 
@@ -174,43 +174,46 @@ Extracted capacitance of each net (``make buffer-capacitance``) against the esti
      - 51.24
      - ``vtail`` 21.3
 
-The figures of the product with the schematic buffer (the landing before, ``signoff run signoff/cauquad.toml``) and with both buffers drawn and the tank of 172 pH and 135 ohm (``make tank-sweep``, ``make mismatch``, the ``psr``, ``kick`` and ``quad60`` benches of ``signoff/cauquad.toml``):
+The figures of the product with the schematic buffer (the landing before the buffer was drawn, ``signoff run signoff/cauquad.toml``) and as it stands, with both buffers drawn, the tank of 225 pH and 445 ohm of rsil below the band and the input stage's 30 pH peaking (``signoff run``, ``make mismatch``, ``make buffer-mismatch``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Schematic buffer, 182 pH and 113 ohm
-     - Drawn buffer, 172 pH and 135 ohm
+     - Drawn buffer, 225 pH and 445 ohm rsil, 30 pH peaking
    * - least swing, tt / slow_cold / fast_hot / slow_hotpassives (mVpp)
      - 470.4 / 355.8 / 543.1 / 306.4
-     - 481.4 / 364.3 / 552.2 / 306.9
-   * - lowest IRR, same corners (dB)
+     - 586.3 / 476.7 / 603.5 / 355.6
+   * - least swing at slow_hot (mVpp)
+     -
+     - 318.1
+   * - lowest IRR, tt / slow_cold / fast_hot / slow_hotpassives (dB)
      - 33.4 / 30.9 / 32.6 / 32.1
-     - 33.1 / 31.1 / 32.9 / 32.3
+     - 33.0 / 31.2 / 32.9 / 32.4
    * - worst of 30 seeds at tt (dB)
      - 28.1
-     - 24.95 (listed)
+     - 28.32
    * - phase sigma, amplitude sigma, systematic phase at tt
      - 1.32 deg, 0.81 %, +2.40 deg
-     - 1.37 deg, 0.71 %, +2.49 deg
+     - 0.46 deg, 1.67 %, +2.52 deg
    * - power at tt (mW)
      - 39.4
      - 39.4
-   * - ringing decay, same corners (dB)
+   * - ringing decay, tt / slow_cold / fast_hot / slow_hotpassives (dB)
      - 150.4 / 148.8 / 151.2 / 149.0
-     - 150.1 / 148.5 / 151.0 / 148.6
+     - 153.6 / 151.7 / 154.8 / 152.4
    * - peak VCE, same corners (V)
      - 1.30 / 1.24 / 1.37 / 1.23
-     - 1.31 / 1.24 / 1.38 / 1.24
+     - 1.42 / 1.32 / 1.50 / 1.30
    * - supply rejection, worst of 30 seeds at tt (dB)
      - 31.1
-     - 31.07
+     - 33.26
    * - buffer input capacitance sigma, in_p / in_n (``make buffer-mismatch``, fF)
      - 0.93 / 1.20
-     - 0.65 / 0.97
+     - 0.42 / 0.69
 
-The split by device family (``make split``, the note on the mismatch split) gives the drawn buffers' npn13G2 1.10 degrees of phase sigma against 1.11 with the schematic buffer, and the mixer quads' MOS 0.50 against 0.43 degrees.
+The split by device family (``make split``, the note on the mismatch split) gives the mixer quads' MOS 0.32 degrees of phase and 1.11 % of amplitude sigma, and the drawn buffers' npn13G2 0.12 degrees and 0.77 %; with the schematic buffer and its tank at resonance the buffers' npn13G2 gave 1.11 degrees and the mixer quads' MOS 0.43.
 
 .. figure:: lo_buffer_layout.png
    :width: 50%
@@ -220,7 +223,7 @@ The split by device family (``make split``, the note on the mismatch split) give
 Bias
 ----
 
-``lo_bias`` takes the 100 uA reference into a single-finger sg13_lv_nmos diode (w = 8.2 um, L = 0.5 um), which reaches ``vtail`` through a 20 kohm and 10 pF filter. A cascoded NMOS copy feeds a PMOS mirror (W = 960 um, L = 1 um sources, in weak inversion), which sources about 280 uA into each of two VBE-multiplier shunts (an npn13G2 with an rppd offset resistor from collector to base and a partly fixed, partly VBE-derived offset current). Each sets its base bias output about 0.41 V above a VBE, and each output has its own 1 kohm and 10 pF filter. The shunt is a single-transistor local loop with no amplifier, and the whole block follows ``iref`` with no self-biased loop, so no start-up row applies. It is slow to settle: the reference charges vtail and the follower sinks' gates through their 20 kohm filters, and the bias comes within 1 % of its operating point 10.5 to 15.1 us after the supply (``make ramp-bias``).
+``lo_bias`` takes the 100 uA reference into a single-finger sg13_lv_nmos diode (w = 8.2 um, L = 0.5 um), which reaches ``vtail`` through a 20 kohm and 10 pF filter. A cascoded NMOS copy feeds a PMOS mirror (W = 960 um, L = 1 um sources, in weak inversion), which sources about 280 uA into each of two VBE-multiplier shunts (an npn13G2 with an rppd offset resistor from collector to base and a partly fixed, partly VBE-derived offset current). Each sets its base bias output about 0.41 V above a VBE, and each output has its own 1 kohm and 10 pF filter. The shunt is a single-transistor local loop with no amplifier, and the whole block follows ``iref`` with no self-biased loop, so no start-up row applies. It is slow to settle: the reference charges vtail and the follower sinks' gates through their 20 kohm filters, and the bias comes within 1 % of its operating point 10.4 to 15.1 us after the supply (``make ramp-bias``, the later of vtail and the sink gates).
 
 The least drain-source voltage of every sink and tail, and the least source-drain voltage of the PMOS feed, over the last 0.8 ns of a run with the LO on, with both buffers drawn (``make headroom`` for the corners, ``make crossings`` for the crossings):
 
@@ -252,9 +255,19 @@ The least drain-source voltage of every sink and tail, and the least source-drai
      - 0.369 V
      - 0.240 V
      - 0.247 V
+   * - slow_hot
+     - 0.246 V
+     - 0.398 V
+     - 0.214 V
+     - 0.293 V
+   * - slow_hot_high
+     - 0.248 V
+     - 0.543 V
+     - 0.217 V
+     - 0.441 V
    * - slow_hotpassives_cold
      - 0.288 V
-     - 0.235 V
+     - 0.234 V
      - 0.282 V
      - 0.146 V
    * - fast_coldpassives
@@ -273,14 +286,14 @@ The least drain-source voltage of every sink and tail, and the least source-drai
      - 0.257 V
      - 0.335 V
 
-The buffer tails at slow_hotpassives, the follower sinks at slow_hotpassives_cold, and the PMOS feed at slow_cold and slow_hotpassives_cold keep less than 0.25 V; they are listed in ``signoff/pending`` (see the notes on buffer tail headroom, bias feed headroom and the crossings). At slow_cold the feed and the buffer tails share about 0.44 V between them, so both cannot keep 0.25 V with the feed stacked above the base bias shunt.
+The buffer tails at slow_hotpassives, slow_hot and slow_hot_high, the input tail at slow_hot and slow_hot_high, the follower sinks at slow_hotpassives_cold, and the PMOS feed at slow_cold and slow_hotpassives_cold keep less than 0.25 V; they are listed in ``signoff/pending`` (see the notes on buffer tail headroom, bias feed headroom and the crossings). At slow_cold the feed and the buffer tails share about 0.44 V between them, so both cannot keep 0.25 V with the feed stacked above the base bias shunt.
 
 Testbenches
 -----------
 
 Every bench is a plain ngspice deck in ``benches/``. ``benches/harness.spice`` places the top level between the LO source and two mixer quads. Both variants use the same decks: each configuration includes ``benches/top_cauquad.spice`` or ``benches/top_cauquad3.spice`` in its ``[spice] include``, which sets ``stages`` to 2 or 3, and the harness places ``cauquad`` or ``cauquad3`` by an ``.if`` on it. ngspice expands the subcircuits of both branches of an ``.if`` before it drops one, so the harness includes both filters' schematics; sign-off replaces the listed filter with its extracted netlist, and the other is never placed. The source is 2 x 50 ohm from 0 V common mode, with 0.503 V peak open-circuit differential amplitude (-5 dBm available, ``lo_amp`` = 0.2515 V a side), whose amplitude rises over 100 ps with a raised cosine. Each output drives ``benches/mixer_load.spice``, a quad of sg13_lv NMOS (W = 8 um, L = 0.13 um, with junction areas) with its own transconductor and IF loads on a separate supply, so that the mixer current is not counted as IP power. VCC is ``{vdd}``, and the 100 uA reference is a DC current from VCC into ``iref``. The harness's behavioural sources are bench equipment: the supply and reference ramp (``t_power``), the supply ripple tones (``ripple``) and the kick (``kick``), each idle unless a bench sets it.
 
-Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast_hot and slow_hotpassives, except the rows with 30 seeds (irr_mismatch, supply_rejection, supply_sideband), which are judged at tt:
+Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot, except the rows with 30 seeds (irr_mismatch, supply_rejection, supply_sideband), which are judged at tt:
 
 .. list-table::
    :header-rows: 1
@@ -324,11 +337,11 @@ Runs outside CI, each a make target that writes under ``build/``:
    * - ``make levels``
      - quad and quad60 at LO levels of -7 and -3 dBm at the three locked corners
    * - ``make crossings``
-     - quad, quad60, psr, kick, s11, headroom and the core bench at the five crossings of ``runs/crossing_corners.toml`` and ``signoff/corners``
+     - quad, quad60, psr, kick, s11, headroom and the core bench at the seven crossings of ``runs/crossing_corners.toml`` and ``signoff/corners``
    * - ``make headroom``
      - ``benches/headroom.spice`` at the three locked corners
    * - ``make ramp``
-     - ``benches/ramp.spice``: VCC and the reference ramp up over 20 ns with the LO already running; 1.52 us of simulated time, about an hour a corner on one thread
+     - ``benches/ramp.spice``: VCC and the reference ramp up over 20 ns with the LO already running; 1.52 us of simulated time, 77 to 84 min a corner on one thread (three corners at once on this 8-core machine)
    * - ``make ramp-bias``
      - ``benches/ramp_bias.spice``: the same ramp with the LO off to 30 us, and when vtail and the follower sinks' gate come within 1 % of the operating point
    * - ``make resistor-noise``
@@ -342,13 +355,15 @@ Runs outside CI, each a make target that writes under ``build/``:
    * - ``make sensitivity``
      - ``mismatch/sensitivity.py``: quad60's I/Q phase against 1 fF at the filter and buffer outputs
    * - ``make tank-sweep``
-     - ``runs/tank_sweep.py``: quad at the four corners and quad60 over the 30 seeds at tt for each coil and shunt of the tanks
+     - ``runs/tank_sweep.py``: quad at the five corners and quad60 over the 30 seeds at tt for each coil and rppd shunt of the tanks
+   * - ``make load-sweep``
+     - ``runs/load_sweep.py``: for each tank coil and shunt (rppd or rsil) and each peaking coil and load of the input stage, quad at the corners and fast_coldpassives, the least follower current, psr without mismatch, and quad60 and psr over the 30 seeds at tt
    * - ``make fingers``
      - quad at tt with the buffer's extraction as Magic gives it and as merged, with the CPU of each
    * - ``make buffer-capacitance``
      - each net's capacitance to ground, total and largest couplings in the buffer's extraction
    * - ``make q-copy-full-width``
-     - the model bench at the four corners with the Q buffer from the copy of ``fault_q_tail_half`` at full width
+     - the model bench at the five corners with the Q buffer from the copy of ``fault_q_tail_half`` at full width
    * - ``make buffer-mismatch``
      - lo_buffer alone, extracted, over the 30 seeds
    * - ``make review-input``
@@ -373,17 +388,17 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - Caught by
    * - ``fault_cn_sign``
      - ``cn_sign.patch``: Cn of both stages with the specification's sign at each stage pole
-     - ``function``: quad60 falls to 29.02 dB at tt
+     - ``function``: quad60 falls to 29.05 dB at tt and 29.02 dB at slow_hot
    * - ``fault_cn_sign_mismatch``
      - the same patch
-     - meant for ``irr_mismatch``, which misses without the fault too (24.95 dB), so the entry cannot catch it; listed
+     - ``irr_mismatch``: the worst of the 30 seeds falls to 26.83 dB (seed 24)
    * - ``fault_q_tail_half``
      - ``q_tail_half.patch``: the Q buffer placed from a copy of the drawn buffer, made at build time from its
        extraction, with half the tail width and no tank of its own (the note on the Q tail fault)
-     - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error of 0.23 to 0.37 at the four corners
+     - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error of 0.23 to 0.38 at the five corners
    * - ``fault_buffer_long_outputs`` (``signoff/lo_buffer.toml``)
      - ``buffer_long_outputs.patch``: the buffer's output pads drawn 176 um further up, about 10 fF more on each output, which DRC and LVS pass
-     - ``buffer_swing``: 244.3 mVpp at slow_hotpassives
+     - ``buffer_swing``: 211.8 mVpp at slow_hot
    * - ``fault_long_segment`` (``signoff/ppf_core.toml``)
      - ``long_segment.patch``: one crossing segment drawn past its Cn
      - ``make check-segments`` names the segment

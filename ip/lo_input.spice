@@ -28,8 +28,17 @@ xpair_n2 collector_p base_n tail gnd npn13G2 Nx=1
 * collector loads
 * 86 ohm of rppd, so the collector swing no longer follows the rsil corner
 * 260 ohm/sq over 0.29 squares plus two 5.8 ohm heads at w = 6 um
-xload_p vcc collector_p gnd rppd w=6u l=1.715u
-xload_n vcc collector_n gnd rppd w=6u l=1.715u
+xload_p vcc load_p gnd rppd w=6u l=1.715u
+xload_n vcc load_n gnd rppd w=6u l=1.715u
+
+* shunt peaking
+* 30 pH in series with each load lifts the pole of the collector node, which sets most of the
+* drive's fall from 57 to 64 GHz, where the swing binds. 60 pH lifts the drive more but takes the
+* followers into cut-off at fast_hot (-0.09 mA) and supply rejection at slow_cold to 30.4 dB, and
+* lower loads with more peaking move the drive's source impedance and cost IRR at fast_hot
+* (make load-sweep).
+xpeak_p load_p collector_p coil l=30p
+xpeak_n load_n collector_n coil l=30p
 
 * tail sink
 * 7.4 ohm keeps the sink's drain capacitance off the emitters at 2f, 38 mV at 5.1 mA (slow_cold)

@@ -2,15 +2,18 @@
 * the tuned load of one lo_buffer output, placed by the top level between vcc and the output pad
 
 * coil
-* 172 pH, centred on the drawn buffer's extracted collector capacitance by make tank-sweep, where it
-* gave more swing at slow_hotpassives than 182 pH; it resonates at 60.5 GHz with 40 fF
-xcoil vcc out coil l=172p
+* 225 pH tunes the output node's 40 fF below the band, near 53 GHz. There the I/Q phase follows a
+* mismatch of collector or mixer gate capacitance far less than at resonance (phase sigma 0.46
+* against 1.37 deg over the 30 seeds, for an amplitude sigma of 1.67 against 0.71 %), and the supply
+* sidebands fall: 36.2 against 31.8 dB at tt with the tuning alone (make load-sweep, the note on
+* swing with slow transistors hot).
+xcoil vcc out coil l=225p
 
 * shunt
-* The I/Q phase moves by w R dC with the draw of the mixer gates and of the pair's collectors,
-* so R is kept as low as the swing allows. 135 ohm, the least that keeps 300 mVpp at slow_hotpassives
-* with the drawn buffer (113 ohm gave 268.5 mVpp); about 107 ohm with the coil's loss and the
-* pair, for a loaded Q near 1.6 against the coil's 65 ohm at 60.5 GHz: 260 ohm/sq over
-* 0.475 squares plus two 5.8 ohm heads at w = 6 um
-xshunt vcc out gnd rppd w=6u l=2.85u
+* rsil, whose +3100 ppm/K follows the 1/T of the pair's transconductance: the gain holds with slow
+* transistors at 85 C, and the low rsil of the cold corners gives back gain where the swing has room.
+* 445 ohm keeps 300 mVpp at slow_hot with the input stage's peaking coils: 7 ohm/sq over 62.3
+* squares plus two 4.5 ohm heads at w = 1 um. The largest swing, 0.29 V a side at fast_coldpassives
+* across 325 ohm, puts 0.9 mA/um through it against the kit's 2 mA/um.
+xshunt vcc out gnd rsil w=1u l=62.91u
 .ends lo_tank

@@ -1,6 +1,6 @@
 """Time step and window of each whole-circuit bench against a run at half the step and a longer window.
 
-Usage: python3 runs/convergence.py [BENCH ...], which writes build/convergence/report.md, or
+Usage: python3 runs/convergence.py [--corner C,C] [BENCH ...], which writes build/convergence/report.md, or
 python3 runs/convergence.py post core|circuit, the post of the plain-deck benches of
 runs/convergence.toml.
 """
@@ -18,7 +18,7 @@ from cauquad.irr import irr_db, phasor, quadrature_error, read_wrdata  # noqa: E
 from cauquad.post import emit, settle_time, spice_number  # noqa: E402
 
 OUTPUT = ROOT / "build" / "convergence"
-CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hotpassives")
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hotpassives", "slow_hot"]
 BENCHES = {
     "quad60": ("signoff/cauquad.toml", "benches/quad60.spice"),
     "quad": ("signoff/cauquad.toml", "benches/quad.spice"),
@@ -103,9 +103,11 @@ def check(name):
     fine = longer or finer(values)
     folder = OUTPUT / name
     folder.mkdir(parents=True, exist_ok=True)
-    candidate, cpu = simulate(config, bench, ["tt"], folder / "candidate_tt")
-    others, _ = simulate(config, bench, CORNERS[1:], folder / "candidate")
-    candidate |= others
+    # tt alone first, for the setting's CPU at tt
+    candidate, cpu = simulate(config, bench, ["tt"], folder / "candidate_tt") if "tt" in CORNERS else ({}, None)
+    others = [corner for corner in CORNERS if corner != "tt"]
+    if others:
+        candidate |= simulate(config, bench, others, folder / "candidate")[0]
     reference, fine_cpu = simulate(config, bench, CORNERS, folder / "finer", fine)
     rows, failed = [], []
     for corner in CORNERS:
@@ -120,7 +122,8 @@ def check(name):
     words = ", ".join(f"{key} {values[key] * 1e12:g} ps" for key in values)
     fine_words = ", ".join(f"{key} {fine[key] * 1e12:g} ps" for key in fine)
     lines = [f"## {name}", "", f"Setting: {words}. Finer run: {fine_words}.",
-             f"CPU: {cpu:.1f} s for the setting at tt, {fine_cpu:.1f} s for the finer run at the four corners.", "",
+             (f"CPU: {cpu:.1f} s for the setting at tt, " if cpu is not None else "CPU: ")
+             + f"{fine_cpu:.1f} s for the finer run at {', '.join(CORNERS)}.", "",
              "| Corner | Figure | Setting | Finer | Difference | Within |", "|---|---|---|---|---|---|", *rows, ""]
     return lines, failed
 
@@ -149,7 +152,17 @@ def main(argv):
             return 2
         post(argv[2])
         return 0
-    chosen = argv[1:] or list(BENCHES)
+    arguments = argv[1:]
+    if arguments[:1] == ["--corner"]:
+        if len(arguments) < 2 or not arguments[1]:
+            print("error: --corner needs a list of corners", file=sys.stderr)
+            return 2
+        if unknown := [corner for corner in arguments[1].split(",") if corner not in CORNERS]:
+            print(f"error: no corner {', '.join(unknown)}; there are {', '.join(CORNERS)}", file=sys.stderr)
+            return 2
+        CORNERS[:] = arguments[1].split(",")
+        arguments = arguments[2:]
+    chosen = arguments or list(BENCHES)
     if unknown := [name for name in chosen if name not in BENCHES]:
         print(f"error: no bench {', '.join(unknown)}; there are {', '.join(BENCHES)}", file=sys.stderr)
         return 2

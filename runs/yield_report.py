@@ -18,7 +18,7 @@ from cauquad.report import list_table  # noqa: E402
 RUNS = ROOT / "build" / "yield" / "spec" / "yield"
 SEEDS = ROOT / "build" / "mismatch" / "spec" / "quad60"
 OUTPUT = ROOT / "doc" / "yield.rst"
-CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hotpassives")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hotpassives", "slow_hot")
 FIGURES = ("irr_db", "phase_error_deg", "amplitude_ratio")
 
 

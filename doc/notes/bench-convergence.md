@@ -105,3 +105,17 @@ Each cell is before / after. The lo-off transfer (psr_direct, 63.3 to 78.7 dB) i
 ## Kick
 
 With the former floor of 1 nV, the kick's late peak-to-peak after 2 ns sat at 2 to 3 nV and followed the step (ring_decay_db of 163.1, 162.7 and 162.1 dB at 0.1, 0.2 and 0.4 ps at tt, from `signoff sim signoff/cauquad.toml kick --corner tt --samples 0 --at t_step=...`), so no setting converged on it. `cauquad.post` now takes 10 nV as the simulator's floor, and ring_decay_db is 148.9 to 151.4 dB at the four corners in place of 156.6 to 168.9 dB, against the row's 40 dB. A shorter run does not reach the floor (135 dB at 1 ns and 91 dB at 0.6 ns at tt with `--at t_stop=...`), so the run stays at 2 ns.
+
+## At slow_hot
+
+slow_hot entered the sign-off after the runs above (the note on swing with slow transistors hot), with both buffers drawn and extracted, the tank of 225 pH and 445 ohm of rsil and the input stage's 30 pH peaking. `make convergence CONVERGENCE_CORNERS=slow_hot` checks every bench's setting there; the full table is in build/convergence/report.md. The settings hold for every figure of quad60, quad, kick, the core deck, the model's whole-circuit deck and psr against the 12 ns tone window. The swing, which binds at this corner, is 318.15 mVpp at the setting and 318.67 mVpp in the finer run (0.16 %). Five pairs miss the rule:
+
+| Bench | Figure | Setting | Finer run | Difference |
+|---|---|---|---|---|
+| psr | psr_slow_q_db | 43.018 | 42.960 | 0.058 dB |
+| psr | psr_tone_100mhz_i_db | 36.988 | 36.902 | 0.086 dB |
+| psr | psr_tone_100mhz_q_db | 36.687 | 36.597 | 0.090 dB |
+| noise | carrier_pp | 0.40704 | 0.41162 | 1.1 % |
+| noise | floor_dbc_hz | -145.68 | -145.78 | 0.10 dB |
+
+The psr figures that miss stand 6 dB or more above the row's 30 dB, and its least figure (psr_min_db, 35.78 dB) holds the rule. The noise floor is a missed stretch row at this corner either way, and the finer run puts it 0.10 dB further from the limit; the setting was kept.

@@ -5,12 +5,14 @@ The three locked corners pair slow transistors with the cold, low-RC passives an
 | Crossing | MOS | HBT | res, cap | VCC | Temperature |
 |---|---|---|---|---|---|
 | slow_hotpassives | ss | wcs | wcs | 1.43 V | 85 C |
+| slow_hot | ss | wcs | bcs | 1.43 V | 85 C |
+| slow_hot_high | ss | wcs | bcs | 1.58 V | 85 C |
 | slow_hotpassives_cold | ss | wcs | wcs | 1.43 V | -20 C |
 | fast_coldpassives | ff | bcs | bcs | 1.58 V | -20 C |
 | fast_hot_low | ff | bcs | wcs | 1.43 V | 85 C |
 | slow_cold_high | ss | wcs | bcs | 1.58 V | -20 C |
 
-slow_hotpassives is where the swing binds, so `signoff/cauquad.toml` and `signoff/ppf_core.toml` keep it as a corner of their own (`signoff/corners/slow_hotpassives.toml`) and every row must hold there in CI. The other four are in `runs/crossing_corners.toml`. `make crossings` runs the short benches of every block at all five, outside CI: quad, quad60, psr, kick, s11 and headroom of the whole circuit, and the core bench of the drawn core. All figures are from the whole circuit with the extracted core and its segment inductors, every other block on its schematic, with no mismatch.
+slow_hotpassives and slow_hot are where the swing binds, so `signoff/cauquad.toml` keeps both as corners of their own (`signoff/corners/slow_hotpassives.toml` and `signoff/corners/slow_hot.toml`, which `signoff/lo_buffer.toml` keeps too, and `signoff/ppf_core.toml` slow_hotpassives) and every row must hold there in CI. The others are in `runs/crossing_corners.toml`. slow_hot entered after the drawn buffer had landed (the note on swing with slow transistors hot). `make crossings` runs the short benches of every block at all seven, outside CI: quad, quad60, psr, kick, s11 and headroom of the whole circuit, and the core bench of the drawn core. All figures are from the whole circuit with the extracted core and its segment inductors, every other block on its schematic, with no mismatch.
 
 ## Results
 
@@ -86,3 +88,21 @@ The bias reaches the operating point that every other bench starts from, and so 
 The lowest IRR at fast_coldpassives fell to 29.81 dB, below 30, where the core as drawn before with the schematic buffer gave 30.49 dB. The RC product there is at the low end of its span; how much of the 0.7 dB comes from the redrawn core, the drawn buffer and the 135 ohm tank has not been split. It is listed in `signoff/pending` (``crossing_irr``). Supply rejection stays below 30 dB at the same three crossings as before, and the headroom bench gives the buffer tails 0.240 V at slow_hotpassives, the follower sinks 0.235 V and the lo_bias PMOS feed 0.146 V at slow_hotpassives_cold. Power at the crossings runs from 34.2 to 45.9 mW (quad60).
 
 `make ramp` with both buffers drawn: 1.5 us after the 20 ns supply ramp, with the LO running from the start, the outputs carry 9.1 and 9.3 mV at tt, 7.6 and 7.7 mV at slow_cold and 14.6 and 14.8 mV at fast_hot (I and Q), with an IRR of 31.2, 35.0 and 40.9 dB, and vtail at 0.31, 0.37 and 0.25 V on its way to 0.45, 0.51 and 0.39 V. Nothing latches or oscillates. `make ramp-bias` gives the bias within 1 % of its operating point 9.1 to 15.1 us after the ramp at the four corners.
+
+## With the tank below the band
+
+`make crossings` with the tank of 225 pH and 445 ohm of rsil and the input stage's 30 pH peaking (the note on swing with slow transistors hot):
+
+| Crossing | lowest IRR, 57 to 64 GHz | IRR at 60.5 GHz | core bench | least swing | VCE peak | least follower current | psr_min_db | ring_decay_db | s11 |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hotpassives | 32.37 dB | 37.58 dB | 37.59 dB | 355.6 mVpp | 1.30 V | 1.13 mA | 33.49 dB | 152.4 dB | -14.0 dB |
+| slow_hot | 33.11 dB | 33.85 dB | 33.85 dB | 318.1 mVpp | 1.31 V | 1.59 mA | 35.78 dB | 151.5 dB | -14.0 dB |
+| slow_hot_high | 33.12 dB | 33.87 dB | 33.87 dB | 320.6 mVpp | 1.46 V | 1.71 mA | 38.97 dB | 151.5 dB | -14.1 dB |
+| slow_hotpassives_cold | 32.97 dB | 33.14 dB | 33.14 dB | 548.7 mVpp | 1.34 V | 0.58 mA | 27.47 dB | 153.0 dB | -13.5 dB |
+| fast_coldpassives | 29.67 dB | 35.11 dB | 35.10 dB | 867.7 mVpp | 1.57 V | -0.07 mA | 31.84 dB | 154.5 dB | -11.2 dB |
+| fast_hot_low | 32.90 dB | 38.07 dB | 38.07 dB | 601.4 mVpp | 1.35 V | 0.09 mA | 32.67 dB | 154.8 dB | -13.7 dB |
+| slow_cold_high | 31.06 dB | 36.53 dB | 36.53 dB | 481.0 mVpp | 1.47 V | 1.37 mA | 36.33 dB | 151.8 dB | -11.4 dB |
+
+Supply rejection now holds at every crossing but slow_hotpassives_cold (27.47 dB), and the lowest IRR at fast_coldpassives is 29.67 dB; both are listed. The followers cut off for part of the period at fast_coldpassives, with IRR and swing held there. The headroom bench gives the buffer tails 0.214 V and the input tail 0.246 V at slow_hot (0.217 and 0.248 V at slow_hot_high); its other figures moved by 1 mV or less from those above. All are listed.
+
+`make ramp` with the same circuit: 1.5 us after the 20 ns supply ramp, with the LO running from the start, the outputs carry 12.6 and 12.9 mV at tt, 11.0 and 11.2 mV at slow_cold and 18.9 and 19.1 mV at fast_hot (I and Q), with an IRR of 30.9, 34.4 and 42.1 dB, and vtail at 0.31, 0.37 and 0.25 V on its way to 0.45, 0.51 and 0.39 V. Nothing latches or oscillates. `make ramp-bias` gives the bias within 1 % of its operating point 10.4 to 15.1 us after the ramp at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot (the later of vtail and the sink gates), with the supply current at 30 us within 0.03 % of the operating point's.

@@ -20,3 +20,7 @@ The product's tank, the lever that the architecture names first, now lives in th
 | 165 | 135 | 487.2 | 367.2 | 562.2 | 311.2 | 1.38 | 24.65 | 1.43 |
 
 172 pH centres the tank on the extracted collector capacitance (it gives 4.6 mVpp more than 182 pH at slow_hotpassives with the 113 ohm shunt). 135 ohm is the least shunt that keeps 300 mVpp at slow_hotpassives, so it is the product's tank: 306.9 mVpp there, 1.38 V of peak VCE at fast_hot. The 30-seed row `irr_mismatch` misses 27 dB at every point of the sweep, including the lowest shunt (see the note on mismatch with the drawn buffer), so the shunt was chosen by the swing. The supply rejection rows hold with it: 31.07 dB worst of 30 seeds at tt (`signoff sim signoff/cauquad.toml psr --corner tt --samples 30`).
+
+## Afterwards
+
+The 135 ohm shunt was sized at slow_hotpassives, where rppd is at its highest; with slow transistors hot and low passives (slow_hot) it left 229.2 mVpp. The tank is now 225 pH and 445 ohm of rsil below the band, with 30 pH peaking in the input stage (the note on swing with slow transistors hot).

@@ -21,3 +21,7 @@ The -5 dBm figures at tt are from `make mismatch` (its nominal run) and quad in 
 ## With both buffers drawn
 
 `make levels` on the product with both buffers drawn and the tank of 172 pH and 135 ohm: at -7 dBm the least swing is 429.9, 306.7 and 513.5 mVpp at tt, slow_cold and fast_hot, and the lowest IRR 33.3, 31.2 and 32.2 dB; at -3 dBm 517.4, 415.8 and 577.0 mVpp and 32.6, 31.0 and 33.8 dB, with a peak VCE of 1.39 V at fast_hot. Every level now holds the swing and IRR limits at the three locked corners, since the higher shunt lifted the gain. At -7 dBm the swing falls under 300 mVpp at slow_hotpassives, which `make levels` does not run: 267.7 mVpp (`signoff sim signoff/cauquad.toml quad --corner slow_hotpassives --samples 0 --at lo_amp=0.1998`). At -3 dBm the followers still cut off for part of the period at fast_hot (least follower current -0.01 mA). The datasheet's section LO level margins gives the whole table.
+
+## With the tank below the band
+
+`make levels` with the tank of 225 pH and 445 ohm of rsil and the input stage's 30 pH peaking coils (the note on swing with slow transistors hot): at -7 dBm the least swing is 524.1, 401.8 and 561.7 mVpp at tt, slow_cold and fast_hot, and at -3 dBm 628.4, 542.5 and 629.1 mVpp, with a peak VCE of 1.51 V at fast_hot and -3 dBm. IRR holds 31.1 dB or more at both levels at the three locked corners. At -7 dBm the swing keeps 310.2 mVpp at slow_hotpassives and falls to 272.5 mVpp at slow_hot (`signoff sim signoff/cauquad.toml quad --corner slow_hotpassives,slow_hot --samples 0 --at lo_amp=0.1998`). The followers cut off for part of the period at fast_hot and -3 dBm (-0.19 mA). The datasheet's section LO level margins gives the whole table.

@@ -24,3 +24,7 @@ Each is a point of `make tank-sweep` (the note on swing with the drawn buffer), 
 4. 165 pH and 135 ohm, the tank moved up against the band's top: 24.65 dB, 1.43 deg.
 
 No point of the sweep brings the worst seed within 27 dB; the schematic buffer's tank gains 0.85 dB and loses the swing row. What remains is the systematic +2.49 deg of the filter's ripple at tt and 60.5 GHz, and the buffers' npn13G2 draws, which four instances a side would halve at a cost in swing that the drawn buffer no longer has (design review, finding on the buffers' mismatch). Both belong with the filter's compensation and the variant's sizing, which are open.
+
+## Afterwards
+
+The tank was later tuned below the band (225 pH, 445 ohm of rsil) for the swing with slow transistors hot, which brought the phase sigma to 0.46 deg and the worst seed to 28.32 dB (seed 24), so `irr_mismatch` now holds; the amplitude sigma rose to 1.67 % (the note on swing with slow transistors hot, `make load-sweep`).

@@ -88,3 +88,23 @@ The all row repeats the 30-seed run of `make mismatch`. The buffers' npn13G2 (1.
 | all | 1.37 | 0.70 | +2.50 | 25.0 |
 
 The drawn buffers' npn13G2 give the same phase spread as the schematic ones (1.10 against 1.11 degrees), and the mixer quads' share grew from 0.43 to 0.50 degrees with the higher loaded Q of the 135 ohm tank. The other families were not rerun. Before the configuration took the two-stage top level, the split's configuration lacked the harness's `stages` parameter; it now includes `benches/top_cauquad.spice` from the copies.
+
+## With the tank below the band
+
+`make split` (every family) with both buffers drawn and extracted, the tank of 225 pH and 445 ohm of rsil and the input stage's 30 pH peaking (the note on swing with slow transistors hot):
+
+| Mismatch on | Phase sigma (deg) | Amplitude sigma (%) | Mean phase error (deg) | Worst IRR (dB) |
+|---|---|---|---|---|
+| npn_all | 0.13 | 0.89 | +2.49 | 32.2 |
+| npn_buffers | 0.12 | 0.77 | +2.52 | 32.6 |
+| npn_input | 0.03 | 0.04 | +2.52 | 32.8 |
+| npn_bias | 0.00 | 0.01 | +2.53 | 33.0 |
+| mos_all | 0.32 | 1.12 | +2.42 | 30.9 |
+| mos_ip | 0.01 | 0.09 | +2.53 | 33.0 |
+| mos_mixer | 0.32 | 1.11 | +2.69 | 29.4 |
+| rsil | 0.11 | 0.12 | +2.54 | 32.2 |
+| rppd | 0.06 | 0.06 | +2.55 | 32.4 |
+| cap_cmim | 0.18 | 0.08 | +2.55 | 31.9 |
+| all | 0.46 | 1.66 | +2.62 | 28.3 |
+
+Below resonance the buffers' npn13G2 no longer set the phase spread (0.12 against 1.10 degrees); the mixer quads' MOS set both spreads, 0.32 degrees and 1.11 % of amplitude, with the buffers' npn13G2 next in amplitude (0.77 %). The mixer quads' MOS, which load the outputs, now move the amplitude more than the phase, and so the amplitude sigma of 1.66 % is over the budget of 1.5 % and is listed, and the phase sigma within its 1.2 degrees.

@@ -10,13 +10,14 @@ That include is enough for both kinds of run, so the patched configuration needs
 
 ## Figures
 
-The model bench at each corner, with the drawn buffer built by `make netlists` and the tank of 172 pH and 135 ohm. The full-width copy gives the same figures as the unpatched product to every printed digit, since its netlist differs only in the name.
+The model bench at each corner, with the drawn buffer built by `make netlists`, the tank of 225 pH and 445 ohm of rsil and the input stage's 30 pH peaking. The full-width copy gives the same figures as the unpatched product to every printed digit, since its netlist differs only in the name.
 
 | Corner | Product: agreement | Product: amplitude error | Full-width copy: amplitude error | Half-width copy (the fault): amplitude error |
 |---|---|---|---|---|
-| tt | 0.0029 | 0.0047 | 0.0047 | 0.302 |
-| slow_cold | 0.0007 | 0.0022 | 0.0022 | 0.230 |
-| fast_hot | 0.0090 | 0.0048 | 0.0048 | 0.368 |
-| slow_hotpassives | 0.0035 | 0.0060 | 0.0060 | 0.277 |
+| tt | 0.0025 | 0.0042 | 0.0042 | 0.320 |
+| slow_cold | 0.0011 | 0.0020 | 0.0020 | 0.235 |
+| fast_hot | 0.0091 | 0.0048 | 0.0048 | 0.380 |
+| slow_hotpassives | 0.0036 | 0.0059 | 0.0059 | 0.272 |
+| slow_hot | 0.0018 | 0.0055 | 0.0055 | 0.257 |
 
-`model_amplitude_error` is at most 0.03 and `model_agreement` at most 0.01. The product's figures come from `signoff sim signoff/cauquad.toml model --corner CORNER --samples 0`, one corner at a time. The full-width figures come from `make q-copy-full-width`, which applies the patch to a copy of the project in build/q_copy, makes the copy with `Q_TAIL=1`, and runs the model bench at the four corners into build/q_copy_full_width. The half-width figures come from the fault entry of `signoff run signoff/cauquad.toml --only faults`, which catches the fault at every corner. With the half-width tail the model's agreement also misses at tt (0.0108) and fast_hot (0.0173), since the starved buffer compresses.
+`model_amplitude_error` is at most 0.03 and `model_agreement` at most 0.01. The product's figures come from `signoff sim signoff/cauquad.toml model --corner CORNER --samples 0`, one corner at a time. The full-width figures come from `make q-copy-full-width`, which applies the patch to a copy of the project in build/q_copy, makes the copy with `Q_TAIL=1`, and runs the model bench at the five corners into build/q_copy_full_width. The half-width figures come from the fault entry of `signoff run signoff/cauquad.toml --only faults`, which catches the fault at every corner. With the half-width tail the model's agreement also misses at tt (0.0122) and fast_hot (0.0181), since the starved buffer compresses.
