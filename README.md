@@ -41,7 +41,7 @@ The three-stage variant misses swing (187.8 mVpp at slow_hot, 210.0 at slow_hotp
 
 Under mismatch (`make mismatch`): phase error sigma 0.46 degrees, Q/I amplitude sigma 1.67 % (budget 1.5 %, listed), systematic phase error +2.52 degrees at tt (budget 2.5, listed). The supply rejection rows judge 30 seeds at tt and are met; with no mismatch the psr bench holds 30 dB at the five corners, 31.28 dB at fast_hot the least (`signoff sim signoff/cauquad.toml psr --samples 0`), and misses only at the crossing slow_hotpassives_cold (27.47 dB, listed). The datasheet (`doc/datasheet.rst`) gives the LO level, crossing, headroom, power-up and yield records from `make levels`, `make crossings`, `make headroom`, `make ramp`, `make ramp-bias` and `make yield` on the product as it now stands; only the filter sweep (`make sweep`) is the one recorded on the core drawn before and the schematic buffer.
 
-CITIME
+CI on a clean clone with an empty HOME (`time .ci/run`, this 8-core machine, four configurations, five corners): 12.5 min and 60.5 CPU-min (user) with nothing else running. The drawn buffer is simulated from its extraction with the tail's 56 fingers merged into one device, which gives the same swing to 0.02 mVpp at 28 s of CPU for quad at tt, where every finger a device takes 63 s (`make fingers`).
 
 `signoff/pending` lists every row, fault and budget that is not met or not built, with its figure and reason, and CI prints it.
 
