@@ -45,7 +45,7 @@ so that the branch reactance equals that of C at the compensation frequency of t
 
 **Output buffers** (``ip/lo_buffer.spice``, drawn by ``layout/lo_buffer.py``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The cell holds no load: its collectors end on TopMetal2 pads, and ``vcc`` only runs past them as a TopMetal2 strip.
 
-**Tanks** (``ip/lo_tank.spice``, ports ``vcc gnd out``). Each top level places one tank from ``vcc`` to each buffer output, four in all, so that the one drawn buffer serves both variants and each variant can set its own loaded Q. A tank is a 225 pH coil (``ip/coil.spice``, Q = 10 at 60.5 GHz, lumped, its L covering its leads from the buffer's pads) shunted by 445 ohm of rsil. The coil tunes the output node, with the mixer gates and the route to them, below the band, near 53 GHz, where the I/Q phase follows a mismatch of the collector and mixer gate capacitance far less than at resonance, and the supply sidebands at tt stand 4.4 dB lower than with the tank at resonance (``make load-sweep``, the note on swing with slow transistors hot). The shunt's +3100 ppm/K follows the 1/T of the pair's transconductance, so the gain holds with slow transistors at 85 C, and its value is set for 300 mVpp at slow_hot with the input stage's peaking (``make load-sweep``). The tank bounds the collector swing below breakdown and, with the peaking, flattens the gain over the band.
+**Tanks** (``ip/lo_tank.spice``, ports ``vcc gnd out``). Each top level places one tank from ``vcc`` to each buffer output, four in all, so that the one drawn buffer serves both variants and each variant can set its own loaded Q. A tank is a 225 pH coil (``ip/coil.spice``, Q = 10 at 60.5 GHz, lumped, its L covering its leads from the buffer's pads) shunted by 445 ohm of rsil. The coil tunes the output node, with the mixer gates and the route to them, below the band, near 53 GHz, where the I/Q phase follows a mismatch of the collector and mixer gate capacitance far less than at resonance, and the supply sidebands at tt stand 2.9 dB lower than with the tank at resonance (34.65 against 31.76 dB without mismatch) (``make load-sweep``, the note on swing with slow transistors hot). The shunt's +3100 ppm/K follows the 1/T of the pair's transconductance, so the gain holds with slow transistors at 85 C, and its value is set for 300 mVpp at slow_hot with the input stage's peaking (``make load-sweep``). The tank bounds the collector swing below breakdown and, with the peaking, flattens the gain over the band.
 
 **Routes between cells.** Until the top level is drawn, each route between cells carries an estimated wire load of 1 fF in the top level, about 12 um of 2 um TopMetal1 at 0.086 fF/um by the kit's extraction rules: the input stage's outputs to the core, the core's outputs to the buffers, and the buffers' outputs to the mixer quads. The I and Q routes are mirror images and carry equal loads.
 

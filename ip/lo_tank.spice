@@ -5,13 +5,13 @@
 * 225 pH tunes the output node's 40 fF below the band, near 53 GHz. There the I/Q phase follows a
 * mismatch of collector or mixer gate capacitance far less than at resonance (phase sigma 0.46
 * against 1.37 deg over the 30 seeds, for an amplitude sigma of 1.67 against 0.71 %), and the supply
-* sidebands fall: 36.2 against 31.8 dB at tt with the tuning alone (make load-sweep, the note on
-* swing with slow transistors hot).
+* sidebands fall: 34.65 against 31.76 dB at tt, without mismatch (make load-sweep, the note on swing
+* with slow transistors hot).
 xcoil vcc out coil l=225p
 
 * shunt
 * rsil, whose +3100 ppm/K follows the 1/T of the pair's transconductance: the gain holds with slow
-* transistors at 85 C, and the low rsil of the cold corners gives back gain where the swing has room.
+* transistors at 85 C, and the low rsil of the cold corners costs gain where the swing has room.
 * 445 ohm keeps 300 mVpp at slow_hot with the input stage's peaking coils: 7 ohm/sq over 62.3
 * squares plus two 4.5 ohm heads at w = 1 um. The largest swing, 0.29 V a side at fast_coldpassives
 * across 325 ohm, puts 0.9 mA/um through it against the kit's 2 mA/um.
