@@ -8,7 +8,7 @@ GDS := $(CORES:%=build/gds/%.gds)
 EXTRACTED := $(CORES:%=build/extracted/%.spice)
 INSERTED := $(CORES:%=build/netlists/%_lc.spice)
 
-.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep load-sweep fingers buffer-capacitance convergence q-copy-full-width clean
+.PHONY: all quad60 test pytest signoff gds netlists check-segments layout-png mismatch yield sweep harmonic levels crossings headroom ramp ramp-bias resistor-noise sweep-filter segment-margin split sensitivity buffer-mismatch review-input plots variant3 size3 tank-sweep load-sweep series-sweep fingers buffer-capacitance convergence q-copy-full-width clean
 
 all: quad60
 
@@ -64,10 +64,10 @@ check-segments: $(GDS)
 	  echo "== $$core"; $(PYTHON) -m cauquad.interconnect check ip/$$core.spice build/gds/$$core.gds || status=1; \
 	done; exit $$status
 
-# the three-stage variant's configuration, kept outside signoff/, at the four corners, outside CI
+# the three-stage variant's configuration, kept outside signoff/, at its six corners, outside CI
 VARIANT3_BENCHES ?= quad quad60 kick model
 variant3: netlists
-	$(SIGNOFF) sim runs/cauquad3.toml $(VARIANT3_BENCHES) --corner tt,slow_cold,fast_hot,slow_hotpassives,slow_hot \
+	$(SIGNOFF) sim runs/cauquad3.toml $(VARIANT3_BENCHES) --corner tt,slow_cold,fast_hot,slow_hotpassives,slow_hot,fast_cold \
 	  --samples 0 -j 4 --out build/variant3
 
 # the three-stage variant on schematics against filter impedance, poles, buffer tail, follower
@@ -89,6 +89,17 @@ LOAD_POINTS ?= 172,135,rppd,0 172,135,rsil,0 172,165,rppd,0 215,486,rsil,0 250,3
   225,445,rsil,30
 load-sweep: netlists
 	$(PYTHON) runs/load_sweep.py $(LOAD_POINTS)
+
+# the tank with part of its loss in a resistor in series with the coil (COIL,SERIES,MATERIAL,SHUNT[,SHUNT_WIDTH]),
+# at the corners and crossings, then the product's tank over the 30 seeds at tt and fast_hot
+# (runs/series_sweep.py), outside CI
+SERIES_POINTS ?= 225,0,rppd,445 225,16,rppd,0 225,16,rhigh,0 225,8,rppd,870 225,8,rppd,870,0.5 225,8,rhigh,870,0.5 \
+  225,8,rppd,1300,0.5 225,8,rhigh,1300,0.5 225,12,rppd,1800,0.5 225,10,rhigh,1500,0.5 215,8,rppd,1300,0.5 \
+  225,10,rppd,1300,0.5
+SERIES_SEEDS ?= 225,10,rppd,1300,0.5
+series-sweep: netlists
+	$(PYTHON) runs/series_sweep.py $(SERIES_POINTS)
+	$(PYTHON) runs/series_sweep.py --seeds $(SERIES_SEEDS)
 
 # each net's capacitance in the drawn buffer's extraction, outside CI
 buffer-capacitance: build/extracted/lo_buffer.spice

@@ -65,7 +65,7 @@ The mixer quads have their own transconductors and IF loads on a separate supply
 Results
 -------
 
-The rows are held at five corners. These are tt (1.5 V, 27 C), slow_cold (ss, HBT wcs, passives bcs, 1.43 V, -20 C), fast_hot (ff, HBT bcs, passives wcs, 1.58 V, 85 C) and two crossings that the sign-off keeps as corners of their own, because the swing binds there: slow_hotpassives (ss, HBT wcs, passives wcs, 1.43 V, 85 C) and slow_hot (ss, HBT wcs, passives bcs, 1.43 V, 85 C). The rows with 30 fixed mismatch seeds, and power, are judged at tt alone.
+The rows are held at six corners. These are tt (1.5 V, 27 C), slow_cold (ss, HBT wcs, passives bcs, 1.43 V, -20 C), fast_hot (ff, HBT bcs, passives wcs, 1.58 V, 85 C) and three crossings that the sign-off keeps as corners of their own: slow_hotpassives (ss, HBT wcs, passives wcs, 1.43 V, 85 C) and slow_hot (ss, HBT wcs, passives bcs, 1.43 V, 85 C), where the swing binds, and fast_cold (ff, HBT bcs, passives wcs, 1.58 V, -20 C), where the peak VCE binds. The rows with 30 fixed mismatch seeds, and power, are judged at tt, and the project's row supply_rejection_fast_hot judges the same seeds at fast_hot.
 
 Every figure comes from one of two sources. A figure marked "extracted" is from the whole circuit with the drawn and extracted filter core and its inserted branch inductors and both drawn and extracted output buffers, with lo_input, lo_bias and the tanks on their schematics, and estimated wire loads on the routes between cells. A figure marked "model" is from the Python model of the filter between the input stage and the buffers, whose parameters come from block runs of that same circuit at the same corner. No figure in this datasheet comes from a schematic filter core or a schematic buffer.
 
@@ -73,7 +73,7 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 8 8 8 10 8 10 14 10
+   :widths: 20 9 7 7 7 9 7 7 10 12 9
 
    * - Row (figure)
      - Limit
@@ -82,12 +82,14 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - fast_hot
      - slow_hotpassives
      - slow_hot
+     - fast_cold
      - Source
      - Run
      - Status
    * - function_tt (``quad60.irr_db``), IRR at 60.5 GHz
      - >= 30 dB
      - 33.0
+     -
      -
      -
      -
@@ -99,9 +101,10 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - >= 30 dB
      - 33.0
      - 36.7
-     - 37.9
+     - 37.8
      - 37.6
      - 33.8
+     - 33.0
      - extracted
      - signoff run
      - met
@@ -112,12 +115,14 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - 32.9
      - 32.4
      - 33.1
+     - 33.0
      - extracted
      - signoff run
      - met
    * - irr_mismatch (``quad60.irr_extracted_db``), worst of 30 seeds at 60.5 GHz
      - >= 27 dB
-     - 28.32
+     - 29.96
+     -
      -
      -
      -
@@ -127,47 +132,63 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - met
    * - swing (``quad.swing_min_mvpp``), least I and Q swing, 57 to 64 GHz
      - >= 300 mVpp
-     - 586.3
-     - 476.7
-     - 603.5
-     - 355.6
-     - 318.1
+     - 573.5
+     - 486.7
+     - 577.2
+     - 339.6
+     - 314.2
+     - 921.0
      - extracted
      - signoff run
      - met
    * - breakdown (``quad.vce_peak_v``), buffer peak VCE
      - <= 1.6 V
-     - 1.42
-     - 1.32
-     - 1.50
+     - 1.38
      - 1.30
-     - 1.31
+     - 1.44
+     - 1.26
+     - 1.28
+     - 1.55
      - extracted
      - signoff run
      - met
    * - supply_rejection (``psr.psr_min_db``), to 200 MHz
      - >= 30 dB
-     - 33.26
+     - 33.01
      - (32.14)
-     - (31.28)
-     - (33.49)
-     - (35.78)
+     - (34.41)
+     - (33.46)
+     - (35.75)
+     - (28.09)
      - extracted
      - signoff run at tt, psr bench at the other corners
-     - met
+     - met at tt; missed at fast_cold without mismatch, listed
    * - supply_sideband (``psr.psr_lo_db``), sidebands with the LO on
      - >= 30 dB
-     - 33.26
+     - 33.01
      - (32.14)
-     - (31.28)
-     - (33.49)
-     - (35.78)
+     - (34.41)
+     - (33.46)
+     - (35.75)
+     - (28.09)
      - extracted
      - signoff run at tt, psr bench at the other corners
+     - met at tt; missed at fast_cold without mismatch, listed
+   * - supply_rejection_fast_hot (``psr.psr_min_db``), worst of 30 seeds at fast_hot
+     - >= 30 dB
+     -
+     -
+     - 32.61
+     -
+     -
+     -
+     - extracted
+     - signoff run
      - met
    * - power (``quad60.power_mw``), LO running
      - <= 40 mW
      - 39.4
+     -
      -
      -
      -
@@ -177,31 +198,34 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - met
    * - stability (``kick.ring_decay_db``), ringing decay after a kick
      - >= 40 dB
-     - 153.6
-     - 151.7
-     - 154.8
-     - 152.4
+     - 153.5
+     - 152.1
+     - 152.1
+     - 152.0
      - 151.5
+     - 151.4
      - extracted
      - signoff run
      - met
    * - model_agreement (``model.agreement_max``), combined quadrature error at 57, 60.5 and 64 GHz
      - <= 0.01
-     - 0.0025
+     - 0.0026
      - 0.0011
-     - 0.0091
+     - 0.0085
      - 0.0036
      - 0.0018
+     - 0.0036
      - model against the extracted circuit
      - model bench
      - met
    * - model_amplitude_error (``model.amplitude_error_max``), 57 to 64 GHz
      - <= 0.03
      - 0.0042
-     - 0.0020
-     - 0.0048
+     - 0.0019
+     - 0.0049
      - 0.0059
      - 0.0055
+     - 0.0023
      - model
      - model bench
      - met
@@ -212,6 +236,7 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - -13.7
      - -14.0
      - -14.0
+     - -13.0
      - extracted, no pad model
      - signoff run
      - met
@@ -222,15 +247,16 @@ The runs are named in the last column. "signoff run" is ``signoff run signoff/ca
      - -149.2
      - -146.6
      - -145.7
+     - -152.2
      - extracted, an estimate from .noise
      - signoff run
      - missed
 
-A blank cell is a corner at which the row is not judged. The limits are the specification's, except those of supply_sideband and model_amplitude_error, which are the project's own rows. A figure in parentheses is from the same bench without mismatch (``signoff sim signoff/cauquad.toml psr --samples 0``), which the rows do not judge.
+A blank cell is a corner at which the row is not judged. The limits are the specification's, except those of supply_sideband, supply_rejection_fast_hot and model_amplitude_error, which are the project's own rows. A figure in parentheses is from the same bench without mismatch (``signoff sim signoff/cauquad.toml psr --samples 0``), which the rows do not judge. Without mismatch, supply rejection misses 30 dB at fast_cold (28.09 dB), where the buffers' gain is highest; the 30 seeds have not been run there, and the miss is listed.
 
-The noise floor is an estimate, because ngspice has no periodic noise analysis. The output noise density at 60.5 GHz with the LO off is set against the carrier of a transient run. This stretch row is missed at every corner, by 0.3 dB at tt and by 4.3 dB at slow_hot.
+The noise floor is an estimate, because ngspice has no periodic noise analysis. The output noise density at 60.5 GHz with the LO off is set against the carrier of a transient run. This stretch row is missed at every corner but fast_cold, by 0.3 dB at tt and by 4.3 dB at slow_hot.
 
-The drawn cells alone are judged by their own configurations. ``signoff run signoff/ppf_core.toml`` finds no DRC error and an LVS match, and ``core_irr`` (the extracted core between the transistor input stage and the drawn buffers) gives 33.0, 36.7, 37.9 and 37.6 dB at tt, slow_cold, fast_hot and slow_hotpassives. ``signoff run signoff/lo_buffer.toml`` finds no DRC error and an LVS match, and ``buffer_swing`` (the extracted buffer as both buffers, between the transistor input stage with the extracted core and the mixer quads) gives 586.3, 476.7, 603.5, 355.6 and 318.1 mVpp at those corners and slow_hot.
+The drawn cells alone are judged by their own configurations. ``signoff run signoff/ppf_core.toml`` finds no DRC error and an LVS match, and ``core_irr`` (the extracted core between the transistor input stage and the drawn buffers) gives 33.0, 36.7, 37.8 and 37.6 dB at tt, slow_cold, fast_hot and slow_hotpassives. ``signoff run signoff/lo_buffer.toml`` finds no DRC error and an LVS match, and ``buffer_swing`` (the extracted buffer as both buffers, between the transistor input stage with the extracted core and the mixer quads) gives 573.5, 486.7, 577.2, 339.6 and 314.2 mVpp at those corners and slow_hot.
 
 .. figure:: ppf_core_layout.png
    :width: 50%
@@ -258,11 +284,11 @@ Both plots come from the model bench at tt, slow_cold and fast_hot (``make plots
 Mismatch
 --------
 
-Over the 30 fixed seeds at tt and 60.5 GHz (``make mismatch``, extracted), the IRR spans 28.32 to 35.26 dB, over the specification's 27 dB; the worst seed is 24 and the next worst (16) gives 29.83 dB. The phase error has a sigma of 0.46 degrees about a systematic +2.52 degrees (the seeds' mean is +2.62), against the architecture's budgets of 1.2 and 2.5 degrees, and the Q/I amplitude a sigma of 1.67 %, against its 1.5 %. The tanks tuned below the band hold the phase against a mismatch of the loads' capacitance and leave the amplitude to follow it, so the amplitude spread, not the phase, sets the seeds' IRR. The split by device family (``make split``) puts 1.11 % of amplitude and 0.32 degrees of phase sigma on the mixer quads' MOS and 0.77 % and 0.12 degrees on the buffers' npn13G2; the cap_cmim capacitors add 0.18 degrees, and the input stage, the bias and the resistors 0.12 % and 0.11 degrees or less each. lo_buffer alone over the same seeds (``make buffer-mismatch``, extracted) gives an input capacitance sigma of 0.42 fF at ``in_p`` and 0.69 fF at ``in_n``, within the architecture's 1 fF a node, a gain sigma of 2.48 % and a phase sigma of 0.70 degrees.
+Over the 30 fixed seeds at tt and 60.5 GHz (``make mismatch``, extracted), the IRR spans 29.96 to 35.11 dB, over the specification's 27 dB; the worst seed is 12 and the next worst (24) gives 30.35 dB. The phase error has a sigma of 0.40 degrees about a systematic +2.53 degrees (the seeds' mean is +2.60), against the architecture's budgets of 1.2 and 2.5 degrees, and the Q/I amplitude a sigma of 1.26 %, against its 1.5 %. The tanks tuned below the band hold the phase against a mismatch of the loads' capacitance and leave the amplitude to follow it. The split by device family (``make split``) was last run with the tank's shunt alone, before its series resistor, and has not been repeated: it put 1.11 % of amplitude and 0.32 degrees of phase sigma on the mixer quads' MOS and 0.77 % and 0.12 degrees on the buffers' npn13G2; the cap_cmim capacitors added 0.18 degrees, and the input stage, the bias and the resistors 0.12 % and 0.11 degrees or less each. lo_buffer alone over the same seeds (``make buffer-mismatch``, extracted) gives an input capacitance sigma of 0.42 fF at ``in_p`` and 0.69 fF at ``in_n``, within the architecture's 1 fF a node, a gain sigma of 2.48 % and a phase sigma of 0.70 degrees.
 
 .. figure:: plots/irr_mismatch.png
 
-   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch``, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's spreads are narrower than the seeds' (0.37 against 0.46 degrees in phase, 1.13 against 1.67 % in amplitude), so its tail is thinner.
+   IRR at 60.5 GHz at tt under mismatch, as densities. The outlined bars are the 30 seeds of ``make mismatch``, and the filled bars are the model's 10,000 samples from the tt run of ``make yield``. The model's spreads are narrower than the seeds' (0.34 against 0.40 degrees in phase, 1.17 against 1.26 % in amplitude), yet its 10,000 samples reach further down than the 30 seeds.
 
 LO level margins
 ----------------
@@ -283,51 +309,51 @@ LO level margins
      - -7 dBm
      - 33.3 dB
      - 33.3 dB
-     - 524.1 mVpp
-     - 1.40 V
+     - 512.6 mVpp
+     - 1.36 V
      - 0.97 mA
    * - tt
      - -3 dBm
      - 32.5 dB
      - 32.5 dB
-     - 628.4 mVpp
-     - 1.44 V
+     - 614.8 mVpp
+     - 1.40 V
      - 0.01 mA
    * - slow_cold
      - -7 dBm
      - 31.2 dB
-     - 36.6 dB
-     - 401.8 mVpp
-     - 1.29 V
+     - 36.7 dB
+     - 410.0 mVpp
+     - 1.27 V
      - 1.95 mA
    * - slow_cold
      - -3 dBm
      - 31.1 dB
-     - 36.6 dB
-     - 542.5 mVpp
-     - 1.35 V
+     - 36.7 dB
+     - 554.3 mVpp
+     - 1.33 V
      - 0.54 mA
    * - fast_hot
      - -7 dBm
      - 32.3 dB
-     - 37.1 dB
-     - 561.7 mVpp
-     - 1.48 V
+     - 37.0 dB
+     - 537.3 mVpp
+     - 1.42 V
      - 0.51 mA
    * - fast_hot
      - -3 dBm
      - 34.0 dB
-     - 39.1 dB
-     - 629.1 mVpp
-     - 1.51 V
+     - 39.0 dB
+     - 601.7 mVpp
+     - 1.45 V
      - -0.19 mA
 
-IRR and the swing hold their limits at both levels at the three locked corners. At -7 dBm the swing falls under 300 mVpp at slow_hot (272.5 mVpp, least of I and Q from 57 to 64 GHz) and keeps 310.2 mVpp at slow_hotpassives (``signoff sim signoff/cauquad.toml quad --corner slow_hotpassives,slow_hot --samples 0 --at lo_amp=0.1998``). At -3 dBm the followers cut off for part of the period at fast_hot (least follower current -0.19 mA) and come within 0.01 mA of it at tt, without harm to IRR or swing. At -3 dBm and slow_cold the power is 40.6 mW; the power row is stated at tt and -5 dBm.
+IRR and the swing hold their limits at both levels at the three locked corners. At -7 dBm the swing falls under 300 mVpp at slow_hot (269.1 mVpp, least of I and Q from 57 to 64 GHz) and at slow_hotpassives (296.2 mVpp), and at -3 dBm the peak VCE at fast_cold is 1.56 V (``signoff sim signoff/cauquad.toml quad --corner slow_hotpassives,slow_hot,fast_cold --samples 0 --at lo_amp=0.1998,0.3166``). At -3 dBm the followers cut off for part of the period at fast_hot (least follower current -0.19 mA) and come within 0.01 mA of it at tt, without harm to IRR or swing. At -3 dBm and slow_cold the power is 40.6 mW; the power row is stated at tt and -5 dBm.
 
 Corner crossings
 ----------------
 
-``make crossings`` runs the short benches of the whole circuit at the crossings that the locked corners do not cover, without mismatch (the note on corner crossings). slow_hotpassives and slow_hot are also corners of the results table; slow_hot_high is slow_hot at the high supply.
+``make crossings`` runs the short benches of the whole circuit at the crossings that the locked corners do not cover, without mismatch (the note on corner crossings). slow_hot and fast_cold are also corners of the results table, from ``signoff run`` and its psr bench without mismatch; slow_hot_high is slow_hot at the high supply.
 
 .. list-table::
    :header-rows: 1
@@ -340,56 +366,63 @@ Corner crossings
      - ringing decay
      - return loss
    * - slow_hot (ss, wcs, bcs, 1.43 V, 85 C), a corner of the results table
-     - 33.11 dB
-     - 318.1 mVpp
-     - 1.31 V
-     - 35.78 dB
+     - 33.10 dB
+     - 314.2 mVpp
+     - 1.28 V
+     - 35.75 dB
      - 151.5 dB
      - -14.0 dB
+   * - fast_cold (ff, bcs, wcs, 1.58 V, -20 C), a corner of the results table
+     - 32.95 dB
+     - 921.0 mVpp
+     - 1.55 V
+     - 28.09 dB
+     - 151.4 dB
+     - -13.0 dB
    * - slow_hot_high (ss, wcs, bcs, 1.58 V, 85 C)
-     - 33.12 dB
-     - 320.6 mVpp
-     - 1.46 V
-     - 38.97 dB
+     - 33.11 dB
+     - 316.6 mVpp
+     - 1.43 V
+     - 38.76 dB
      - 151.5 dB
      - -14.1 dB
    * - slow_hotpassives_cold (ss, wcs, wcs, 1.43 V, -20 C)
-     - 32.97 dB
-     - 548.7 mVpp
-     - 1.34 V
-     - 27.47 dB
-     - 153.0 dB
+     - 32.96 dB
+     - 533.7 mVpp
+     - 1.29 V
+     - 27.56 dB
+     - 152.8 dB
      - -13.5 dB
    * - fast_coldpassives (ff, bcs, bcs, 1.58 V, -20 C)
-     - 29.67 dB
-     - 867.7 mVpp
-     - 1.57 V
-     - 31.84 dB
-     - 154.5 dB
+     - 29.64 dB
+     - 882.6 mVpp
+     - 1.56 V
+     - 31.10 dB
+     - 154.8 dB
      - -11.2 dB
    * - fast_hot_low (ff, bcs, wcs, 1.43 V, 85 C)
      - 32.90 dB
-     - 601.4 mVpp
-     - 1.35 V
-     - 32.67 dB
-     - 154.8 dB
+     - 574.4 mVpp
+     - 1.29 V
+     - 32.44 dB
+     - 152.8 dB
      - -13.7 dB
    * - slow_cold_high (ss, wcs, bcs, 1.58 V, -20 C)
      - 31.06 dB
-     - 481.0 mVpp
-     - 1.47 V
-     - 36.33 dB
-     - 151.8 dB
+     - 490.7 mVpp
+     - 1.45 V
+     - 36.58 dB
+     - 152.1 dB
      - -11.4 dB
 
-Swing, breakdown and stability hold the specification's limits at every crossing. The lowest IRR misses 30 dB by 0.33 dB at fast_coldpassives, and supply rejection falls under 30 dB at slow_hotpassives_cold (27.47 dB); both stand on the pending list. The followers cut off for part of the period at fast_coldpassives (least follower current -0.07 mA). The power (quad60) runs from 34.2 mW at fast_hot_low to 45.9 mW at slow_cold_high, because the long-channel sinks carry more current where the transistors are slow and cold.
+Swing, breakdown and stability hold the specification's limits at every crossing, and the peak VCE is 1.56 V at most, at fast_coldpassives. The lowest IRR misses 30 dB by 0.36 dB at fast_coldpassives, and supply rejection without mismatch falls under 30 dB at slow_hotpassives_cold (27.56 dB) and at fast_cold (28.09 dB); these stand on the pending list. The followers cut off for part of the period at fast_coldpassives (least follower current -0.07 mA). The power (quad60) runs from 34.2 mW at fast_hot_low to 45.9 mW at slow_cold_high, because the long-channel sinks carry more current where the transistors are slow and cold.
 
 Headroom and power-up
 ---------------------
 
 The least drain-source voltage of the sinks and tails with the LO on is tabled in the reference manual (section Bias), from ``make headroom`` at the locked corners and ``make crossings``. With the drawn buffers it stays under the architecture's 0.25 V for the PMOS feed of lo_bias (0.187 V at slow_cold, 0.146 V at slow_hotpassives_cold), the buffer tails at slow_hotpassives (0.240 V) and slow_hot (0.214 V), the input tail at slow_hot (0.246 V) and the follower sinks at slow_hotpassives_cold (0.234 V).
 
-With the LO off, the bias comes within 1 % of its operating point 10.4 to 15.1 us after a 20 ns supply ramp at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot (``make ramp-bias``), and the supply current at 30 us equals that of the operating point to 0.03 %. The IP is therefore ready about 15 us after the supply comes up. With the LO already running during the ramp, the circuit neither latches nor oscillates over the first 1.5 us, and the outputs keep their quadrature (30.9 dB or more) at 11.0 to 19.1 mV of amplitude, a few percent of their level, while the bias is still coming up (``make ramp`` at the three locked corners, with both buffers drawn).
+With the LO off, the bias comes within 1 % of its operating point 10.4 to 15.1 us after a 20 ns supply ramp at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot (``make ramp-bias``), and the supply current at 30 us equals that of the operating point to 0.03 %. The IP is therefore ready about 15 us after the supply comes up. With the LO already running during the ramp, the circuit neither latches nor oscillates over the first 1.5 us, and the outputs keep their quadrature (30.9 dB or more) at 11.0 to 19.1 mV of amplitude, a few percent of their level, while the bias is still coming up (``make ramp`` at the three locked corners, with both buffers drawn). ``make ramp`` was run with the tanks' shunt alone, before their series resistor, and has not been repeated since.
 
 Checks that do not apply
 ------------------------
@@ -401,11 +434,12 @@ Open items
 
 The figures below miss a limit or a budget, and each stands on the sign-off's pending list.
 
-- The noise floor, a stretch row, is missed at every corner (see the results above).
-- Supply rejection without mismatch is 27.47 dB at the crossing slow_hotpassives_cold (``make crossings``).
-- The lowest IRR is 29.67 dB at the crossing fast_coldpassives (``make crossings``).
+- The noise floor, a stretch row, is missed at every corner but fast_cold (see the results above).
+- Supply rejection without mismatch is 28.09 dB at fast_cold (``signoff sim signoff/cauquad.toml psr --corner fast_cold --samples 0``) and 27.56 dB at the crossing slow_hotpassives_cold (``make crossings``).
+- The lowest IRR is 29.64 dB at the crossing fast_coldpassives (``make crossings``).
 - Sink, tail and feed voltages stay under 0.25 V at slow_cold, slow_hotpassives, slow_hot and two crossings (``make headroom`` and ``make crossings``).
-- The Q/I amplitude sigma is 1.67 % against the architecture's 1.5 %, and the systematic phase error +2.52 degrees against its 2.5 degrees (``make mismatch``).
+- The systematic phase error is +2.53 degrees against the architecture's 2.5 degrees (``make mismatch``).
+- The planted fault ``fault_cn_sign_mismatch`` is no longer caught by ``irr_mismatch`` (27.21 dB worst of 30 seeds under the fault); the same patch is caught by ``function``.
 
 Model, yield and filter sweep
 -----------------------------
@@ -417,7 +451,7 @@ Band-wide yield
 
 .. include:: yield.rst
 
-``make yield`` ran on the product as it now stands, with both buffers drawn. At tt the model's spreads are narrower than those of the 30 seeds, by a fifth in phase (0.37 against 0.46 degrees) and a third in amplitude (1.13 against 1.67 %), and its mean phase error is 0.16 degrees under the seeds'; the cause has not been traced, so the model's yield reads high. No sample falls under 27 dB over the band at any corner; the least yield at 30 dB is 80.4 % at slow_cold, whose nominal lowest IRR is 31.2 dB. The model's worst sample at tt (28.1 dB) is near the worst seed (28.3 dB at 60.5 GHz).
+``make yield`` ran on the product as it now stands, with both buffers drawn, at the five corners other than fast_cold. At tt the model's spreads are narrower than those of the 30 seeds, by a sixth in phase (0.34 against 0.40 degrees) and by 7 % in amplitude (1.17 against 1.26 %), and its mean phase error is 0.14 degrees under the seeds'; the cause has not been traced, so the model's yield reads high. No sample falls under 27 dB over the band at any of the five corners; the least yield at 30 dB is 84.9 % at slow_cold, whose nominal lowest IRR is 31.2 dB. The model's worst sample at tt (27.9 dB of 10,000) stands under the worst of the 30 seeds (29.96 dB at 60.5 GHz), as the tail of a far larger draw.
 
 Filter sweep
 ~~~~~~~~~~~~
@@ -440,6 +474,7 @@ Three-stage variant
      - fast_hot
      - slow_hotpassives
      - slow_hot
+     - fast_cold
      - Limit
    * - lowest IRR at 57, 60.5 and 64 GHz (dB)
      - 32.7
@@ -447,20 +482,23 @@ Three-stage variant
      - 31.8
      - 31.8
      - 32.1
+     - 32.9
      - >= 30, and >= 40 for the variant
    * - least swing (mVpp)
-     - 352.3
-     - 290.1
-     - 360.3
-     - 210.0
-     - 187.8
+     - 344.4
+     - 296.0
+     - 344.8
+     - 200.6
+     - 185.4
+     - 574.2
      - >= 300
    * - buffer peak VCE (V)
-     - 1.33
-     - 1.25
-     - 1.40
-     - 1.24
-     - 1.26
+     - 1.30
+     - 1.23
+     - 1.35
+     - 1.21
+     - 1.23
+     - 1.42
      - <= 1.6
    * - Q/I amplitude ratio at 60.5 GHz
      - 1.041
@@ -468,6 +506,7 @@ Three-stage variant
      - 1.039
      - 1.040
      - 1.046
+     - 1.040
      -
 
-At tt the same run gives 39.3 mW and a kick decay of 154.1 dB, with a model agreement of 0.0025 or less at every corner and a model amplitude error of 0.042 to 0.046 against the project's 0.03. Its 30-seed rows have not been run. The variant shares the two-stage product's tank (225 pH, 445 ohm rsil) and input stage; its own tank comes with its redrawn core.
+At tt the same run gives 39.3 mW and a kick decay of 154.0 dB, with a model agreement of 0.0025 or less at every corner and a model amplitude error of 0.041 to 0.046 against the project's 0.03. Its 30-seed rows have not been run. The variant shares the two-stage product's tank (225 pH with 10 ohm rppd in series, 1300 ohm rsil) and input stage; its own tank comes with its redrawn core.

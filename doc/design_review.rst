@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan. Findings 31 and 32 were met while building the model. Findings 33 to 37 come from the review of the plan for the three-stage variant, the branch legs and the drawn buffer, by a reviewer who had only the specification, the plan and this record. Findings 38 to 49 come from the review of the first three-stage landing, with its inserted netlists solved between ideal ports, and of the revised plan for the drawn buffer and the redrawn three-stage core. Finding 50 was met at a corner that the project added after the drawn buffer landed.
+Each finding below keeps its failing case, its severity, the fix, and the test or run that covers it now. Findings 1 to 10 come from the review of the plan before design work, by reviewers who had only the requirements and the plan. Findings 11 to 17 come from the review of the first cut of the whole circuit, with short runs at corners and at crossings that the locked corners do not cover. Findings 18 to 23 were met while integrating the circuit and drawing the filter core. Findings 24 to 30 come from the review of the changed input stage (follower sinks behind coil tanks), by a reviewer who had only the specification and the changed plan. Findings 31 and 32 were met while building the model. Findings 33 to 37 come from the review of the plan for the three-stage variant, the branch legs and the drawn buffer, by a reviewer who had only the specification, the plan and this record. Findings 38 to 49 come from the review of the first three-stage landing, with its inserted netlists solved between ideal ports, and of the revised plan for the drawn buffer and the redrawn three-stage core. Findings 50 and 51 were met at corners that the project added after the drawn buffer landed.
 
 Unless a row says otherwise, figures are from the whole circuit with the drawn and extracted filter core and its inserted segment inductors, and every other block on its schematic; the run that makes each is named. The corner crossings are those of ``runs/crossing_corners.toml`` and ``signoff/corners`` (see the note on corner crossings).
 
@@ -21,7 +21,7 @@ Review of the plan
      - Cn = C/(1 - w0^2 L C) enlarges the outer capacitor. With 15 pH the ideal filter falls from 29 dB to 23 dB over band and RC span.
      - high
      - Cn = C/(1 + wk^2 L C) in ``ip/ppf_core.spice`` and ``cauquad/interconnect.py``
-     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) takes quad60 to 29.05 dB at tt and 29.02 dB at slow_hot with both buffers drawn, so ``function`` catches it. The entry ``fault_cn_sign_mismatch`` is caught by ``irr_mismatch`` with 26.83 dB worst of 30 seeds (seed 24), since the tank was tuned below the band (finding 50). With the bars alone in L (4.3 and 9.6 pH) the same fault left quad60 at 30.3 dB and was a listed miss on ``function``.
+     - pytest of the Cn formula and of the Cn sizes against the L of the built GDS (``tests/test_interconnect.py``). The planted fault ``fault_cn_sign`` (``tests/faults/cn_sign.patch``, Cn with the specification's sign at each stage pole) takes quad60 to 29.05 dB at tt and 29.02 dB at slow_hot with both buffers drawn, so ``function`` catches it. The entry ``fault_cn_sign_mismatch`` leaves ``irr_mismatch`` at 27.21 dB worst of 30 seeds (seed 7) with the tank of finding 51 and is a listed miss; it was caught with 26.83 dB with the tank of finding 50. With the bars alone in L (4.3 and 9.6 pH) the same fault left quad60 at 30.3 dB and was a listed miss on ``function``.
    * - 2
      - Compensating at the stage pole leaves inner and outer branches unequal in the band.
      - high
@@ -35,13 +35,13 @@ Review of the plan
    * - 4
      - A Q = 10 tank gives VCE near 2.0 V and band edges at 0.65 of the centre.
      - high
-     - coil shunted by a resistor, now in the top level's tank: 225 pH and 445 ohm of rsil, tuned below the band (finding 50)
-     - ``breakdown`` at every corner (1.50 V worst, fast_hot) and at the crossings (1.57 V, fast_coldpassives); ``swing`` at every corner.
+     - coil shunted by a resistor, now in the top level's tank: 225 pH with 10 ohm of rppd in series and 1300 ohm of rsil, tuned below the band (findings 50 and 51)
+     - ``breakdown`` at every corner (1.55 V worst, fast_cold) and at the crossings (1.56 V, fast_coldpassives); ``swing`` at every corner.
    * - 5
      - Two npn13G2 tails on one vtail give an I/Q amplitude sigma of 14 % and a worst of 30 near 16 dB.
      - high
      - NMOS tails with W x L = 200 um2, buffer pairs of repeated instances
-     - ``irr_mismatch``: amplitude sigma 1.67 %, worst of 30 seeds 28.32 dB with both buffers drawn, met (finding 50).
+     - ``irr_mismatch``: amplitude sigma 1.26 %, worst of 30 seeds 29.96 dB with both buffers drawn, met (finding 51).
    * - 6
      - Buffer base capacitance spread alone gives a worst of 30 near 29 dB.
      - medium
@@ -89,12 +89,12 @@ Review of the first cut
      - Supply ripple with the LO on puts sidebands 25.4 dB below the ripple, through the follower sinks.
      - high
      - sink gates filtered from vtail by 40 pF, longer sinks, tank tuned into the band, buffer bases on 1 kohm and L = 1 um buffer tails (the notes on supply sidebands and on supply sidebands at the corners)
-     - ``supply_rejection`` and ``supply_sideband``, which judge 30 seeds at tt: 33.26 dB worst, met. The same bench with no mismatch gives 32.1 dB at slow_cold, 33.5 dB at slow_hotpassives, 35.8 dB at slow_hot and 31.3 dB at fast_hot, the least, with the tank of finding 50.
+     - ``supply_rejection`` and ``supply_sideband``, which judge 30 seeds at tt: 33.01 dB worst, met; ``supply_rejection_fast_hot``, the same seeds at fast_hot: 32.61 dB, met. The same bench with no mismatch gives 32.1 dB at slow_cold, 33.5 dB at slow_hotpassives, 35.8 dB at slow_hot and 34.4 dB at fast_hot, and 28.1 dB at fast_cold, listed, with the tank of finding 51.
    * - 13
      - Systematic phase error +2.94 degrees, phase sigma 2.28 degrees, amplitude sigma 1.7 %: worst of 30 seeds 24.1 dB.
      - high
      - 5 mA buffer tails with a lower tank resistance, the filter redrawn and retuned on its extraction
-     - ``irr_mismatch`` with the extracted core and both buffers drawn: worst 28.32 dB, met, phase sigma 0.46 degrees, amplitude sigma 1.67 % (budget 1.5, listed), systematic +2.52 degrees (budget 2.5, listed). ``make split`` repeats the family split (the note on the mismatch split): the mixer quads' MOS 0.32 degrees and 1.11 %, the buffers' npn13G2 0.12 degrees and 0.77 %.
+     - ``irr_mismatch`` with the extracted core and both buffers drawn: worst 29.96 dB, met, phase sigma 0.40 degrees, amplitude sigma 1.26 % (budget 1.5), systematic +2.53 degrees (budget 2.5, listed). ``make split`` repeats the family split (the note on the mismatch split); last run with the tank of finding 50, it gave the mixer quads' MOS 0.32 degrees and 1.11 %, the buffers' npn13G2 0.12 degrees and 0.77 %.
    * - 14
      - The over-neutralized buffers had no stability row.
      - medium
@@ -157,7 +157,7 @@ Integration and layout
      - The planted fault with the specification's Cn sign moved quad60 at tt only from 33.9 to 30.3 dB and the lowest ``irr`` at tt to 30.2 dB (runs of a patched copy before the last buffer change), so neither ``function`` nor ``irr`` catches it.
      - medium
      - a second entry of the same fault on ``irr_mismatch``; the design is not made weaker to catch it. With every branch's L in the redrawn core, ``function`` catches it too (29.0 dB at tt).
-     - ``fault_cn_sign`` (29.02 dB at slow_hot) and ``fault_cn_sign_mismatch`` (26.83 dB worst of 30 seeds) in ``signoff/cauquad.toml``
+     - ``fault_cn_sign`` (29.02 dB at slow_hot) in ``signoff/cauquad.toml``; ``fault_cn_sign_mismatch`` (27.21 dB worst of 30 seeds) is a listed miss
 
 Review of the changed input stage
 ---------------------------------
@@ -270,7 +270,7 @@ The figures of the two-stage product are from ``signoff run signoff/cauquad.toml
      - The drawn buffer adds collector and base capacitance that detunes its tank, against a swing margin of 0.07 dB.
      - high
      - the tank moved into the top level (``lo_tank``) and centred on the extracted capacitance, 172 pH; the shunt raised to 135 ohm for the swing; the coil's leads from the cell's TopMetal2 pads stated in ``ip/coil.spice``; the output pads mirror images
-     - ``buffer_swing`` of ``signoff/lo_buffer.toml`` and ``swing`` of the product, now with the tank of finding 50: 355.6 mVpp at slow_hotpassives and 318.1 mVpp at slow_hot. With the schematic's tank the drawn buffer gave 263.9 mVpp (the note on swing with the drawn buffer, ``make tank-sweep``). The reference manual's section Output buffer sets the extracted capacitance of every net against the estimates it replaced (``make buffer-capacitance``). The planted fault ``fault_buffer_long_outputs`` (about 10 fF more on each output) takes ``buffer_swing`` to 211.8 mVpp at slow_hot.
+     - ``buffer_swing`` of ``signoff/lo_buffer.toml`` and ``swing`` of the product, now with the tank of finding 51: 339.6 mVpp at slow_hotpassives and 314.2 mVpp at slow_hot. With the schematic's tank the drawn buffer gave 263.9 mVpp (the note on swing with the drawn buffer, ``make tank-sweep``). The reference manual's section Output buffer sets the extracted capacitance of every net against the estimates it replaced (``make buffer-capacitance``). The planted fault ``fault_buffer_long_outputs`` (about 10 fF more on each output) takes ``buffer_swing`` to 211.8 mVpp at slow_hot.
    * - 37
      - Extraction may merge the buffer's parallel npn13G2 instances into one device with one area draw.
      - medium
@@ -308,7 +308,7 @@ Review of the first three-stage landing
      - The variant's own 32 dB mismatch row is tight at today's spread: the median worst of 30 seeds is 31.5 dB.
      - medium
      - the variant's tank chosen with ``make yield`` and the 30 seeds beside its swing
-     - not fixed (``review_three_stage``). The two-stage product passes its ``irr_mismatch`` with 28.32 dB since its tank was tuned below the band (finding 50).
+     - not fixed (``review_three_stage``). The two-stage product passes its ``irr_mismatch`` with 29.96 dB since its tank was tuned below the band (findings 50 and 51).
    * - 42
      - Both extracted cores hold floating metal at the lower head of each resistor, about 2.2 fF to ground each.
      - low
@@ -338,7 +338,7 @@ Review of the first three-stage landing
      - The drawn buffer can take the product's 0.18 dB of swing margin, and the routes between drawn cells are in no netlist.
      - medium
      - estimated wire loads for every route between cells in the tops, I and Q mirror images; the product's own tank the first lever
-     - the tops carry 1 fF on each route between cells (input stage to core, core to buffers, buffers to the mixer). The drawn buffer took the swing at slow_hotpassives to 263.9 mVpp, and the product's tank brought it back, now 225 pH and 445 ohm of rsil with 355.6 mVpp there (finding 50).
+     - the tops carry 1 fF on each route between cells (input stage to core, core to buffers, buffers to the mixer). The drawn buffer took the swing at slow_hotpassives to 263.9 mVpp, and the product's tank brought it back, now 225 pH with 10 ohm of rppd in series and 1300 ohm of rsil, with 339.6 mVpp there (findings 50 and 51).
    * - 48
      - Stacking the stages with a resistor row between capacitor rows puts the links between stages into the branches, and the resistors' straps carry L that nothing inserts.
      - medium
@@ -348,12 +348,12 @@ Review of the first three-stage landing
      - ``fault_q_tail_half`` patched the top with a copy of the old buffer, tank included, which would put two tanks on the Q outputs.
      - medium
      - the fault's copy of the Q buffer equal to the drawn buffer but for the tail at half width, with no tank
-     - ``fault_q_tail_half`` makes its Q buffer at build time from the drawn buffer's merged extraction, renamed, with the tail at half width (``tests/faults/q_copy.py``, with its tests), and places it with no tank of its own; ``model_amplitude_error`` catches it with 0.23 to 0.38 at the five corners (``signoff run``). The same copy at full width gives the product's figures to every printed digit, 0.0020 to 0.0059 (``make q-copy-full-width``, the note on the Q tail fault).
+     - ``fault_q_tail_half`` makes its Q buffer at build time from the drawn buffer's merged extraction, renamed, with the tail at half width (``tests/faults/q_copy.py``, with its tests), and places it with no tank of its own; ``model_amplitude_error`` catches it with 0.23 to 0.44 at the six corners (``signoff run``). The same copy at full width gives the product's figures to every printed digit, 0.0019 to 0.0059 at the five corners of that run (``make q-copy-full-width``, the note on the Q tail fault).
 
 Findings met after the drawn buffer landed
 ------------------------------------------
 
-The figures are from ``signoff run signoff/cauquad.toml`` and ``make load-sweep``.
+The figures are from ``signoff run signoff/cauquad.toml``, ``make load-sweep`` and ``make series-sweep``.
 
 .. list-table::
    :header-rows: 1
@@ -367,5 +367,10 @@ The figures are from ``signoff run signoff/cauquad.toml`` and ``make load-sweep`
    * - 50
      - Slow transistors hot with low passives (slow_hot) give 229.2 mVpp, a corner no run judged.
      - high
-     - tank 225 pH and 445 ohm rsil, below the band; 30 pH peaking on the input loads
-     - ``swing`` at slow_hot: 318.1 mVpp; ``make load-sweep``
+     - tank 225 pH below the band with an rsil shunt (finding 51 adds its series resistor); 30 pH peaking on the input loads
+     - ``swing`` at slow_hot: 314.2 mVpp; ``make load-sweep``
+   * - 51
+     - Fast transistors cold give 1.61 V peak VCE; fast_hot seeds give 29.73 dB supply rejection.
+     - high
+     - 10 ohm rppd in series with the coil; shunt 1300 ohm, 0.5 um wide
+     - ``breakdown``: 1.55 V; ``supply_rejection_fast_hot``: 32.61 dB; ``make series-sweep``

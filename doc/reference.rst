@@ -45,7 +45,7 @@ so that the branch reactance equals that of C at the compensation frequency of t
 
 **Output buffers** (``ip/lo_buffer.spice``, drawn by ``layout/lo_buffer.py``, one for I and one for Q). Each couples the filter output through 52 fF of cap_cmim, which in series with about 25 fF of base passes about 0.45 of the base capacitance spread to the filter. The bases are re-biased from ``vb_buf`` through 1 kohm rppd, low so that little of the filter's common-mode supply ripple reaches the bases. The pair is two Nx = 1 instances a side with a 4.7 mA sg13_lv_nmos tail (L = 1 um, W x L = 564 um2) behind 6 ohm, over-neutralized with 4.5 fF cross-coupled capacitors. The cell holds no load: its collectors end on TopMetal2 pads, and ``vcc`` only runs past them as a TopMetal2 strip.
 
-**Tanks** (``ip/lo_tank.spice``, ports ``vcc gnd out``). Each top level places one tank from ``vcc`` to each buffer output, four in all, so that the one drawn buffer serves both variants and each variant can set its own loaded Q. A tank is a 225 pH coil (``ip/coil.spice``, Q = 10 at 60.5 GHz, lumped, its L covering its leads from the buffer's pads) shunted by 445 ohm of rsil. The coil tunes the output node, with the mixer gates and the route to them, below the band, near 53 GHz, where the I/Q phase follows a mismatch of the collector and mixer gate capacitance far less than at resonance, and the supply sidebands at tt stand 2.9 dB lower than with the tank at resonance (34.65 against 31.76 dB without mismatch) (``make load-sweep``, the note on swing with slow transistors hot). The shunt's +3100 ppm/K follows the 1/T of the pair's transconductance, so the gain holds with slow transistors at 85 C, and its value is set for 300 mVpp at slow_hot with the input stage's peaking (``make load-sweep``). The tank bounds the collector swing below breakdown and, with the peaking, flattens the gain over the band.
+**Tanks** (``ip/lo_tank.spice``, ports ``vcc gnd out``). Each top level places one tank from ``vcc`` to each buffer output, four in all, so that the one drawn buffer serves both variants and each variant can set its own loaded Q. A tank is a 225 pH coil (``ip/coil.spice``, Q = 10 at 60.5 GHz, lumped, its L covering its leads from the buffer's pads) fed from ``vcc`` through 10 ohm of rppd and shunted from ``vcc`` to the output by 1300 ohm of rsil at w = 0.5 um. The coil tunes the output node, with the mixer gates and the route to them, below the band, near 53 GHz, where the I/Q phase follows a mismatch of the collector and mixer gate capacitance far less than at resonance (``make load-sweep``, the note on swing with slow transistors hot). The series resistor carries about 40 % of the tank's loss at 60.5 GHz. Its parallel equivalent, (wL)^2/r, rises with frequency, so it lifts the 64 GHz end, where the swing binds with slow transistors hot, against the 57 GHz end, where the peak VCE binds with fast transistors cold, and the collector current drops about 23 mV across it at tt, which lowers the collectors. The shunt's +3100 ppm/K follows the 1/T of the pair's transconductance, so the gain holds with slow transistors at 85 C. The shunt is drawn narrow because the strip's capacitance to the substrate tunes the tank further down (``make series-sweep``, the note on breakdown with fast transistors cold). The tank bounds the collector swing below breakdown and, with the input stage's peaking, flattens the gain over the band.
 
 **Routes between cells.** Until the top level is drawn, each route between cells carries an estimated wire load of 1 fF in the top level, about 12 um of 2 um TopMetal1 at 0.086 fF/um by the kit's extraction rules: the input stage's outputs to the core, the core's outputs to the buffers, and the buffers' outputs to the mixer quads. The I and Q routes are mirror images and carry equal loads.
 
@@ -174,46 +174,46 @@ Extracted capacitance of each net (``make buffer-capacitance``) against the esti
      - 51.24
      - ``vtail`` 21.3
 
-The figures of the product with the schematic buffer (the landing before the buffer was drawn, ``signoff run signoff/cauquad.toml``) and as it stands, with both buffers drawn, the tank of 225 pH and 445 ohm of rsil below the band and the input stage's 30 pH peaking (``signoff run``, ``make mismatch``, ``make buffer-mismatch``):
+The figures of the product with the schematic buffer (the landing before the buffer was drawn, ``signoff run signoff/cauquad.toml``) and as it stands, with both buffers drawn, the tank of 225 pH with 10 ohm of rppd in series and 1300 ohm of rsil below the band, and the input stage's 30 pH peaking (``signoff run``, ``make mismatch``, ``make buffer-mismatch``):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Schematic buffer, 182 pH and 113 ohm
-     - Drawn buffer, 225 pH and 445 ohm rsil, 30 pH peaking
+     - Drawn buffer, 225 pH with 10 ohm rppd and 1300 ohm rsil, 30 pH peaking
    * - least swing, tt / slow_cold / fast_hot / slow_hotpassives (mVpp)
      - 470.4 / 355.8 / 543.1 / 306.4
-     - 586.3 / 476.7 / 603.5 / 355.6
+     - 573.5 / 486.7 / 577.2 / 339.6
    * - least swing at slow_hot (mVpp)
      -
-     - 318.1
+     - 314.2
    * - lowest IRR, tt / slow_cold / fast_hot / slow_hotpassives (dB)
      - 33.4 / 30.9 / 32.6 / 32.1
      - 33.0 / 31.2 / 32.9 / 32.4
    * - worst of 30 seeds at tt (dB)
      - 28.1
-     - 28.32
+     - 29.96
    * - phase sigma, amplitude sigma, systematic phase at tt
      - 1.32 deg, 0.81 %, +2.40 deg
-     - 0.46 deg, 1.67 %, +2.52 deg
+     - 0.40 deg, 1.26 %, +2.53 deg
    * - power at tt (mW)
      - 39.4
      - 39.4
    * - ringing decay, tt / slow_cold / fast_hot / slow_hotpassives (dB)
      - 150.4 / 148.8 / 151.2 / 149.0
-     - 153.6 / 151.7 / 154.8 / 152.4
+     - 153.5 / 152.1 / 152.1 / 152.0
    * - peak VCE, same corners (V)
      - 1.30 / 1.24 / 1.37 / 1.23
-     - 1.42 / 1.32 / 1.50 / 1.30
+     - 1.38 / 1.30 / 1.44 / 1.26
    * - supply rejection, worst of 30 seeds at tt (dB)
      - 31.1
-     - 33.26
+     - 33.01
    * - buffer input capacitance sigma, in_p / in_n (``make buffer-mismatch``, fF)
      - 0.93 / 1.20
      - 0.42 / 0.69
 
-The split by device family (``make split``, the note on the mismatch split) gives the mixer quads' MOS 0.32 degrees of phase and 1.11 % of amplitude sigma, and the drawn buffers' npn13G2 0.12 degrees and 0.77 %; with the schematic buffer and its tank at resonance the buffers' npn13G2 gave 1.11 degrees and the mixer quads' MOS 0.43.
+The split by device family (``make split``, the note on the mismatch split), last run with the tanks' shunt alone, gave the mixer quads' MOS 0.32 degrees of phase and 1.11 % of amplitude sigma, and the drawn buffers' npn13G2 0.12 degrees and 0.77 %; with the schematic buffer and its tank at resonance the buffers' npn13G2 gave 1.11 degrees and the mixer quads' MOS 0.43.
 
 .. figure:: lo_buffer_layout.png
    :width: 50%
@@ -293,7 +293,7 @@ Testbenches
 
 Every bench is a plain ngspice deck in ``benches/``. ``benches/harness.spice`` places the top level between the LO source and two mixer quads. Both variants use the same decks: each configuration includes ``benches/top_cauquad.spice`` or ``benches/top_cauquad3.spice`` in its ``[spice] include``, which sets ``stages`` to 2 or 3, and the harness places ``cauquad`` or ``cauquad3`` by an ``.if`` on it. ngspice expands the subcircuits of both branches of an ``.if`` before it drops one, so the harness includes both filters' schematics; sign-off replaces the listed filter with its extracted netlist, and the other is never placed. The source is 2 x 50 ohm from 0 V common mode, with 0.503 V peak open-circuit differential amplitude (-5 dBm available, ``lo_amp`` = 0.2515 V a side), whose amplitude rises over 100 ps with a raised cosine. Each output drives ``benches/mixer_load.spice``, a quad of sg13_lv NMOS (W = 8 um, L = 0.13 um, with junction areas) with its own transconductor and IF loads on a separate supply, so that the mixer current is not counted as IP power. VCC is ``{vdd}``, and the 100 uA reference is a DC current from VCC into ``iref``. The harness's behavioural sources are bench equipment: the supply and reference ramp (``t_power``), the supply ripple tones (``ripple``) and the kick (``kick``), each idle unless a bench sets it.
 
-Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot, except the rows with 30 seeds (irr_mismatch, supply_rejection, supply_sideband), which are judged at tt:
+Benches of ``signoff/cauquad.toml``, run by ``make test`` at tt, slow_cold, fast_hot, slow_hotpassives, slow_hot and fast_cold, except the rows with 30 seeds (irr_mismatch, supply_rejection, supply_sideband), which are judged at tt, and supply_rejection_fast_hot, which judges the psr bench's 30 seeds at fast_hot:
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +358,8 @@ Runs outside CI, each a make target that writes under ``build/``:
      - ``runs/tank_sweep.py``: quad at the five corners and quad60 over the 30 seeds at tt for each coil and rppd shunt of the tanks
    * - ``make load-sweep``
      - ``runs/load_sweep.py``: for each tank coil and shunt (rppd or rsil) and each peaking coil and load of the input stage, quad at the corners and fast_coldpassives, the least follower current, psr without mismatch, and quad60 and psr over the 30 seeds at tt
+   * - ``make series-sweep``
+     - ``runs/series_sweep.py``: for each tank with a resistor of rppd, rhigh or rsil in series with the coil and an rsil shunt, quad at the corners and crossings and psr without mismatch at tt, fast_hot and fast_cold, then the product's tank with quad60 over the 30 seeds at tt and psr over the 30 seeds at fast_hot
    * - ``make fingers``
      - quad at tt with the buffer's extraction as Magic gives it and as merged, with the CPU of each
    * - ``make buffer-capacitance``
@@ -371,7 +373,7 @@ Runs outside CI, each a make target that writes under ``build/``:
    * - ``make layout-png``
      - the picture of the drawn core in this manual, from the built GDS
    * - ``make yield``
-     - ``runs/yield.py``: the model's band-wide IRR over 10,000 mismatch samples at each corner, written into ``doc/yield.rst`` with the 30 seeds of ``make mismatch``
+     - ``runs/yield.py``: the model's band-wide IRR over 10,000 mismatch samples at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot, written into ``doc/yield.rst`` with the 30 seeds of ``make mismatch``
    * - ``make sweep``
      - ``runs/sweep.py``: the model's sweep of the filter's poles and compensation frequencies at each corner, written into ``doc/sweep.rst``
 
@@ -388,14 +390,14 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - Caught by
    * - ``fault_cn_sign``
      - ``cn_sign.patch``: Cn of both stages with the specification's sign at each stage pole
-     - ``function``: quad60 falls to 29.05 dB at tt and 29.02 dB at slow_hot
+     - ``function``: quad60 falls to 29.05 dB at tt, 29.02 dB at slow_hot and 29.31 dB at fast_cold
    * - ``fault_cn_sign_mismatch``
      - the same patch
-     - ``irr_mismatch``: the worst of the 30 seeds falls to 26.83 dB (seed 24)
+     - not caught: the worst of the 30 seeds under the fault is 27.21 dB (seed 7), over ``irr_mismatch``'s 27 dB, since the tank's series resistor; listed in ``signoff/pending``
    * - ``fault_q_tail_half``
      - ``q_tail_half.patch``: the Q buffer placed from a copy of the drawn buffer, made at build time from its
        extraction, with half the tail width and no tank of its own (the note on the Q tail fault)
-     - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error of 0.23 to 0.38 at the five corners
+     - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error of 0.23 to 0.44 at the six corners
    * - ``fault_buffer_long_outputs`` (``signoff/lo_buffer.toml``)
      - ``buffer_long_outputs.patch``: the buffer's output pads drawn 176 um further up, about 10 fF more on each output, which DRC and LVS pass
      - ``buffer_swing``: 211.8 mVpp at slow_hot

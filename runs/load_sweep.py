@@ -3,9 +3,10 @@ stage's shunt peaking, with swing, lowest IRR and peak VCE at the corners, the l
 current and the supply sidebands with no mismatch, and the worst IRR and sidebands of the 30
 fixed seeds at tt.
 
-Each point writes a copy of lo_tank with the coil's inductance and a shunt of rppd or rsil, and a
-copy of lo_input with a peaking coil in series with each collector load (none at 0 pH), and runs
-signoff/cauquad.toml's benches with those copies, the rest as the configuration places it.
+Each point writes a copy of lo_tank with the coil's inductance from vcc and a shunt of rppd or
+rsil, and a copy of lo_input with a peaking coil in series with each collector load (none at
+0 pH), and runs signoff/cauquad.toml's benches with those copies, the rest as the configuration
+places it.
 
 Usage: python3 runs/load_sweep.py COIL,SHUNT,MATERIAL,PEAK[,LOAD] [...], in pH, ohm, rppd or rsil,
 pH and ohm (the collector load, 86 unless given), after make netlists.
@@ -37,8 +38,10 @@ def length(material, resistance, width):
 
 def tank_copy(coil_ph, shunt_ohm, material):
     width = RESISTORS[material][2]
-    text = (ROOT / "ip" / "lo_tank.spice").read_text()
-    text, coils = re.subn(r"(?m)^(xcoil \S+ \S+ coil l=)\S+", lambda match: f"{match.group(1)}{coil_ph:g}p", text)
+    # the coil lands on vcc, with no resistor in series
+    text = re.sub(r"(?m)^xseries .*\n", "", (ROOT / "ip" / "lo_tank.spice").read_text())
+    text, coils = re.subn(r"(?m)^xcoil \S+ (\S+) coil l=\S+", lambda match: f"xcoil vcc {match.group(1)} coil l={coil_ph:g}p",
+                          text)
     text, shunts = re.subn(r"(?m)^(xshunt \S+ \S+ gnd) \S+ w=\S+ l=\S+",
                            lambda match: f"{match.group(1)} {material} w={width:g}u "
                                          f"l={length(material, shunt_ohm, width):.3f}u", text)
@@ -85,6 +88,15 @@ def seed_figures(text, where):
                             r"amplitude_ratio=\S+\(sigma ([0-9.e+-]+)\)")]
 
 
+def thirty_seeds(folder, tank, block, psr_corner):
+    """quad60 over the 30 seeds at tt and psr over the same seeds at psr_corner: quad60's output, and its
+    worst IRR, phase sigma and amplitude-ratio sigma with the worst psr."""
+    mismatch = simulate(folder, "quad60", "tt", SAMPLES, tank, block)
+    sidebands = simulate(folder, "psr", psr_corner, SAMPLES, tank, block)
+    rejection = figure(sidebands, rf"(?m)^psr {psr_corner} mismatch: .*\bpsr_min_db=([-0-9.e+]+)\.\.", folder)
+    return mismatch, (*seed_figures(mismatch, folder), rejection)
+
+
 def per_corner(text, bench, corners, names, where):
     values = {}
     for corner in corners.split(","):
@@ -125,10 +137,7 @@ def main(points):
             rejection = f"{psr[corner][0]:6.2f}" if corner in psr else ""
             print(f"{corner:>18} {swing:7.1f} {irr:7.2f} {vce:5.2f} {least} {rejection}")
 
-        seeds = simulate(folder, "quad60", "tt", SAMPLES, tank, block)
-        worst, sigma, ratio = seed_figures(seeds, folder)
-        sidebands = simulate(folder, "psr", "tt", SAMPLES, tank, block)
-        rejection = figure(sidebands, r"(?m)^psr tt mismatch: .*\bpsr_min_db=([-0-9.e+]+)\.\.", folder)
+        _, (worst, sigma, ratio, rejection) = thirty_seeds(folder, tank, block, "tt")
         print(f"{'tt, 30 seeds':>18} worst IRR {worst:.2f} dB, phase sigma {sigma:.2f} deg, amplitude sigma "
               f"{100 * ratio:.2f} %, worst psr {rejection:.2f} dB, {follower['tt'][1]:.1f} mW")
     return 0

@@ -106,3 +106,20 @@ The lowest IRR at fast_coldpassives fell to 29.81 dB, below 30, where the core a
 Supply rejection now holds at every crossing but slow_hotpassives_cold (27.47 dB), and the lowest IRR at fast_coldpassives is 29.67 dB; both are listed. The followers cut off for part of the period at fast_coldpassives, with IRR and swing held there. The headroom bench gives the buffer tails 0.214 V and the input tail 0.246 V at slow_hot (0.217 and 0.248 V at slow_hot_high); its other figures moved by 1 mV or less from those above. All are listed.
 
 `make ramp` with the same circuit: 1.5 us after the 20 ns supply ramp, with the LO running from the start, the outputs carry 12.6 and 12.9 mV at tt, 11.0 and 11.2 mV at slow_cold and 18.9 and 19.1 mV at fast_hot (I and Q), with an IRR of 30.9, 34.4 and 42.1 dB, and vtail at 0.31, 0.37 and 0.25 V on its way to 0.45, 0.51 and 0.39 V. Nothing latches or oscillates. `make ramp-bias` gives the bias within 1 % of its operating point 10.4 to 15.1 us after the ramp at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot (the later of vtail and the sink gates), with the supply current at 30 us within 0.03 % of the operating point's.
+
+## With the tank's series resistor
+
+fast_cold (ff, HBT bcs, res and cap wcs, 1.58 V, -20 C) is now a corner of `signoff/cauquad.toml` and `runs/cauquad3.toml` (`signoff/corners/fast_cold.toml`), where the peak VCE binds (the note on breakdown with fast transistors cold). `make crossings` with the tank of 225 pH, 10 ohm of rppd in series and 1300 ohm of rsil:
+
+| Crossing | lowest IRR, 57 to 64 GHz | IRR at 60.5 GHz | core bench | least swing | VCE peak | least follower current | psr_min_db | ring_decay_db | s11 |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hotpassives | 32.37 dB | 37.58 dB | 37.58 dB | 339.6 mVpp | 1.26 V | 1.13 mA | 33.46 dB | 152.0 dB | -14.0 dB |
+| slow_hot | 33.10 dB | 33.84 dB | 33.84 dB | 314.2 mVpp | 1.28 V | 1.59 mA | 35.75 dB | 151.5 dB | -14.0 dB |
+| slow_hot_high | 33.11 dB | 33.86 dB | 33.86 dB | 316.6 mVpp | 1.43 V | 1.71 mA | 38.76 dB | 151.5 dB | -14.1 dB |
+| slow_hotpassives_cold | 32.96 dB | 33.13 dB | 33.13 dB | 533.7 mVpp | 1.29 V | 0.58 mA | 27.56 dB | 152.8 dB | -13.5 dB |
+| fast_coldpassives | 29.64 dB | 35.09 dB | 35.09 dB | 882.6 mVpp | 1.56 V | -0.07 mA | 31.10 dB | 154.8 dB | -11.2 dB |
+| fast_hot_low | 32.90 dB | 38.02 dB | 38.02 dB | 574.4 mVpp | 1.29 V | 0.09 mA | 32.44 dB | 152.8 dB | -13.7 dB |
+| slow_cold_high | 31.06 dB | 36.54 dB | 36.54 dB | 490.7 mVpp | 1.45 V | 1.37 mA | 36.58 dB | 152.1 dB | -11.4 dB |
+
+Breakdown holds at every crossing, 1.56 V at most, at fast_coldpassives. Supply rejection holds at every crossing but slow_hotpassives_cold (27.56 dB), and the lowest IRR at fast_coldpassives is 29.64 dB; both stay listed. The headroom figures are those of the section above to the millivolt.
+

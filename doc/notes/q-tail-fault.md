@@ -21,3 +21,5 @@ The model bench at each corner, with the drawn buffer built by `make netlists`, 
 | slow_hot | 0.0018 | 0.0055 | 0.0055 | 0.257 |
 
 `model_amplitude_error` is at most 0.03 and `model_agreement` at most 0.01. The product's figures come from `signoff sim signoff/cauquad.toml model --corner CORNER --samples 0`, one corner at a time. The full-width figures come from `make q-copy-full-width`, which applies the patch to a copy of the project in build/q_copy, makes the copy with `Q_TAIL=1`, and runs the model bench at the five corners into build/q_copy_full_width. The half-width figures come from the fault entry of `signoff run signoff/cauquad.toml --only faults`, which catches the fault at every corner. With the half-width tail the model's agreement also misses at tt (0.0122) and fast_hot (0.0181), since the starved buffer compresses.
+
+With the tank's series resistor (the note on breakdown with fast transistors cold), `make q-copy-full-width` gives 0.0042, 0.0019, 0.0049, 0.0059 and 0.0055 at tt, slow_cold, fast_hot, slow_hotpassives and slow_hot, the product's figures from `signoff run signoff/cauquad.toml` to every printed digit, and the fault is caught with 0.23 to 0.44 at the six corners of that run.

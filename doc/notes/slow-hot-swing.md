@@ -30,3 +30,5 @@ The loads that set the gain were rppd, whose value hardly moves with temperature
 The tank keeps its place in the top level with a 225 pH coil and a 445 ohm rsil shunt, tuned near 53 GHz, and the input stage keeps its 86 ohm loads with a 30 pH coil in series with each (`ip/lo_tank.spice`, `ip/lo_input.spice`). The peaking takes up the collector pole that sets most of the drive's fall from 57 to 64 GHz, so the 64 GHz end rises where the low tank has let it fall; 60 pH (point 5) runs the followers into cut-off at fast_hot and leaves slow_cold's supply rejection at 30.37 dB. The drawn buffer, the filter core, the bias and the power (39.4 mW at tt) are unchanged.
 
 After the change the swing row holds at every corner with 318.1 mVpp at slow_hot and 320.6 mVpp at slow_hot_high, the least; irr_mismatch passes (28.32 dB worst of 30 seeds, seed 24), the I/Q phase sigma falls from 1.37 to 0.46 degrees, and supply rejection holds at tt (33.26 dB worst of 30 seeds) and without mismatch at fast_hot (31.28 dB), where it had missed. The costs are an amplitude sigma of 1.67 % against the architecture's 1.5 %, a systematic phase error of +2.52 degrees without mismatch (+2.62 the seeds' mean) against its 2.5 degrees, less follower current at the fast corners, a peak VCE of 1.50 V at fast_hot and 1.57 V at fast_coldpassives, and a lowest IRR of 29.67 dB at fast_coldpassives, 0.14 dB under the 29.81 dB before.
+
+The tank later took 10 ohm of rppd in series with its coil and a 1300 ohm shunt, which holds the peak VCE with fast transistors cold (the note on breakdown with fast transistors cold).
