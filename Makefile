@@ -21,11 +21,22 @@ test: netlists pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each into its own log, printed in turn. signoff splits -j evenly
+# among a configuration's planted faults and runs them together, so -j 18 gives each of cauquad's
+# three faults a job for each of its six corners instead of two. The four runs share the cores.
+SIGNOFF_JOBS ?= 18
 signoff:
-	@for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/signoff_$$name.status; \
+	  ( $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) > build/logs/signoff_$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff_$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config"; cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # each drawn filter core, its extraction and the extraction with the branch inductors
 gds: $(GDS) build/gds/lo_buffer.gds
