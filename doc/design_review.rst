@@ -270,7 +270,7 @@ The figures of the two-stage product are from ``signoff run signoff/cauquad.toml
      - The drawn buffer adds collector and base capacitance that detunes its tank, against a swing margin of 0.07 dB.
      - high
      - the tank moved into the top level (``lo_tank``) and centred on the extracted capacitance, 172 pH; the shunt raised to 135 ohm for the swing; the coil's leads from the cell's TopMetal2 pads stated in ``ip/coil.spice``; the output pads mirror images
-     - ``buffer_swing`` of ``signoff/lo_buffer.toml`` and ``swing`` of the product, now with the tank of finding 51: 339.6 mVpp at slow_hotpassives and 314.2 mVpp at slow_hot. With the schematic's tank the drawn buffer gave 263.9 mVpp (the note on swing with the drawn buffer, ``make tank-sweep``). The reference manual's section Output buffer sets the extracted capacitance of every net against the estimates it replaced (``make buffer-capacitance``). The planted fault ``fault_buffer_long_outputs`` (about 10 fF more on each output) takes ``buffer_swing`` to 211.8 mVpp at slow_hot.
+     - ``buffer_swing`` of ``signoff/lo_buffer.toml`` and ``swing`` of the product, now with the tank of finding 51: 339.6 mVpp at slow_hotpassives and 314.2 mVpp at slow_hot. With the schematic's tank the drawn buffer gave 263.9 mVpp (the note on swing with the drawn buffer, ``make tank-sweep``). The reference manual's section Output buffer sets the extracted capacitance of every net against the estimates it replaced (``make buffer-capacitance``). The planted fault ``fault_buffer_long_outputs`` (about 10 fF more on each output) takes ``buffer_swing`` to 208.7 mVpp at slow_hot.
    * - 37
      - Extraction may merge the buffer's parallel npn13G2 instances into one device with one area draw.
      - medium

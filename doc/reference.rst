@@ -400,7 +400,7 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - ``model_amplitude_error``: the model bench, which characterizes each buffer as placed, predicts an amplitude error of 0.23 to 0.44 at the six corners
    * - ``fault_buffer_long_outputs`` (``signoff/lo_buffer.toml``)
      - ``buffer_long_outputs.patch``: the buffer's output pads drawn 176 um further up, about 10 fF more on each output, which DRC and LVS pass
-     - ``buffer_swing``: 211.8 mVpp at slow_hot
+     - ``buffer_swing``: 208.7 mVpp at slow_hot
    * - ``fault_long_segment`` (``signoff/ppf_core.toml``)
      - ``long_segment.patch``: one crossing segment drawn past its Cn
      - ``make check-segments`` names the segment

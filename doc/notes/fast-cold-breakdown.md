@@ -1,6 +1,6 @@
 # Breakdown with fast transistors cold
 
-The tank of 225 pH with a 445 ohm rsil shunt, tuned near 53 GHz, held the swing at slow_hot but put the most gain at 57 GHz. With the fast_hot process set at -20 C and 1.58 V (ff, HBT bcs, rsil, rppd and cmim wcs, the corner fast_cold) the buffer's peak VCE was 1.6125 V at 57 GHz against the breakdown row's 1.6 V, with 1.82 Vpp of swing there (`signoff sim signoff/cauquad.toml quad --corner fast_cold`). The same tank took supply rejection over the 30 fixed seeds at fast_hot to 29.73 dB (seed 18) and 29.87 dB (seed 10) against 30 dB (`signoff sim signoff/cauquad.toml psr --corner fast_hot --samples 30`), while the run without mismatch gave 31.28 dB. No run had judged 1.58 V cold with fast transistors and the high passives, and the 30-seed supply rejection had been judged at tt alone. fast_cold is now a corner of `signoff/cauquad.toml` and `runs/cauquad3.toml` (`signoff/corners/fast_cold.toml`), and the row `supply_rejection_fast_hot` holds the psr bench's 30 seeds at fast_hot.
+The tank of 225 pH with a 445 ohm rsil shunt, tuned near 53 GHz, held the swing at slow_hot but put the most gain at 57 GHz. With the fast_hot process set at -20 C and 1.58 V (ff, HBT bcs, rsil, rppd and cmim wcs, the corner fast_cold) the buffer's peak VCE was 1.6125 V at 57 GHz against the breakdown row's 1.6 V (`signoff sim signoff/cauquad.toml quad --corner fast_cold`). The same tank took supply rejection over the 30 fixed seeds at fast_hot to 29.73 dB (seed 18) and 29.87 dB (seed 10) against 30 dB (`signoff sim signoff/cauquad.toml psr --corner fast_hot --samples 30`), while the run without mismatch gave 31.28 dB. No run had judged 1.58 V cold with fast transistors and the high passives, and the 30-seed supply rejection had been judged at tt alone. fast_cold is now a corner of `signoff/cauquad.toml` and `runs/cauquad3.toml` (`signoff/corners/fast_cold.toml`), and the row `supply_rejection_fast_hot` holds the psr bench's 30 seeds at fast_hot.
 
 ## Cause
 
@@ -34,6 +34,6 @@ The shunt alone set the tank's loss, so its parallel resistance was the same acr
 
 Each tank is a 225 pH coil with 10 ohm of rppd in series from vcc and a 1300 ohm rsil shunt at w = 0.5 um from vcc to the output (`ip/lo_tank.spice`). The drawn buffer, the filter core, the input stage and the bias are unchanged, and the power at tt is 39.35 mW.
 
-The product point gives a peak VCE of 1.552 V at fast_cold and 1.562 V at fast_coldpassives, a least swing of 314.2 mVpp at slow_hot and 316.6 mVpp at slow_hot_high, and 34.41 dB of supply rejection at fast_hot without mismatch. Over the 30 fixed seeds (`make series-sweep`, its `--seeds` run) the worst supply rejection at fast_hot is 32.61 dB, and at tt the worst IRR is 29.95 dB with a phase sigma of 0.40 degrees and an amplitude sigma of 1.26 %, against 28.32 dB, 0.46 degrees and 1.67 % before. The systematic phase error without mismatch is +2.53 degrees (+2.52 before). The cost is 4 mVpp of the swing at slow_hot and 0.03 dB of the lowest IRR at fast_coldpassives.
+The product point gives a peak VCE of 1.552 V at fast_cold and 1.562 V at fast_coldpassives, a least swing of 314.2 mVpp at slow_hot and 316.6 mVpp at slow_hot_high, and 34.41 dB of supply rejection at fast_hot without mismatch. Over the 30 fixed seeds (`make series-sweep`, its `--seeds` run) the worst supply rejection at fast_hot is 32.61 dB, and at tt the worst IRR is 29.955 dB with a phase sigma of 0.40 degrees and an amplitude sigma of 1.26 %, against 28.32 dB, 0.46 degrees and 1.67 % before. The systematic phase error without mismatch is +2.53 degrees (+2.52 before). The cost is 4 mVpp of the swing at slow_hot and 0.03 dB of the lowest IRR at fast_coldpassives.
 
 Two findings stay listed. Supply rejection without mismatch at fast_cold, which no run had judged, rose from 25.02 to 28.09 dB but stays under 30 dB; the sidebands follow the buffers' gain, which is highest there, and 10 ohm of rhigh with a 1500 ohm shunt gives 30.33 dB at fast_cold with the same swing at slow_hot, but its seeds have not been run. The planted fault `fault_cn_sign_mismatch` now leaves the worst seed at 27.21 dB, over the 27 dB of irr_mismatch, because the product's worst seed rose by 1.6 dB; the same patch is still caught by the function row.
