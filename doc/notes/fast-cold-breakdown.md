@@ -8,7 +8,7 @@ The shunt alone set the tank's loss, so its parallel resistance was the same acr
 
 ## Attempts
 
-`make series-sweep` (runs/series_sweep.py) runs copies of lo_tank with a resistor between vcc and the coil and an rsil shunt, in the whole circuit with both buffers and the core drawn and extracted, with no mismatch. Swing is the least over 57 to 64 GHz; psr is psr_min_db. fast_cold entered the psr corners of the sweep after these points had run, so their fast_cold figures come from `signoff sim runs/crossings.toml psr --corner fast_cold --samples 0` with each point's tank copy as `-D tank=`.
+`make series-sweep` (runs/series_sweep.py) runs copies of lo_tank with a resistor between vcc and the coil and an rsil shunt, in the whole circuit with both buffers and the core drawn and extracted, with no mismatch. Swing is the least over 57 to 64 GHz; psr is psr_min_db. fast_cold entered the psr corners of the sweep after these points had run, so their fast_cold figures come from `signoff sim psr --corner fast_cold --samples 0` on `signoff/cauquad.toml` or `runs/crossings.toml` (the same circuit) with each point's tank copy as `-D tank=`; `make series-sweep` now runs them with the other psr corners.
 
 | Tank: series resistor, shunt | Swing tt / slow_hot / slow_hot_high | Peak VCE fast_cold / fast_coldpassives | Lowest IRR fast_coldpassives | psr fast_hot / tt / fast_cold |
 |---|---|---|---|---|
