@@ -41,7 +41,7 @@ The three-stage variant misses swing (185.4 mVpp at slow_hot, 200.6 at slow_hotp
 
 Under mismatch (`make mismatch`): phase error sigma 0.40 degrees, Q/I amplitude sigma 1.26 % (budget 1.5 %), systematic phase error +2.53 degrees at tt (budget 2.5, listed). The supply rejection rows judge 30 seeds at tt and at fast_hot and are met; with no mismatch the psr bench holds 30 dB at five of the six corners, 32.14 dB at slow_cold the least, and misses at fast_cold (28.09 dB, `signoff sim signoff/cauquad.toml psr --samples 0`) and at the crossing slow_hotpassives_cold (27.56 dB, `make crossings`), both listed. The datasheet (`doc/datasheet.rst`) gives the LO level, crossing, headroom, power-up and yield records from `make levels`, `make crossings`, `make headroom`, `make ramp-bias` and `make yield` on the product as it now stands. The power-up run with the LO on (`make ramp`) and the mismatch split (`make split`) are those recorded with the tanks' shunt alone, before their series resistor, and the filter sweep (`make sweep`) the one recorded on the core drawn before and the schematic buffer.
 
-CI on a clean clone with an empty HOME (`time .ci/run`, an 8-core machine, four configurations run at once, six corners): 24.1 min and 179.8 CPU-min (user) with nothing else running, over the 165 CPU-min budget (listed as bench_cost). The 30 psr seeds at fast_hot cost about 46 CPU-min of it. The drawn buffer is simulated from its extraction with the tail's 56 fingers merged into one device, which gives the same swing to 0.02 mVpp at 28 s of CPU for quad at tt, where every finger a device takes 63 s (`make fingers`).
+CI on a clean clone with an empty HOME (`time .ci/run`, an 8-core machine, four configurations run at once, six corners): 22.5 min and 167.8 CPU-min (user) with nothing else running, over the 165 CPU-min budget (listed as bench_cost); an earlier run of the same jobs took 24.1 min and 179.8 CPU-min. The 30 psr seeds at fast_hot cost about 46 CPU-min of it. The drawn buffer is simulated from its extraction with the tail's 56 fingers merged into one device, which gives the same swing to 0.02 mVpp at 28 s of CPU for quad at tt, where every finger a device takes 63 s (`make fingers`).
 
 `signoff/pending` lists every row, fault and budget that is not met or not built, with its figure and reason, and CI prints it.
 
